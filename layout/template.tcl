@@ -1,0 +1,248 @@
+# ----------------------------------------------------------------------
+# template.tcl -- fulldiff_hv row template and drawing procedures
+# ----------------------------------------------------------------------
+# Sourced by Magic (IHP SG13G2 tech file). All values in um, origin at
+# the cell's lower-left corner, VSS rail centred on y = 0, VDD rail
+# centred on y = row height. doc/template.md documents every value.
+
+namespace eval tpl {
+
+    # ------------------------------------------------------------------
+    # Grid
+    # ------------------------------------------------------------------
+    variable track_x_um        0.48   ;# Metal2 (vertical) pitch, site unit
+    variable track_y_um        0.42   ;# Metal1 (horizontal) pitch
+    variable grid_um           0.005  ;# manufacturing grid
+
+    # ------------------------------------------------------------------
+    # Row
+    # ------------------------------------------------------------------
+    variable site_name         fulldiff_hv_site
+    variable site_tracks       3      ;# site width in Metal2 tracks
+    variable row_tracks        12     ;# row height in Metal1 tracks
+    variable digibnd           1      ;# DigiBnd over every cell
+
+    # ------------------------------------------------------------------
+    # Rails and taps
+    # ------------------------------------------------------------------
+    variable rail_w_um         0.44   ;# Metal1 rail width, centred on edge
+    variable tap_h_um          0.30   ;# tap Activ height, centred on edge
+    variable tap_inset_um      0.30   ;# tap Activ to cell side (TGO.a 0.27)
+    variable ntap_min_w_um     1.00   ;# ntap1 Activ length (NBL.a)
+    variable cont_encl_um      0.07   ;# Activ enclosure of Cont (Cnt.c)
+
+    # ------------------------------------------------------------------
+    # Device rows (heights of Activ edges)
+    # ------------------------------------------------------------------
+    variable nmos_y0_um        0.60   ;# nMOS Activ bottom (pSD.j1 0.40 + 0.03 + tap)
+    variable nmos_wmax_um      1.00   ;# tallest nMOS finger
+    variable gate_gap_um       0.80   ;# nMOS top to pMOS bottom (pSD.i1 + pSD.j1)
+    variable pmos_wmax_um      2.00   ;# tallest pMOS finger
+
+    # NWell edge: NW.d1 / NW.c1 are 0.31 inside DigiBnd, 0.62 without
+    variable nw_space_um       0.31   ;# NWell to nMOS N+Activ
+    variable nw_encl_um        0.31   ;# NWell around pMOS P+Activ
+    variable nw_top_ext_um     0.77   ;# NWell above VDD centre (tap + NW.e1)
+
+    # ------------------------------------------------------------------
+    # ThickGateOx and Metal3 tracks
+    # ------------------------------------------------------------------
+    variable tgo_ext_um        0.43   ;# ThickGateOx past each rail centre (grow-min 0.86 of the tap)
+    variable m3_bias_tracks    {4 6 8} ;# Metal3 bias/clock tracks (Metal1 track index)
+
+    # ------------------------------------------------------------------
+    # Cell state
+    # ------------------------------------------------------------------
+    variable cell   ""
+    variable width  0.0
+    variable is_row 1
+}
+
+# ----------------------------------------------------------------------
+# Derived values
+# ----------------------------------------------------------------------
+proc tpl::row_h {}    { variable row_tracks; variable track_y_um;  return [expr {$row_tracks * $track_y_um}] }
+proc tpl::site_w {}   { variable site_tracks; variable track_x_um; return [expr {$site_tracks * $track_x_um}] }
+proc tpl::nwell_y {}  {
+    variable nmos_y0_um; variable nmos_wmax_um; variable nw_space_um
+    return [expr {$nmos_y0_um + $nmos_wmax_um + $nw_space_um}]
+}
+proc tpl::pmos_y0 {}  {
+    variable nmos_y0_um; variable nmos_wmax_um; variable gate_gap_um
+    variable nw_encl_um
+    set by_well [expr {[nwell_y] + $nw_encl_um}]
+    set by_psd  [expr {$nmos_y0_um + $nmos_wmax_um + $gate_gap_um}]
+    return [expr {max($by_well, $by_psd)}]
+}
+proc tpl::track_y {i} { variable track_y_um; return [expr {$i * $track_y_um}] }
+proc tpl::track_x {i} { variable track_x_um; return [expr {($i + 0.5) * $track_x_um}] }
+
+# snap a value to the manufacturing grid
+proc tpl::ongrid {v} {
+    variable grid_um
+    return [expr {round($v / $grid_um) * $grid_um}]
+}
+
+# ----------------------------------------------------------------------
+# Painting
+# ----------------------------------------------------------------------
+proc tpl::rect {layer x0 y0 x1 y1} {
+    box values [ongrid $x0]um [ongrid $y0]um [ongrid $x1]um [ongrid $y1]um
+    paint $layer
+}
+
+# vertical or horizontal wire of width w between two points
+proc tpl::wire {layer w x0 y0 x1 y1} {
+    set h [expr {$w / 2.0}]
+    if {$x0 == $x1} {
+        rect $layer [expr {$x0 - $h}] [expr {min($y0,$y1)}] [expr {$x0 + $h}] [expr {max($y0,$y1)}]
+    } else {
+        rect $layer [expr {min($x0,$x1)}] [expr {$y0 - $h}] [expr {max($x0,$x1)}] [expr {$y0 + $h}]
+    }
+}
+
+# via stack at a point: via1 (Metal1-Metal2) or via2 (Metal2-Metal3)
+proc tpl::via {kind x y} {
+    # Magic via areas include the metal surround on both layers
+    switch -- $kind {
+        via1 { set s 0.19 }
+        via2 { set s 0.19 }
+        default { error "tpl::via: unknown via $kind" }
+    }
+    set h [expr {$s / 2.0}]
+    rect $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# poly contact with its Metal1 pad, centred at a point
+proc tpl::polycontact {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect pc   [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    rect m1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# ----------------------------------------------------------------------
+# Devices from the kit's generators
+# ----------------------------------------------------------------------
+# Place a MOS from sg13g2::sg13_hv_{nmos,pmos} with the centre of its
+# gate (poly over Activ) at (xc, yc). Returns the gencell name.
+proc tpl::mos {type inst xc yc params} {
+    variable cell
+    set gname [magic::gencell_makecell sg13g2::$type {*}$params]
+    # gate centre in the device cell's own coordinates
+    load $gname
+    select top cell
+    set gate [expr {$type eq "sg13_hv_pmos" ? "hvpmos" : "hvnmos"}]
+    select area $gate
+    set bb [select bbox]
+    select clear
+    set gx [expr {([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
+    set gy [expr {([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
+    load $cell
+    box values 0 0 0 0
+    getcell $gname child ${gx}um ${gy}um parent [ongrid $xc]um [ongrid $yc]um
+    identify $inst
+    select clear
+    return $gname
+}
+
+# ----------------------------------------------------------------------
+# Cell frame
+# ----------------------------------------------------------------------
+# Start a cell `sites` sites wide; row = 1 for a row cell, 0 for a block
+# whose height is `rows` row heights.
+proc tpl::begin {name sites {row 1} {rows 1}} {
+    variable cell; variable width; variable is_row; variable rows_high
+    set cell   $name
+    set width  [expr {$sites * [site_w]}]
+    set is_row $row
+    set rows_high $rows
+    cellname create $name
+    load $name
+    units microns
+}
+
+proc tpl::height {} {
+    variable rows_high
+    return [expr {$rows_high * [row_h]}]
+}
+
+# Rails with ptap1 under VSS and ntap1 under VDD, NWell over the pMOS half.
+# Taps are centred on the rails and shared with the flipped row: draw one
+# identical segment per site, so taps from above and below overlap exactly.
+proc tpl::rails {} {
+    variable width; variable rail_w_um; variable tap_h_um; variable tap_inset_um
+    variable cont_encl_um; variable nw_top_ext_um
+    set h  [height]
+    set rw [expr {$rail_w_um / 2.0}]
+    set th [expr {$tap_h_um / 2.0}]
+    set ci [expr {$th - $cont_encl_um}]
+    set sw [site_w]
+    set n  [expr {int(round($width / $sw))}]
+    # rails
+    rect m1 0 -$rw $width $rw
+    rect m1 0 [expr {$h - $rw}] $width [expr {$h + $rw}]
+    # tap segments
+    for {set i 0} {$i < $n} {incr i} {
+        set x0 [expr {$i * $sw + $tap_inset_um}]
+        set x1 [expr {($i + 1) * $sw - $tap_inset_um}]
+        rect hvptap  $x0 -$th $x1 $th
+        rect hvptapc [expr {$x0 + $cont_encl_um}] -$ci [expr {$x1 - $cont_encl_um}] $ci
+        rect hvntap  $x0 [expr {$h - $th}] $x1 [expr {$h + $th}]
+        rect hvntapc [expr {$x0 + $cont_encl_um}] [expr {$h - $ci}] [expr {$x1 - $cont_encl_um}] [expr {$h + $ci}]
+    }
+    # NWell from its fixed edge to past the VDD tap
+    rect nwell 0 [nwell_y] $width [expr {$h + $nw_top_ext_um}]
+}
+
+# Label a port on metal. dir: input output inout; use: signal power ground
+proc tpl::pin {name layer x0 y0 x1 y1 dir use} {
+    box values [ongrid $x0]um [ongrid $y0]um [ongrid $x1]um [ongrid $y1]um
+    label $name c $layer
+    select area label
+    port make
+    port class $dir
+    port use $use
+    select clear
+}
+
+proc tpl::rail_pins {} {
+    variable width; variable rail_w_um
+    set h  [height]
+    set rw [expr {$rail_w_um / 2.0}]
+    pin VDD metal1 0 [expr {$h - $rw}] $width [expr {$h + $rw}] inout power
+    pin VSS metal1 0 -$rw $width $rw inout ground
+}
+
+# Finish: abutment box, ThickGateOx over the whole cell, DigiBnd, views
+proc tpl::end {outdir} {
+    variable cell; variable width; variable tgo_ext_um; variable digibnd
+    variable is_row; variable site_name
+    set h [height]
+    load $cell
+    # abutment box (prBoundary, LEF SIZE)
+    property FIXED_BBOX "0 0 $width $h"
+    # ThickGateOx covers the cell whole, past both rail centres
+    property MASKHINTS_THKOX 0 -$tgo_ext_um $width [expr {$h + $tgo_ext_um}]
+    if {$digibnd} {
+        rect digisub 0 0 $width $h
+    }
+    if {$is_row} {
+        property LEFclass  "CORE"
+        property LEFsite   $site_name
+        property LEFsymmetry "X Y"
+    } else {
+        property LEFclass  "BLOCK"
+        property LEFsymmetry "X Y"
+    }
+    select top cell
+    writeall force
+    gds write $outdir/$cell.gds
+    lef write $outdir/$cell.lef
+}
+
+# um to Magic internal units (0.005 um)
+proc tpl::to_internal {v} {
+    variable grid_um
+    return [expr {round($v / $grid_um)}]
+}
+

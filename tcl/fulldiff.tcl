@@ -1,0 +1,351 @@
+# ----------------------------------------------------------------------
+# fulldiff.tcl -- sub-commands of bin/fulldiff
+# ----------------------------------------------------------------------
+# Each command checks its inputs and tools, works in a run folder of its
+# own under build/run/, and moves its outputs into place only when they
+# are complete. Errors are raised as "fulldiff: ..." and printed once.
+
+package require json
+
+namespace eval fulldiff {
+    variable root   ""
+    variable build  ""
+    variable kit    ihp-sg13g2
+    variable kits   {ihp-sg13g2}
+    variable usage  "usage: fulldiff \[-kit NAME\] netlist|layout|lvs CELL"
+}
+
+# ----------------------------------------------------------------------
+# Errors
+# ----------------------------------------------------------------------
+proc fulldiff::fail {msg} {
+    return -code error -errorcode FULLDIFF "fulldiff: $msg"
+}
+
+# ----------------------------------------------------------------------
+# Entry point
+# ----------------------------------------------------------------------
+proc fulldiff::main {root_dir argv} {
+    variable root; variable build; variable kit
+    set root $root_dir
+    if {[info exists ::env(FULLDIFF_BUILD)] && $::env(FULLDIFF_BUILD) ne ""} {
+        set build [file normalize $::env(FULLDIFF_BUILD)]
+    } else {
+        set build [file join $root build]
+    }
+    if {[catch {dispatch $argv} msg opts]} {
+        if {[dict get $opts -errorcode] eq "FULLDIFF"} {
+            puts stderr $msg
+        } else {
+            puts stderr "fulldiff: internal error: [lindex [split $msg \n] 0]"
+        }
+        return 1
+    }
+    return 0
+}
+
+proc fulldiff::dispatch {argv} {
+    variable kit; variable kits; variable usage
+    if {[lindex $argv 0] eq "-kit"} {
+        if {[llength $argv] < 2} { fail $usage }
+        set kit  [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
+    if {$kit ni $kits} {
+        fail "kit $kit is not supported; fulldiff draws for [join $kits {, }] only"
+    }
+    set cmd  [lindex $argv 0]
+    set args [lrange $argv 1 end]
+    switch -- $cmd {
+        netlist { cmd_netlist {*}$args }
+        layout  { cmd_layout  {*}$args }
+        lvs     { cmd_lvs     {*}$args }
+        ""      { fail $usage }
+        default { fail "unknown command '$cmd'; $usage" }
+    }
+}
+
+# ----------------------------------------------------------------------
+# Environment: kit, tools, HOME
+# ----------------------------------------------------------------------
+proc fulldiff::setup_env {} {
+    variable kit
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail "PDK_ROOT is not set; it must hold $kit"
+    }
+    set kit_dir [file join $::env(PDK_ROOT) $kit]
+    if {![file isdirectory [file join $kit_dir libs.tech]]} {
+        fail "kit $kit not found under PDK_ROOT=$::env(PDK_ROOT)"
+    }
+    # the kit's .spiceinit and xschemrc expand $PDK_ROOT/$PDK
+    set ::env(PDK) $kit
+    return $kit_dir
+}
+
+proc fulldiff::need_tool {name} {
+    if {[auto_execok $name] eq ""} {
+        fail "$name not found on PATH"
+    }
+}
+
+# xschem exits 1 without a netlist when $HOME/.xschem is missing
+proc fulldiff::need_home {} {
+    if {![info exists ::env(HOME)] || $::env(HOME) eq ""} {
+        fail "HOME is not set"
+    }
+    set dir [file join $::env(HOME) .xschem]
+    if {[catch {file mkdir $dir} err]} {
+        fail "cannot create $dir: $err"
+    }
+}
+
+# ----------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------
+# The library's cells, read from the locked specification
+proc fulldiff::library_cells {} {
+    variable root
+    set path [file join $root signoff fulldiff.limits.toml]
+    if {[catch {open $path} fh]} {
+        fail "cannot read $path"
+    }
+    set text [read $fh]
+    close $fh
+    if {![regexp {\[library\]\s*cells\s*=\s*\[([^\]]*)\]} $text -> list]} {
+        fail "no \[library\] cells list in $path"
+    }
+    set cells {}
+    foreach {-> name} [regexp -all -inline {"([A-Za-z0-9_]+)"} $list] {
+        lappend cells $name
+    }
+    return $cells
+}
+
+proc fulldiff::check_cell {cell} {
+    if {$cell eq ""} {
+        fail "no cell given"
+    }
+    set cells [library_cells]
+    if {$cell ni $cells} {
+        fail "unknown cell '$cell'; the library holds [join $cells {, }]"
+    }
+}
+
+proc fulldiff::need_source {cell path what} {
+    if {![file isfile $path]} {
+        fail "$cell has no $what yet ([relative $path])"
+    }
+}
+
+proc fulldiff::relative {path} {
+    variable root
+    set r [file normalize $root]
+    set p [file normalize $path]
+    if {[string first "$r/" $p] == 0} {
+        return [string range $p [expr {[string length $r] + 1}] end]
+    }
+    return $p
+}
+
+# ----------------------------------------------------------------------
+# Run folders and tools
+# ----------------------------------------------------------------------
+proc fulldiff::run_dir {name {parent ""}} {
+    variable build
+    if {$parent eq ""} { set parent [file join $build run] }
+    set dir [file join $parent $name]
+    file delete -force $dir
+    file mkdir $dir
+    return $dir
+}
+
+# Run a program in a folder; returns its combined output, raises on a
+# non-zero exit status with the last line it printed
+proc fulldiff::run {dir tool args} {
+    set log [file join $dir $tool.log]
+    set here [pwd]
+    cd $dir
+    set status [catch {exec $tool {*}$args >& $log} err]
+    cd $here
+    set out ""
+    if {[file exists $log]} {
+        set fh [open $log]
+        set out [read $fh]
+        close $fh
+    }
+    if {$status} {
+        set last [lindex [lsearch -all -inline -not [split [string trim $out] \n] ""] end]
+        fail "$tool failed in [relative $dir]: $last"
+    }
+    return $out
+}
+
+# write text to a temporary name, then move it into place
+proc fulldiff::install {src dst} {
+    file mkdir [file dirname $dst]
+    file copy -force $src $dst.part
+    file rename -force $dst.part $dst
+}
+
+# ----------------------------------------------------------------------
+# netlist CELL
+# ----------------------------------------------------------------------
+proc fulldiff::cmd_netlist {args} {
+    variable root; variable build
+    if {[llength $args] != 1} { fail "usage: fulldiff netlist CELL" }
+    set cell [lindex $args 0]
+    check_cell $cell
+    set kit_dir [setup_env]
+    need_tool xschem
+    need_home
+    set sch [file join $root xschem $cell.sch]
+    need_source $cell $sch "schematic"
+    set dir [run_dir netlist-$cell]
+    # parallel xschem runs clash on the undo files unless undo is in memory
+    run $dir xschem -n -s -q -x \
+        --rcfile [file join $kit_dir libs.tech xschem xschemrc] \
+        --tcl {set undo_type memory; set top_is_subckt 1} \
+        -o $dir -N $cell.spice $sch
+    set out [file join $dir $cell.spice]
+    if {![file isfile $out]} {
+        fail "xschem wrote no netlist for $cell"
+    }
+    set fh [open $out]
+    set text [read $fh]
+    close $fh
+    set re [format {^\.subckt %s(\s|$)} $cell]
+    if {![regexp -line $re $text]} {
+        fail "xschem netlist of $cell has no .subckt $cell line"
+    }
+    if {[regexp -line {^\*\*.*(ERROR|error)} $text]} {
+        fail "xschem netlist of $cell reports an error"
+    }
+    set dst [file join $build netlist $cell.spice]
+    install $out $dst
+    puts "netlist $cell: [relative $dst]"
+}
+
+# ----------------------------------------------------------------------
+# layout CELL [-out DIR]
+# ----------------------------------------------------------------------
+proc fulldiff::cmd_layout {args} {
+    variable root; variable build
+    if {[llength $args] == 3 && [lindex $args 1] eq "-out"} {
+        set dest [file normalize [lindex $args 2]]
+    } elseif {[llength $args] == 1} {
+        set dest $build
+    } else {
+        fail "usage: fulldiff layout CELL \[-out DIR\]"
+    }
+    set cell [lindex $args 0]
+    check_cell $cell
+    set kit_dir [setup_env]
+    need_tool magic
+    set src [file join $root layout $cell.tcl]
+    need_source $cell $src "layout"
+    set dir [run_dir layout-$cell [file join $dest run]]
+    set tpl [file join $root layout template.tcl]
+    set fh [open [file join $dir draw.tcl] w]
+    puts $fh [string map [list @TPL@ $tpl @SRC@ $src @DIR@ $dir] {
+# fixed seed: repeatable GDS for the XOR check
+random seed 12345
+if {[catch {
+    source {@TPL@}
+    source {@SRC@}
+    tpl::end {@DIR@}
+} err]} {
+    puts "FULLDIFF-ERROR: [lindex [split $err \n] 0]"
+}
+quit -noprompt
+}]
+    close $fh
+    set out [run $dir magic -dnull -noconsole \
+        -rcfile [file join $kit_dir libs.tech magic ihp-sg13g2.magicrc] draw.tcl]
+    if {[regexp -line {^FULLDIFF-ERROR: (.*)$} $out -> err]} {
+        fail "Magic failed on layout/$cell.tcl: $err"
+    }
+    foreach f [list $cell.gds $cell.lef $cell.mag] {
+        if {![file isfile [file join $dir $f]]} {
+            fail "Magic wrote no $f for $cell"
+        }
+    }
+    # LEF: first line names the command that made it
+    set lef [file join $dir $cell.lef]
+    set fh [open $lef]
+    set text [read $fh]
+    close $fh
+    set fh [open $lef.stamped w]
+    puts $fh "# $cell.lef -- written by 'fulldiff layout $cell' from layout/$cell.tcl; do not edit"
+    puts -nonewline $fh $text
+    close $fh
+    install $lef.stamped [file join $dest lef $cell.lef]
+    install [file join $dir $cell.gds] [file join $dest gds $cell.gds]
+    foreach mag [glob -directory $dir *.mag] {
+        install $mag [file join $dest mag [file tail $mag]]
+    }
+    write_site_lef [file join $dest lef fulldiff_hv_site.lef]
+    puts "layout $cell: [relative [file join $dest gds $cell.gds]], [relative [file join $dest lef $cell.lef]]"
+}
+
+# The site LEF, from the template's values
+proc fulldiff::write_site_lef {path} {
+    variable root
+    uplevel #0 [list source [file join $root layout template.tcl]]
+    set tmp $path.part
+    file mkdir [file dirname $path]
+    set fh [open $tmp w]
+    puts $fh "# fulldiff_hv_site.lef -- written by 'fulldiff layout' from layout/template.tcl; do not edit"
+    puts $fh "VERSION 5.7 ;"
+    puts $fh "SITE $::tpl::site_name"
+    puts $fh "  CLASS CORE ;"
+    puts $fh "  SYMMETRY Y ;"
+    puts $fh [format "  SIZE %.3f BY %.3f ;" [::tpl::site_w] [::tpl::row_h]]
+    puts $fh "END $::tpl::site_name"
+    puts $fh "END LIBRARY"
+    close $fh
+    file rename -force $tmp $path
+}
+
+# ----------------------------------------------------------------------
+# lvs CELL
+# ----------------------------------------------------------------------
+proc fulldiff::cmd_lvs {args} {
+    variable root; variable build
+    if {[llength $args] != 1} { fail "usage: fulldiff lvs CELL" }
+    set cell [lindex $args 0]
+    check_cell $cell
+    setup_env
+    need_tool signoff
+    set report [file join $root build signoff fulldiff report.json]
+    file delete -force $report
+    set here [pwd]
+    cd $root
+    set status [catch {exec signoff run signoff/fulldiff.toml --only lvs 2>@1} out]
+    cd $here
+    if {![file isfile $report]} {
+        set last [lindex [split [string trim $out] \n] end]
+        fail "signoff wrote no report: $last"
+    }
+    set fh [open $report]
+    set data [::json::json2dict [read $fh]]
+    close $fh
+    if {![dict exists $data checks lvs items]} {
+        fail "signoff report has no lvs check"
+    }
+    set found 0
+    set bad 0
+    foreach item [dict get $data checks lvs items] {
+        set name [dict get $item name]
+        if {$name ne $cell && ![string match "$cell/*" $name]} { continue }
+        incr found
+        set st [dict get $item status]
+        if {$st ne "pass"} { incr bad }
+        puts "lvs $name: $st, [dict get $item text]"
+    }
+    if {!$found} {
+        fail "signoff report has no lvs item for $cell"
+    }
+    if {$bad} {
+        fail "lvs of $cell does not pass"
+    }
+}
