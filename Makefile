@@ -1,0 +1,86 @@
+# ----------------------------------------------------------------------
+# Makefile -- views, checks and sign-off of the fulldiff_hv library
+# ----------------------------------------------------------------------
+# make          every view of every drawn cell
+# make test     own tests, the XOR check, then signoff (last line: verdict)
+
+SHELL      := /bin/bash
+FULLDIFF   := bin/fulldiff
+PYTHON_EXE ?= python3
+SIGNOFF    := signoff run signoff/fulldiff.toml
+
+# drawn cells: a layout file and a schematic each
+CELLS      := $(filter-out template,$(basename $(notdir $(wildcard layout/*.tcl))))
+
+# stage timer: prints a stage's time against its budget
+define stage
+	@t0=$$(date +%s); $(2); rc=$$?; \
+	echo "stage $(1): $$(( $$(date +%s) - t0 )) s of $(3) s budget"; exit $$rc
+endef
+
+.PHONY: all netlist layout lef xor signoff test test-tcl test-py site-probe clean
+
+# ----------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------
+all: netlist layout
+
+netlist: $(CELLS:%=build/netlist/%.spice)
+
+build/netlist/%.spice: xschem/%.sch
+	$(FULLDIFF) netlist $*
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/template.tcl
+	$(FULLDIFF) layout $*
+
+# committed LEF follows the fresh build; signoff's rebuilt check holds them equal
+lef: layout
+	cp build/lef/fulldiff_hv_site.lef $(CELLS:%=build/lef/%.lef) lef/
+
+# ----------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------
+# XOR: two fresh layouts of every cell, layer by layer
+xor:
+	@rm -rf build/xor
+	@for c in $(CELLS); do \
+	    $(FULLDIFF) layout $$c -out build/xor/1 >/dev/null || exit 1; \
+	    $(FULLDIFF) layout $$c -out build/xor/2 >/dev/null || exit 1; \
+	    $(PYTHON_EXE) bin/gds_xor.py build/xor/1/gds/$$c.gds build/xor/2/gds/$$c.gds $$c | tail -1 || exit 1; \
+	done
+
+test-tcl:
+	tclsh tests/all.tcl
+
+test-py:
+	$(PYTHON_EXE) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF)
+
+# own tests first, then signoff on what was just built; verdict last
+test:
+	$(call stage,views,$(MAKE) --no-print-directory all,60)
+	$(call stage,tcltest,$(MAKE) --no-print-directory test-tcl,120)
+	$(call stage,pytest,$(MAKE) --no-print-directory test-py,60)
+	$(call stage,xor,$(MAKE) --no-print-directory xor,60)
+	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending || true
+	$(call stage,signoff,$(SIGNOFF) > build/signoff.log 2>&1; rc=$$?; cat build/signoff.log; (exit $$rc),600)
+	@tail -n 1 build/signoff.log
+
+# ----------------------------------------------------------------------
+# Measurements outside CI
+# ----------------------------------------------------------------------
+# site width: tapped probe cells 2, 3 and 4 tracks wide through signoff's drc
+site-probe:
+	@rm -rf build/site_probe && mkdir -p build/site_probe
+	cd build/site_probe && PDK=ihp-sg13g2 PROBE_OUT=$$PWD magic -dnull -noconsole \
+	    -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    ../../tests/cases/site_probe.tcl > magic.log 2>&1
+	@! grep FULLDIFF-ERROR build/site_probe/magic.log
+	-signoff run tests/cases/site_probe.toml --only drc -v
+
+clean:
+	rm -rf build

@@ -1,0 +1,73 @@
+# fulldiff
+
+fulldiff builds the two-input XOR/XNOR in three rival current-mode
+topologies (DyCML, MCML and SiGe HBT CML) on IHP SG13G2 at 3.3 V, in a small
+thick-oxide cell library named `fulldiff_hv`, and compares them after
+extraction for the XOR of a 3.3 V phase-detector path. The plan is the
+project's architecture document; the specification is the locked
+`signoff/fulldiff.limits.toml`.
+
+## 1. State
+
+This table lists what is built so far.
+
+| Part | State |
+|---|---|
+| Row template (`layout/template.tcl`, `doc/template.md`) | drawn: site 1.44 um (3 Metal2 tracks), row 5.04 um (12 Metal1 tracks), DigiBnd over every cell |
+| `inv_hv` | schematic, symbol, layout, LEF, Verilog; drc, lvs, pex, lef, original, abutment and logic pass in signoff |
+| Every other cell, the benches, Liberty, the routed block | not built yet; each stands in `signoff/pending` |
+
+## 2. Commands
+
+Two commands set up and run everything on a fresh machine:
+
+    make          # every view of every drawn cell under build/
+    make test     # the project's tests, the XOR check, then signoff
+
+The project's own command is `bin/fulldiff`:
+
+    bin/fulldiff netlist CELL    # xschem/CELL.sch  -> build/netlist/CELL.spice
+    bin/fulldiff layout CELL     # layout/CELL.tcl  -> build/gds, build/lef, build/mag
+    bin/fulldiff lvs CELL        # signoff's lvs, this cell's lines from its report
+
+Bad input (an unknown cell, a kit other than ihp-sg13g2, a missing
+`PDK_ROOT`, `HOME` or tool, an xschem or Magic error) ends the command with
+one line `fulldiff: ...` and exit status 1. Each run works in a folder of its
+own under `build/run/`, sets `PDK=ihp-sg13g2` for the kit's files and creates
+`$HOME/.xschem` when it is missing.
+
+Other targets: `make lef` copies fresh LEF views into `lef/` (committed),
+`make xor` lays out every cell twice and XORs the GDS files layer by layer,
+`make site-probe` redraws the probe cells that set the site width
+(`doc/template.md`, section 3).
+
+## 3. Tools
+
+The project needs, on `PATH`: tclsh with tcllib, xschem, Magic 8.3, netgen,
+ngspice, KLayout with its Python module (`PYTHON_EXE`), pytest, and the
+machine's sign-off command `signoff`. `PDK_ROOT` must hold `ihp-sg13g2`.
+`.ci/run` installs tcl, tcllib and make from Debian's packages and pytest
+from PyPI, and fails at once when one of the other tools is missing.
+
+`signoff` is the project's sign-off. The project writes no check that it
+makes. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that everything that failed is listed in `signoff/pending`, which CI prints.
+No release is cut while that list holds a row.
+
+## 4. Tests
+
+`make test` runs the tcltest suites in `tests/` (`tclsh tests/all.tcl`),
+pytest (`tests/test_gds_xor.py`), the XOR check on two fresh layouts of every
+cell, prints `signoff/pending`, and ends with `signoff run
+signoff/fulldiff.toml`, whose verdict is the last line. `.ci/run` calls it
+with an empty `HOME` allowed and fails on SIGNOFF FAIL.
+
+The CI time on this machine is given in section 5.
+
+## 5. Figures
+
+Each figure names the command and commit that made it.
+
+| Figure | Value | Command, commit |
+|---|---|---|
+| CI time, 8 cores | see the closing line of `.ci/run` | `HOME=$(mktemp -d) bash .ci/run` |
