@@ -18,7 +18,7 @@ define stage
 	echo "stage $(1): $$(( $$(date +%s) - t0 )) s of $(3) s budget"; exit $$rc
 endef
 
-.PHONY: all netlist layout lef xor signoff test test-tcl test-py site-probe clean
+.PHONY: all netlist layout lef doc xor signoff test test-tcl test-py site-probe clean
 
 # ----------------------------------------------------------------------
 # Views
@@ -38,6 +38,12 @@ build/gds/%.gds: layout/%.tcl layout/template.tcl
 # committed LEF follows the fresh build; signoff's rebuilt check holds them equal
 lef: layout
 	cp build/lef/fulldiff_hv_site.lef $(CELLS:%=build/lef/%.lef) lef/
+
+# template datasheet drawing, made from the layout of inv_hv
+doc: build/gds/inv_hv.gds
+	tclsh doc/draw_cell.tcl build/mag inv_hv > doc/inv_hv_drawing.txt.part
+	mv doc/inv_hv_drawing.txt.part doc/inv_hv_drawing.txt
+	tclsh doc/splice.tcl doc/template.md doc/inv_hv_drawing.txt
 
 # ----------------------------------------------------------------------
 # Checks
