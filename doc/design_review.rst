@@ -105,16 +105,19 @@ one.
      - high
      - The site is the narrowest tapped cell rounded up to whole Metal2
        tracks. Tapped probe cells (rails, ptap1, ntap1) measured it: 2
-       tracks (0.96 um) fail NBL.a, Act.d and pSD.k; 3 tracks (1.44 um) pass
-       drc and abutment, also beside 6-track probes and ``inv_hv``, flipped,
-       with rows sharing rails. The site is 3 tracks, 1.44 um, so every gap
+       tracks (0.96 um) fail NBL.a, Act.d and pSD.k; 3 and 4 tracks pass
+       drc. Probes of different widths fail abutment, since their tap
+       segments overlap only in part across a shared rail; one-site and
+       two-site tap cells drawn with one segment per site passed drc and
+       abutment beside ``inv_hv`` when the template was made. The site is 3
+       tracks, 1.44 um, so every gap
        is a whole site that a tapped ``fill_hv`` fills. Taps are one
        identical segment per site, centred on the rail, so the taps of the
        rows above and below overlap exactly. ``tap_hv`` and ``fill_hv``
        both hold taps.
      - Now: the row template ``layout/template.tcl`` (site of 3 tracks);
        the probe cells of ``tests/cases/site_probe.tcl`` run through
-       signoff's drc and abutment checks (``make site-probe``, outside CI);
+       signoff's drc check (``make site-probe``, outside CI);
        signoff's abutment check of ``inv_hv`` in CI (``make test``).
        Not yet: ``fill_hv`` and ``tap_hv`` (plan step 9), listed as
        ``fulldiff:drc:fill_hv``, ``fulldiff:abutment:fill_hv``,

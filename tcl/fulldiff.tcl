@@ -174,8 +174,16 @@ proc fulldiff::run {dir tool args} {
         close $fh
     }
     if {$status} {
+        # the exit reason first: a crash may leave only harmless lines
+        set why [lindex [split $err \n] end]
+        if {[lindex $::errorCode 0] eq "CHILDSTATUS"} {
+            set why "exit status [lindex $::errorCode 2]"
+        } elseif {[lindex $::errorCode 0] eq "CHILDKILLED"} {
+            set why "killed by [lindex $::errorCode 2]"
+        }
         set last [lindex [lsearch -all -inline -not [split [string trim $out] \n] ""] end]
-        fail "$tool failed in [relative $dir]: $last"
+        if {$last eq ""} { set last "no output" }
+        fail "$tool failed in [relative $dir] ($why): $last"
     }
     return $out
 }
@@ -213,9 +221,15 @@ proc fulldiff::cmd_netlist {args} {
     set fh [open $out]
     set text [read $fh]
     close $fh
-    set re [format {^\.subckt %s(\s|$)} $cell]
-    if {![regexp -line $re $text]} {
+    set re [format {^\.subckt %s(\s.*)?$} $cell]
+    if {![regexp -line $re $text line]} {
         fail "xschem netlist of $cell has no .subckt $cell line"
+    }
+    # every cell has supplies: an empty sheet gives a .subckt with no ports
+    foreach port {VDD VSS} {
+        if {$port ni [lrange $line 2 end]} {
+            fail "xschem netlist of $cell has no port $port"
+        }
     }
     if {[regexp -line {^\*\*.*(ERROR|error)} $text]} {
         fail "xschem netlist of $cell reports an error"
@@ -241,6 +255,8 @@ proc fulldiff::cmd_layout {args} {
     check_cell $cell
     set kit_dir [setup_env]
     need_tool magic
+    # Magic crashes when HOME is not set
+    need_home
     set src [file join $root layout $cell.tcl]
     need_source $cell $src "layout"
     set dir [run_dir layout-$cell [file join $dest run]]
