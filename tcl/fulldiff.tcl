@@ -88,7 +88,7 @@ proc fulldiff::need_tool {name} {
     }
 }
 
-# xschem exits 1 without a netlist when $HOME/.xschem is missing
+# HOME set, and $HOME/.xschem made: xschem exits 1 without it
 proc fulldiff::need_home {} {
     if {![info exists ::env(HOME)] || $::env(HOME) eq ""} {
         fail "HOME is not set"
@@ -147,6 +147,16 @@ proc fulldiff::relative {path} {
     return $p
 }
 
+# A cell, the kit and a tool that needs HOME: xschem exits without a
+# netlist and Magic crashes when HOME is missing. Returns the kit folder.
+proc fulldiff::prepare {cell tool} {
+    check_cell $cell
+    set kit_dir [setup_env]
+    need_tool $tool
+    need_home
+    return $kit_dir
+}
+
 # ----------------------------------------------------------------------
 # Run folders and tools
 # ----------------------------------------------------------------------
@@ -202,10 +212,7 @@ proc fulldiff::cmd_netlist {args} {
     variable root; variable build
     if {[llength $args] != 1} { fail "usage: fulldiff netlist CELL" }
     set cell [lindex $args 0]
-    check_cell $cell
-    set kit_dir [setup_env]
-    need_tool xschem
-    need_home
+    set kit_dir [prepare $cell xschem]
     set sch [file join $root xschem $cell.sch]
     need_source $cell $sch "schematic"
     set dir [run_dir netlist-$cell]
@@ -252,11 +259,7 @@ proc fulldiff::cmd_layout {args} {
         fail "usage: fulldiff layout CELL \[-out DIR\]"
     }
     set cell [lindex $args 0]
-    check_cell $cell
-    set kit_dir [setup_env]
-    need_tool magic
-    # Magic crashes when HOME is not set
-    need_home
+    set kit_dir [prepare $cell magic]
     set src [file join $root layout $cell.tcl]
     need_source $cell $src "layout"
     set dir [run_dir layout-$cell [file join $dest run]]

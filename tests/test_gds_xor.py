@@ -14,6 +14,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 # ----------------------------------------------------------------------
 # Paths
 # ----------------------------------------------------------------------
@@ -116,22 +118,16 @@ def test_shape_moved_one_grid_step_fails(tmp_path):
         "differs 5/0: 2 polygons, first at (0.800, -0.200) um"], differs
 
 
-def test_extra_layer_in_a_fails(tmp_path):
-    gds_a = make_gds("extra_layer", tmp_path)
-    gds_b = make_gds("equal_a", tmp_path)
+@pytest.mark.parametrize("extra_in", ["a", "b"])
+def test_extra_layer_in_one_file_fails(tmp_path, extra_in):
+    gds_extra = make_gds("extra_layer", tmp_path)
+    gds_equal = make_gds("equal_a", tmp_path)
+    gds_a, gds_b = ((gds_extra, gds_equal) if extra_in == "a"
+                    else (gds_equal, gds_extra))
     outcome = run_xor(gds_a, gds_b)
     assert_fail(outcome, EXIT_DIFFERS, "1 of 4 layers differ")
     assert (f"differs 44/0: 1 polygons, first at (-0.420, -0.420) um;"
-            f" only in {gds_a}") in outcome[1]
-
-
-def test_extra_layer_in_b_fails(tmp_path):
-    gds_a = make_gds("equal_a", tmp_path)
-    gds_b = make_gds("extra_layer", tmp_path)
-    outcome = run_xor(gds_a, gds_b)
-    assert_fail(outcome, EXIT_DIFFERS, "1 of 4 layers differ")
-    assert (f"differs 44/0: 1 polygons, first at (-0.420, -0.420) um;"
-            f" only in {gds_b}") in outcome[1]
+            f" only in {gds_extra}") in outcome[1]
 
 
 def test_dbu_mismatch_fails(tmp_path):
