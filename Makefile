@@ -79,7 +79,8 @@ test:
 # ----------------------------------------------------------------------
 # Measurements outside CI
 # ----------------------------------------------------------------------
-# site width: tapped probe cells 2, 3 and 4 tracks wide through signoff's drc
+# template probes: site width (tapped cells 2, 3, 4 tracks wide) and the
+# row height without DigiBnd, through signoff's drc
 site-probe:
 	@rm -rf build/site_probe && mkdir -p build/site_probe
 	cd build/site_probe && PDK=ihp-sg13g2 PROBE_OUT=$$PWD magic -dnull -noconsole \

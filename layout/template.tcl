@@ -28,7 +28,6 @@ namespace eval tpl {
     variable rail_w_um         0.44   ;# Metal1 rail width, centred on edge
     variable tap_h_um          0.30   ;# tap Activ height, centred on edge
     variable tap_inset_um      0.30   ;# tap Activ to cell side (TGO.a 0.27)
-    variable ntap_min_w_um     1.00   ;# ntap1 Activ length (NBL.a)
     variable cont_encl_um      0.07   ;# Activ enclosure of Cont (Cnt.c)
 
     # ------------------------------------------------------------------
@@ -99,18 +98,6 @@ proc tpl::wire {layer w x0 y0 x1 y1} {
     } else {
         rect $layer [expr {min($x0,$x1)}] [expr {$y0 - $h}] [expr {max($x0,$x1)}] [expr {$y0 + $h}]
     }
-}
-
-# via stack at a point: via1 (Metal1-Metal2) or via2 (Metal2-Metal3)
-proc tpl::via {kind x y} {
-    # Magic via areas include the metal surround on both layers
-    switch -- $kind {
-        via1 { set s 0.19 }
-        via2 { set s 0.19 }
-        default { error "tpl::via: unknown via $kind" }
-    }
-    set h [expr {$s / 2.0}]
-    rect $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
 # poly contact with its Metal1 pad, centred at a point
@@ -238,11 +225,5 @@ proc tpl::end {outdir} {
     writeall force
     gds write $outdir/$cell.gds
     lef write $outdir/$cell.lef
-}
-
-# um to Magic internal units (0.005 um)
-proc tpl::to_internal {v} {
-    variable grid_um
-    return [expr {round($v / $grid_um)}]
 }
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# site_probe.toml -- signoff configuration for the site-width probes
+# site_probe.toml -- signoff configuration for the template probes
 # ----------------------------------------------------------------------
 # Used by `make site-probe` only; CI does not run it. Corners copy the
 # locked specification's, which this file may not include (its cell
@@ -24,6 +24,6 @@ cap     = "wcs"
 hbt     = "wcs"
 
 [library]
-cells  = ["site_probe_2", "site_probe_3", "site_probe_4"]
+cells  = ["site_probe_2", "site_probe_3", "site_probe_4", "inv_hv_no_digibnd"]
 layout = "build/site_probe/{cell}.gds"
 lef    = ["build/site_probe/{cell}.lef", "lef/fulldiff_hv_site.lef"]

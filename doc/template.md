@@ -115,7 +115,7 @@ The table lists every value of the template.
 | Metal2 pin tracks | x = 0.24 + 0.48 k | kit's technology LEF pitch |
 | Metal3 bias and clock tracks | y = 1.68, 2.52, 3.36 (Metal1 tracks 4, 6, 8), never on the rails | |
 | ptap1 segment | Activ 0.84 x 0.30, x from 0.30 to 1.14 in every site, centred on y = 0 | TGO.a 0.27 to the cell side |
-| ntap1 segment | the same, centred on y = 5.04 | |
+| ntap1 segment | the same, centred on y = 5.04 | NBL.a applies to the NWell, section 3 |
 | nMOS Activ band | y from 0.60, fingers up to 1.00 tall | pSD.j1 0.40 from the ptap1's pSD |
 | NWell lower edge | y = 1.91, full cell width | NW.d1 inside DigiBnd, 0.31 |
 | NWell upper edge | y = 5.81 (0.77 above the VDD centre) | NW.e1 around the ntap1 |
@@ -146,6 +146,14 @@ check (`make site-probe`, which runs `signoff run tests/cases/site_probe.toml
 
 The site is therefore 3 tracks, 1.44. Every gap that a placer leaves is a
 whole number of sites, which a tapped `fill_hv` of one site fills.
+
+The plan asks for an ntap1 at least 1 um wide, after rule NBL.a. Magic
+writes nBuLay (GDS 32/0) under the whole NWell that holds an ntap1, and the
+kit's deck applies NBL.a (1.00) to that nBuLay: it is the NWell's width that
+counts, not the tap's. The 0.96 probe fails NBL.a for that reason, while the
+1.44 probe passes with an ntap1 Activ of 0.84 x 0.30. The template keeps
+that 0.84 segment, and every NWell of the row is at least one site, 1.44,
+wide.
 
 The same probes placed side by side and above one another fail signoff's
 abutment check (Act.b, pSD.b, CntB.b2 and others): each probe draws its tap
