@@ -24,7 +24,8 @@ Two commands set up and run everything on a fresh machine:
     make          # every view of every drawn cell under build/
     make test     # the project's tests, the XOR check, then signoff
 
-The project's own command is `bin/fulldiff`:
+The project's own command is `bin/fulldiff` (put `bin/` on `PATH` to type
+`fulldiff`):
 
     bin/fulldiff netlist CELL    # xschem/CELL.sch  -> build/netlist/CELL.spice
     bin/fulldiff layout CELL     # layout/CELL.tcl  -> build/gds, build/lef, build/mag
@@ -62,7 +63,8 @@ cell, prints `signoff/pending`, and ends with `signoff run
 signoff/fulldiff.toml`, whose verdict is the last line. `.ci/run` calls it
 with an empty `HOME` allowed and fails on SIGNOFF FAIL.
 
-The CI time on this machine is given in section 5.
+The CI time on this machine is given in section 5: well inside the 60-minute
+bound.
 
 ## 5. Figures
 
@@ -70,4 +72,7 @@ Each figure names the command and commit that made it.
 
 | Figure | Value | Command, commit |
 |---|---|---|
-| CI time, 8 cores | see the closing line of `.ci/run` | `HOME=$(mktemp -d) bash .ci/run` |
+| CI time, 8 cores | 47 s (install 7 s, views 1 s, tcltest 6 s, pytest 13 s, XOR 2 s, signoff 18 s) | `HOME=$(mktemp -d) bash .ci/run` in a fresh clone, commit 0db6322 |
+| Site width | 1.44 um, 3 Metal2 tracks | `make site-probe`, commit 170ea5e (`doc/template.md`, section 3) |
+| Row height | 5.04 um, 12 Metal1 tracks, with DigiBnd; 5.46 um, 13 tracks, without | `make site-probe` and `make test`, commit 170ea5e (`doc/template.md`, section 4) |
+| `inv_hv` area | 14.515 um2 (2.88 x 5.04) | `signoff run signoff/fulldiff.toml`, figure `inv_hv.area_um2`, commit 0db6322 |

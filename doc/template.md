@@ -136,7 +136,7 @@ ntap1, ptap1 and both rails, rounded up to whole Metal2 tracks (first design
 review, finding R5). It was measured by drawing such cells, 2, 3 and 4 tracks
 wide (`tests/cases/site_probe.tcl`), and judging them with signoff's drc
 check (`make site-probe`, which runs `signoff run tests/cases/site_probe.toml
---only drc -v`):
+--only drc -v`; results below from commit 170ea5e):
 
 | Probe | Width | Result |
 |---|---|---|
@@ -159,8 +159,10 @@ The same probes placed side by side and above one another fail signoff's
 abutment check (Act.b, pSD.b, CntB.b2 and others): each probe draws its tap
 segment to its own width, so the segments of two rows overlap only in part.
 That is why the template draws one identical tap segment per site; with it,
-`inv_hv` passes the abutment check in CI, and 3- and 6-track tap cells drawn
-the same way passed it beside `inv_hv` when the template was made.
+`inv_hv` passes the abutment check in CI. Tap-only cells of one and two
+sites drawn the same way passed drc and abutment beside `inv_hv` in a
+one-off signoff run while the template was made; that run is not kept, and
+`tap_hv` and `fill_hv` (plan step 9) will bring such cells into CI.
 
 ## 4. Row height, with and without DigiBnd
 
@@ -178,25 +180,30 @@ set by the vertical stack of `inv_hv`, the widest row cell drawn so far:
 | Row height | 5.04, 12 tracks | 5.46, 13 tracks |
 | Site width | 1.44, 3 tracks | at least 1.92, 4 tracks (NW.e1 0.62 at the tap's ends) |
 
-Both were drawn: `inv_hv` at 12 tracks with DigiBnd passes signoff's drc,
-and at 13 tracks without DigiBnd (template values NW 0.62, DigiBnd off) it
-passes every rule but NW.e1 at the ends of its ntap1 segments, which is the
-width item of the last line. Without DigiBnd the row would be 8 % taller
-and a site 33 % wider.
+Both were drawn. `inv_hv` at 12 tracks with DigiBnd passes signoff's drc
+in CI (`make test`). The same layout at 13 tracks without DigiBnd, with the
+NWell values at 0.62 (`inv_hv_no_digibnd` of `make site-probe`, commit
+170ea5e), passes every rule but NW.e1 at the ends of its ntap1 segments,
+which is the width item of the last line. Without DigiBnd the row would be
+8 % taller and a site at least 33 % wider; that site width is worked out
+from NW.e1 (0.62 on each side of a 0.30 tap Activ), not drawn. The 12-track row is the least with
+DigiBnd: the stack's least height, 4.98, is over 11 tracks (4.62).
 
 ## 5. DigiBnd and the extraction of the taps
 
 DigiBnd is drawn in Magic as `digisub`, which the kit's extraction rules
 take out of the global substrate. Its effect on the taps was checked by
-extracting `inv_hv` with and without it:
+extracting an earlier one-finger draft of `inv_hv` with and without it,
+in one-off runs that are not kept as tests:
 
 - Magic's hierarchical extraction of the `.mag` views (`extract all`,
   `ext2spice lvs`): with `digisub` the nMOS device cell loses its substrate
   port and its body lands on a global node `sub`, no longer on VSS; without
   `digisub` the body is VSS. This extraction is wrong with DigiBnd.
 - The flat extraction of the GDS that signoff's lvs and pex checks run (and
-  that every simulation of the project uses): the nMOS body is VSS and the
-  pMOS body VDD, the same with and without DigiBnd, and lvs matches.
+  that the project's simulations are to use): the nMOS body is VSS and the
+  pMOS body VDD, the same with and without DigiBnd. With DigiBnd, lvs of
+  the present two-finger `inv_hv` matches in CI.
 
 The project extracts only through signoff, flat, so DigiBnd is used. Any
 future hierarchical extraction of `.mag` views must not be trusted for
