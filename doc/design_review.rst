@@ -51,8 +51,8 @@ one.
      - Not yet: the bench rows ``dycml_xor2_swing`` and ``dycml_xor2_droop``
        and the logic check of the levels, with ``dycml_xor2_hv`` (issue 3),
        and the C1 study (plan step 7). Listed in ``signoff/pending`` as
-       ``fulldiff:spec:dycml_xor2_swing``, ``fulldiff:spec:dycml_xor2_droop``
-       and ``fulldiff:logic:dycml_xor2_hv/*``.
+       ``fulldiff:spec:dycml_xor2_swing``, ``fulldiff:spec:dycml_xor2_droop``,
+       ``fulldiff:logic:dycml_xor2_hv/*`` and ``plan:study:c1_sizing``.
    * - R2
      - C1 study premise inverted. The plan had the virtual ground below VTN;
        its own equations give VDD - Vswing (2.64 V) or VDD - VTN(body). A
@@ -64,8 +64,9 @@ one.
        ends near 2.2 V to 2.6 V). C1 is Q(VC1)/VC1 from a simulated sweep,
        for both orientations of the MOS capacitor.
      - Not yet: the C1 study (plan step 7), which prints predicted against
-       extracted swing and droop and gates nothing, and the swing row it is
-       set against, ``fulldiff:spec:dycml_xor2_swing`` (issue 3).
+       extracted swing and droop and gates nothing, listed as
+       ``plan:study:c1_sizing``, and the swing row it is set against,
+       ``fulldiff:spec:dycml_xor2_swing`` (issue 3).
    * - R3
      - HBT breakdown against swing. In the upper quad Vce(off) = Vce(on) +
        Vswing, and the input crossing adds about half the input swing. At the
@@ -132,7 +133,8 @@ one.
        Digital Circuits*, section 2.5) with the phase-detector slice; DyCML's
        duty and phase figures are measured after it.
      - Not yet: ``dycml2cmos_hv`` and the phase-detector slice (plan step
-       10). No pending key yet (section 3).
+       10), listed as ``plan:cell:dycml2cmos_hv`` and
+       ``plan:block:phase_detector_slice``.
    * - R7
      - Toggle loop has no start-up. At power-up both outputs are precharged
        high, so the first inverter resolves on parasitic asymmetry, slowest
@@ -142,7 +144,7 @@ one.
        bracket check (lower frequency passes, upper fails) before bisection.
      - Not yet: the toggle-loop study with ``dycml_inv_hv`` (plan step 7).
        The cell is listed as ``fulldiff:drc:dycml_inv_hv`` and its other
-       keys; the study has no pending key yet (section 3).
+       keys, the study as ``plan:study:toggle_rate``.
    * - R8
      - A failed measurement looks like success. ngspice exits 0 when a
        ``.meas`` fails, so a missing delay at 30 fF would pass into a
@@ -156,8 +158,10 @@ one.
      - Partly now: ``bin/fulldiff`` fails with one line on a missing
        netlist or layout output or a missing tool (``tests/fulldiff.test``).
        Not yet: the measurement-list checks, with the benches and
-       ``fulldiff sim``, ``char``, ``mc`` and ``study`` (plan steps 5 to 8).
-       No pending key of their own (section 3).
+       ``fulldiff sim``, ``char``, ``mc`` and ``study`` (plan steps 5 to 8),
+       listed as ``plan:command:sim``, ``plan:command:char``,
+       ``plan:command:mc``, ``plan:study:c1_sizing`` and
+       ``plan:study:toggle_rate``.
    * - R9
      - Budgets do not close on 2 cores. 19 CPU-s a Monte Carlo run puts
        ``make mc-full`` at 2 hours on 8 cores and 8 hours on 2; the one-seed
@@ -167,8 +171,10 @@ one.
        20 minutes on 8 cores, each stage printed against its budget; CI's
        Monte Carlo limited to the spread test with 20 runs; characterisation
        stepped with ``alterparam``.
-     - Not yet: the 4 s figure needs the first extracted rival (issue 3);
-       the stage budgets come with CI's stages; the spread test and
+     - Partly now: ``make test`` and ``.ci/run`` print each stage's time
+       against its budget (47 s in all on 8 cores, README section 5). Not
+       yet: the 4 s figure needs the first extracted rival (issue 3); the
+       spread test and
        ``plan:fault:mc_one_seed`` come with ``fulldiff mc`` (plan step 8);
        ``alterparam`` stepping with ``fulldiff char`` (plan step 5, listed
        as ``fulldiff:liberty:run``).
@@ -248,5 +254,6 @@ The notes below list what the table leaves open beyond its rows.
   1.4 V.
 * The rules of C1 to C4 go into ``signoff/fulldiff.toml`` as project rows;
   the locked specification is not changed.
-* The C1 study, the toggle-loop study, ``dycml2cmos_hv`` and the
-  measurement-list checks of R8 have no key in ``signoff/pending`` yet.
+* The C1 study, the toggle-loop study, ``dycml2cmos_hv`` and the commands
+  that carry the measurement-list checks of R8 stand in ``signoff/pending``
+  under project keys (``plan:...``), which signoff does not judge.
