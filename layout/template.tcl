@@ -181,6 +181,66 @@ proc tpl::rails {} {
     rect nwell 0 [nwell_y] $width [expr {$h + $nw_top_ext_um}]
 }
 
+# Block rails: one rail on every row boundary, VSS on even boundaries
+# and VDD on odd ones, each with the row cells' tap segments and, on
+# VDD, an NWell strip as wide as a row cell's above its VDD rail.
+proc tpl::block_rails {} {
+    variable width; variable rail_w_um; variable tap_h_um; variable tap_inset_um
+    variable cont_encl_um; variable nw_top_ext_um; variable rows_high
+    set rw [expr {$rail_w_um / 2.0}]
+    set th [expr {$tap_h_um / 2.0}]
+    set ci [expr {$th - $cont_encl_um}]
+    set sw [site_w]
+    set n  [expr {int(round($width / $sw))}]
+    for {set r 0} {$r <= $rows_high} {incr r} {
+        set y [expr {$r * [row_h]}]
+        rect m1 0 [expr {$y - $rw}] $width [expr {$y + $rw}]
+        if {$r % 2} {
+            set tap hvntap
+            rect nwell 0 [expr {$y - $nw_top_ext_um}] $width [expr {$y + $nw_top_ext_um}]
+        } else {
+            set tap hvptap
+        }
+        for {set i 0} {$i < $n} {incr i} {
+            set x0 [expr {$i * $sw + $tap_inset_um}]
+            set x1 [expr {($i + 1) * $sw - $tap_inset_um}]
+            rect $tap $x0 [expr {$y - $th}] $x1 [expr {$y + $th}]
+            rect ${tap}c [expr {$x0 + $cont_encl_um}] [expr {$y - $ci}] \
+                         [expr {$x1 - $cont_encl_um}] [expr {$y + $ci}]
+        }
+    }
+}
+
+# Block rail pins: the lowest VSS rail and the lowest VDD rail; the
+# block joins its other rails of each net inside
+proc tpl::block_rail_pins {} {
+    variable width; variable rail_w_um
+    set rw [expr {$rail_w_um / 2.0}]
+    set y  [row_h]
+    pin VDD metal1 0 [expr {$y - $rw}] $width [expr {$y + $rw}] inout power
+    pin VSS metal1 0 -$rw $width $rw inout ground
+}
+
+# ----------------------------------------------------------------------
+# Vias
+# ----------------------------------------------------------------------
+# Via1 or Via2 centred at a point, with landing pads of least area
+# (M2.d, M3.d 0.144 um2) on the metals above and below
+proc tpl::via {name x y {pad_dir v}} {
+    set lower [dict get {via1 m1 via2 m2} $name]
+    set upper [dict get {via1 m2 via2 m3} $name]
+    if {$pad_dir eq "v"} { set hx 0.15; set hy 0.25 } else { set hx 0.25; set hy 0.15 }
+    rect $lower [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    rect $upper [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    rect $name  [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Metal1 up to Metal3 at one point
+proc tpl::via_stack {x y {pad_dir v}} {
+    via via1 $x $y $pad_dir
+    via via2 $x $y $pad_dir
+}
+
 # Label a port on metal. dir: input output inout; use: signal power ground
 proc tpl::pin {name layer x0 y0 x1 y1 dir use} {
     box values [ongrid $x0]um [ongrid $y0]um [ongrid $x1]um [ongrid $y1]um

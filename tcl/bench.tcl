@@ -1,0 +1,328 @@
+# ----------------------------------------------------------------------
+# bench.tcl -- run ngspice benches and read their figures
+# ----------------------------------------------------------------------
+# Sourced by bin tools and tests. Errors are raised as one line
+# "bench: ..." with the error code BENCH.
+#
+#   bench::read_figures TEXT                   dict of figure lines
+#   bench::run_deck DECK_TEXT DIR EXPECTED     ngspice -b, dict of figures
+#   bench::substitute DECK_TEXT STANDIN_TEXT ?HEADER?
+#                                              deck with Xdut replaced
+#   bench::read_file PATH                      text of a deck or stand-in
+
+package provide bench 1.0
+
+namespace eval bench {
+    variable time_limit_s  600
+    variable deck_name     deck.sp
+    variable log_name      ngspice.log
+    variable kit           ihp-sg13g2
+    # run state and output, by run serial
+    variable state
+    variable text
+    variable serial        0
+}
+
+# ----------------------------------------------------------------------
+# Patterns
+# ----------------------------------------------------------------------
+# A figure line is "name = number" with one space each side of "=", as
+# the decks echo them. Keep it this strict: ngspice prints its own .meas
+# results as "name<padding>=  value", once per pair with other values,
+# and those must not be read as figures. ngspice's echo prints numbers
+# in plain or exponent form, never with a unit suffix.
+namespace eval bench {
+    variable figure_pattern {^([A-Za-z_][A-Za-z0-9_]*) = ([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*$}
+    variable error_pattern  {^\s*(bench error:.*?)\s*$}
+    # ngspice messages on rejected or dropped netlist lines
+    variable problem_patterns {
+        {^Error\M}
+        {^Fatal error}
+        {\mignored!?$}
+    }
+}
+
+# ----------------------------------------------------------------------
+# Errors and files
+# ----------------------------------------------------------------------
+proc bench::fail {msg} {
+    return -code error -errorcode BENCH "bench: $msg"
+}
+
+proc bench::read_file {path} {
+    if {![file isfile $path]} {
+        fail "no file $path"
+    }
+    if {[catch {open $path} fh]} {
+        fail "cannot read $path: $fh"
+    }
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+proc bench::write_file {path text} {
+    if {[catch {open $path w} fh]} {
+        fail "cannot write $path: $fh"
+    }
+    puts -nonewline $fh $text
+    close $fh
+}
+
+# ----------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------
+# A name printed twice with one value is kept once; with two values, or
+# a "bench error:" line anywhere, the text is rejected.
+proc bench::read_figures {text} {
+    variable figure_pattern; variable error_pattern
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp $error_pattern $line -> message]} {
+            fail "output holds \"$message\""
+        }
+        if {![regexp $figure_pattern $line -> name value]} {
+            continue
+        }
+        if {[dict exists $figures $name]} {
+            set first [dict get $figures $name]
+            if {$first != $value} {
+                fail "figure $name printed twice, as $first and $value"
+            }
+            continue
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# ----------------------------------------------------------------------
+# Deck with a stand-in
+# ----------------------------------------------------------------------
+# The Xdut line and its "+" continuation lines are replaced; HEADER goes
+# after the title line. SPICE names are not case-sensitive.
+proc bench::substitute {deck_text standin_text {header ""}} {
+    set lines [split $deck_text \n]
+    set starts {}
+    # line 0 is the title, never an element
+    for {set index 1} {$index < [llength $lines]} {incr index} {
+        if {[regexp -nocase {^\s*xdut(\s|$)} [lindex $lines $index]]} {
+            lappend starts $index
+        }
+    }
+    if {[llength $starts] == 0} {
+        fail "deck has no Xdut line"
+    }
+    if {[llength $starts] > 1} {
+        set numbers [lmap index $starts {expr {$index + 1}}]
+        fail "deck has [llength $starts] Xdut lines, lines [join $numbers {, }]"
+    }
+
+    # ngspice keeps the last .param of a name, silently: a header value
+    # for a name the deck sets again would be lost
+    set header_lines [split [string trimright $header \n] \n]
+    if {$header eq ""} { set header_lines {} }
+    set deck_params [param_lines $lines]
+    dict for {name index} [param_lines $header_lines] {
+        if {[dict exists $deck_params $name]} {
+            fail "header sets $name, which the deck sets again on line\
+                [expr {[dict get $deck_params $name] + 1}]; ngspice keeps\
+                the deck's value"
+        }
+    }
+
+    set first [lindex $starts 0]
+    set last  $first
+    while {$last + 1 < [llength $lines]
+           && [regexp {^\s*\+} [lindex $lines [expr {$last + 1}]]]} {
+        incr last
+    }
+    set standin [split [string trimright $standin_text \n] \n]
+    set lines [lreplace $lines $first $last {*}$standin]
+    set lines [linsert $lines 1 {*}$header_lines]
+    return [join $lines \n]
+}
+
+# Names set by .param lines: dict of lower-case name and line index
+proc bench::param_lines {lines} {
+    set names [dict create]
+    set index 0
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.param\s+(.*)$} $line -> body]} {
+            # comments and {expressions} hold no names being set
+            regsub {\s[$;].*$} $body "" body
+            regsub -all {\{[^\}]*\}} $body "" body
+            foreach {-> name} [regexp -all -inline \
+                    {([A-Za-z_][A-Za-z0-9_]*)\s*=} $body] {
+                set name [string tolower $name]
+                if {![dict exists $names $name]} {
+                    dict set names $name $index
+                }
+            }
+        }
+        incr index
+    }
+    return $names
+}
+
+# ----------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------
+# ngspice -b in DIR, with the kit named in PDK and one thread. Returns
+# the dict of figures; every name in EXPECTED must be there.
+proc bench::run_deck {deck_text dir expected} {
+    variable deck_name; variable log_name; variable kit
+    if {![on_path ngspice]} {
+        fail "ngspice not found on PATH"
+    }
+    # a left .spiceinit would load models and options into the run
+    if {[file exists $dir]} {
+        set held [lsearch -all -inline -not -regexp \
+            [glob -nocomplain -directory $dir -tails * .*] {^\.\.?$}]
+        if {[llength $held]} {
+            fail "run folder $dir is not empty"
+        }
+    } elseif {[catch {file mkdir $dir} err]} {
+        fail "cannot create $dir: $err"
+    }
+    write_file [file join $dir $deck_name] $deck_text
+
+    set env_changes [list PDK $kit OMP_NUM_THREADS 1]
+    lassign [run_ngspice $dir $env_changes] status out
+    write_file [file join $dir $log_name] $out
+
+    set where "ngspice in $dir"
+    set lines [split $out \n]
+    set message [lsearch -inline -regexp $lines {^\s*bench error:}]
+    if {$message ne ""} {
+        fail "$where printed \"[string trim $message]\" ($status)"
+    }
+    set problem [netlist_problem $lines]
+    if {$status ne "exit status 0"} {
+        if {$problem eq ""} {
+            set problem [string trim [lindex \
+                [lsearch -all -inline -not -regexp $lines {^\s*$}] end]]
+        }
+        if {$problem eq ""} { set problem "no output" }
+        fail "$where ended with $status: $problem"
+    }
+    # ngspice drops some malformed element lines with a warning and runs
+    # on: the figures would come from another circuit
+    if {$problem ne ""} {
+        fail "$where reported an error: $problem"
+    }
+
+    set figures [read_figures $out]
+    foreach name $expected {
+        if {[dict exists $figures $name]} { continue }
+        set pattern [format {^%s\s*=\s*(.*?)\s*$} $name]
+        if {[regexp -line $pattern $out -> value]} {
+            fail "$where printed $name as \"$value\", not a number"
+        }
+        fail "$where printed no figure $name"
+    }
+    return $figures
+}
+
+# PATH looked up on each call: auto_execok keeps its first answer
+proc bench::on_path {program} {
+    if {![info exists ::env(PATH)]} { return 0 }
+    foreach dir [split $::env(PATH) :] {
+        if {$dir eq ""} { set dir . }
+        set path [file join $dir $program]
+        if {[file isfile $path] && [file executable $path]} { return 1 }
+    }
+    return 0
+}
+
+# First output line that reports a rejected or dropped netlist line,
+# with the line it names; "" when there is none
+proc bench::netlist_problem {lines} {
+    variable problem_patterns
+    set count [llength $lines]
+    for {set index 0} {$index < $count} {incr index} {
+        set line [string trim [lindex $lines $index]]
+        foreach pattern $problem_patterns {
+            if {![regexp $pattern $line]} { continue }
+            # "Error on line N or its substitute:" names it on the next
+            set next [string trim [lindex $lines [expr {$index + 1}]]]
+            if {[string index $line end] eq ":" && $next ne ""} {
+                append line " " $next
+            }
+            return $line
+        }
+    }
+    return ""
+}
+
+# ----------------------------------------------------------------------
+# Child process
+# ----------------------------------------------------------------------
+# Returns {status output}; status is "exit status N", "killed by SIGNAL"
+# or "a kill at the time limit of N s".
+proc bench::run_ngspice {dir env_changes} {
+    variable deck_name; variable time_limit_s
+    variable state; variable text; variable serial
+    set saved {}
+    dict for {name value} $env_changes {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        } else {
+            dict set saved $name <unset>
+        }
+        set ::env($name) $value
+    }
+    set here [pwd]
+    cd $dir
+    set failed [catch {open |[list ngspice -b $deck_name 2>@1] r} chan]
+    cd $here
+    dict for {name value} $saved {
+        if {$value eq "<unset>"} {
+            unset -nocomplain ::env($name)
+        } else {
+            set ::env($name) $value
+        }
+    }
+    if {$failed} {
+        fail "ngspice did not start in $dir: $chan"
+    }
+
+    set id [incr serial]
+    set state($id) running
+    set text($id)  ""
+    fconfigure $chan -blocking 0 -translation auto
+    fileevent $chan readable [list ::bench::collect $chan $id]
+    set timer [after [expr {round($time_limit_s * 1000)}] \
+        [list set ::bench::state($id) timeout]]
+    vwait ::bench::state($id)
+    after cancel $timer
+    fileevent $chan readable {}
+    set out $text($id)
+
+    set status "exit status 0"
+    if {$state($id) eq "timeout"} {
+        # kill first: close waits for the child to end
+        catch {exec kill -KILL {*}[pid $chan]}
+        set status "a kill at the time limit of $time_limit_s s"
+    }
+    fconfigure $chan -blocking 1
+    if {[catch {close $chan} err opts] && $state($id) ne "timeout"} {
+        set code [dict get $opts -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS { set status "exit status [lindex $code 2]" }
+            CHILDKILLED { set status "killed by [lindex $code 2]" }
+            default     { set status "error on close: $err" }
+        }
+    }
+    unset state($id) text($id)
+    return [list $status $out]
+}
+
+# output into text(ID); at end of file the run is done
+proc bench::collect {chan id} {
+    variable state; variable text
+    append text($id) [read $chan]
+    if {[eof $chan]} {
+        set state($id) done
+    }
+}

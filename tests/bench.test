@@ -1,0 +1,347 @@
+# ----------------------------------------------------------------------
+# bench.test -- figures read and picked by the bench decks
+# ----------------------------------------------------------------------
+# Run: tclsh tests/all.tcl   (or tclsh tests/bench.test alone)
+#
+# Sections 1 and 2 test tcl/bench.tcl on small strings. Sections 3 and
+# 4 run ngspice: small decks of their own, then bench/dycml_xor2.sp
+# with its Xdut line replaced by a stand-in from tests/cases/dycml_xor2/,
+# in which PWL sources drive Y and Y_b; no kit model is loaded. Each run
+# has a folder of its own in a scratch folder under /tmp, removed at the
+# end of the file. Hand values are worked out in each case file.
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval bx {
+    variable root     [file dirname [file dirname [file normalize [info script]]]]
+    variable deck     [file join $root bench dycml_xor2.sp]
+    variable cases    [file join $root tests cases dycml_xor2]
+    variable scratch  ""
+    variable serial   0
+    # per-pair figures, then the worst
+    variable figures_xor2 {
+        swing_pct_00  droop_pct_00  delay_ps_00
+        swing_pct_01  droop_pct_01  delay_ps_01
+        swing_pct_10  droop_pct_10  delay_ps_10
+        swing_pct_11  droop_pct_11  delay_ps_11
+        swing_pct_min swing_pct_max droop_pct_max delay_ps_max
+        energy_fj     energy_clk_fj
+    }
+    variable picks    {swing_pct_min swing_pct_max droop_pct_max delay_ps_max}
+    # tolerance by unit: a factor of 2 or a 25 ps edge shift is far out
+    variable tolerance {
+        pct  0.02
+        ps   0.5
+        fj   0.1
+    }
+}
+source [file join $bx::root tcl bench.tcl]
+
+# ----------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------
+# fresh folder name under the suite's scratch folder, not yet made
+proc bx::temp {} {
+    variable scratch; variable serial
+    if {$scratch eq ""} {
+        close [file tempfile path /tmp/bench-test-]
+        file delete $path
+        file mkdir $path
+        set scratch $path
+    }
+    return [file join $scratch [incr serial]]
+}
+
+# figures of bench/dycml_xor2.sp with a stand-in case file
+proc bx::run_case {name} {
+    variable deck; variable cases; variable figures_xor2
+    set standin [bench::read_file [file join $cases $name]]
+    set text [bench::substitute [bench::read_file $deck] $standin]
+    return [bench::run_deck $text [temp] $figures_xor2]
+}
+
+# named figures only
+proc bx::pick {figures names} {
+    return [dict filter $figures script {name value} {
+        expr {$name in $names}
+    }]
+}
+
+# error message of a script with scratch paths as <dir>, or "no error"
+proc bx::error_of {script} {
+    variable scratch
+    if {![catch {uplevel 1 $script} msg]} {
+        return "no error"
+    }
+    if {$scratch ne ""} {
+        regsub -all "[string map {. \\.} $scratch]/\[0-9\]+" $msg <dir> msg
+    }
+    return $msg
+}
+
+# Match mode "figures": the same names, each value within the tolerance
+# of the unit in its name; names without a known unit compare exactly.
+proc bx::match_figures {expected actual} {
+    variable tolerance
+    if {[catch {dict size $actual} size] || $size != [dict size $expected]} {
+        return 0
+    }
+    dict for {name want} $expected {
+        if {![dict exists $actual $name]} { return 0 }
+        set got [dict get $actual $name]
+        set limit 0
+        dict for {unit value} $tolerance {
+            if {$unit in [split $name _]} { set limit $value }
+        }
+        if {![string is double -strict $got] || abs($got - $want) > $limit} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch figures bx::match_figures
+
+# small ngspice deck: a resistor, and a .control section that solves
+# its operating point, then runs the lines given
+proc bx::small_deck {lines} {
+    set head "* small deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop"
+    return "$head\n[join $lines \n]\n.endc\n.end\n"
+}
+
+# ----------------------------------------------------------------------
+# 1. bench::read_figures
+# ----------------------------------------------------------------------
+test bench-1.1 {figure lines in ngspice output, .meas lines left out} -body {
+    bench::read_figures [join {
+        {Circuit: * dycml_xor2 -- bench}
+        {vy                  =  2.310000e+00}
+        {eq_vdd              =  0.00000e+00 from=  3.75000e-09 to=  6.25000e-09}
+        {delay_ps_max = 1.23e-10}
+        {droop_pct_max = -4.5}
+        {swing_pct_min = 12}
+        {energy_fj = .5}
+        {energy_clk_fj = 3E+02}
+        {swing_pct_max = 30 fJ}
+        {2x = 3}
+        {ngspice-45 done}
+    } \n]
+} -result {delay_ps_max 1.23e-10 droop_pct_max -4.5 swing_pct_min 12 energy_fj .5 energy_clk_fj 3E+02}
+
+test bench-1.2 {a name printed twice with one value} -body {
+    bench::read_figures "delay_ps_max = 175\ndelay_ps_max = 1.75e2\n"
+} -result {delay_ps_max 175}
+
+test bench-1.3 {a name printed twice with two values} -body {
+    bx::error_of {bench::read_figures "swing_pct_min = 20\nswing_pct_min = 21\n"}
+} -result {bench: figure swing_pct_min printed twice, as 20 and 21}
+
+test bench-1.4 {bench error line} -body {
+    bx::error_of {
+        bench::read_figures "swing_pct_00 = 30\nbench error: a measurement of pair 2 (0 to 3: 00 01 10 11) failed\n"
+    }
+} -result {bench: output holds "bench error: a measurement of pair 2 (0 to 3: 00 01 10 11) failed"}
+
+test bench-1.5 {non-number and missing name left out} -body {
+    bench::read_figures "delay_ps_max = nan\ndroop_pct_max = \nswing_pct_min = 20\n"
+} -result {swing_pct_min 20}
+
+# ----------------------------------------------------------------------
+# 2. bench::substitute
+# ----------------------------------------------------------------------
+test bench-2.1 {one-line Xdut, header after the title} -body {
+    bench::substitute "* title\nV1 A 0 1\nXdut A Y cell\nC1 Y 0 1f\n.end\n" \
+        "Vy Y 0 1\nVy_b Y_b 0 1\n" ".param cl=20f"
+} -result "* title\n.param cl=20f\nV1 A 0 1\nVy Y 0 1\nVy_b Y_b 0 1\nC1 Y 0 1f\n.end\n"
+
+test bench-2.2 {Xdut with continuation lines, no header} -body {
+    bench::substitute "* title\nxDUT A B\n+ Y Y_b\n+ cell\n+\nC1 Y 0 1f\n+ \n.end" \
+        "Vy Y 0 1"
+} -result "* title\nVy Y 0 1\nC1 Y 0 1f\n+ \n.end"
+
+test bench-2.3 {deck with no Xdut line} -body {
+    bx::error_of {
+        bench::substitute "* Xdut in the title\n* Xdut A Y cell\nXdut2 A Y cell\n.end\n" "Vy Y 0 1"
+    }
+} -result {bench: deck has no Xdut line}
+
+test bench-2.4 {deck with two Xdut lines} -body {
+    bx::error_of {
+        bench::substitute "* title\nXdut A Y cell\nxdut B Y_b cell\n.end\n" "Vy Y 0 1"
+    }
+} -result {bench: deck has 2 Xdut lines, lines 2, 3}
+
+test bench-2.5 {header sets a .param the deck sets again} -body {
+    bx::error_of {
+        bench::substitute "* title\n.param vdd    = 3.3   \$ supply\nXdut A Y cell\n.end\n" \
+            "Vy Y 0 1" ".param VDD=2.5"
+    }
+} -result {bench: header sets vdd, which the deck sets again on line 2; ngspice keeps the deck's value}
+
+test bench-2.6 {the dycml_xor2 deck with the nominal stand-in} -body {
+    set deck    [bench::read_file $bx::deck]
+    set standin [bench::read_file [file join $bx::cases nominal.sp]]
+    set lines   [split [bench::substitute $deck $standin] \n]
+    list [llength [lsearch -all -regexp $lines {^Xdut\s}]] \
+         [llength [lsearch -all -regexp $lines {^Vy\s}]] \
+         [llength [lsearch -all -regexp $lines {^Cy\s}]] \
+         [expr {[llength $lines] - [llength [split $deck \n]]
+                - [llength [split [string trimright $standin \n] \n]] + 1}]
+} -result {0 1 1 0}
+
+# ----------------------------------------------------------------------
+# 3. bench::run_deck on small decks
+# ----------------------------------------------------------------------
+test bench-3.1 {ngspice not on PATH} -setup {
+    set saved_path $::env(PATH)
+    set ::env(PATH) [bx::temp]
+    file mkdir $::env(PATH)
+} -body {
+    bx::error_of {bench::run_deck [bx::small_deck {}] [bx::temp] {}}
+} -cleanup {
+    set ::env(PATH) $saved_path
+} -result {bench: ngspice not found on PATH}
+
+test bench-3.2 {figures printed, each in the dict} -body {
+    bench::run_deck [bx::small_deck {
+        {echo "delay_ps_max = 175"}
+        {echo "energy_fj = 1.5e-3"}
+    }] [bx::temp] {delay_ps_max energy_fj}
+} -result {delay_ps_max 175 energy_fj 1.5e-3}
+
+test bench-3.3 {expected figure missing} -body {
+    bx::error_of {
+        bench::run_deck [bx::small_deck {
+            {echo "delay_ps_max = 175"}
+        }] [bx::temp] {delay_ps_max energy_fj}
+    }
+} -result {bench: ngspice in <dir> printed no figure energy_fj}
+
+test bench-3.4 {expected figure not a number} -body {
+    bx::error_of {
+        bench::run_deck [bx::small_deck {
+            {echo "delay_ps_max = nan"}
+        }] [bx::temp] {delay_ps_max}
+    }
+} -result {bench: ngspice in <dir> printed delay_ps_max as "nan", not a number}
+
+test bench-3.5 {bench error line, exit status 1} -body {
+    bx::error_of {
+        bench::run_deck [bx::small_deck {
+            {echo "delay_ps_max = 175"}
+            {echo "bench error: no supply voltage"}
+            {quit 1}
+        }] [bx::temp] {delay_ps_max}
+    }
+} -result {bench: ngspice in <dir> printed "bench error: no supply voltage" (exit status 1)}
+
+test bench-3.6 {run folder not empty} -body {
+    set dir [bx::temp]
+    file mkdir $dir
+    close [open [file join $dir .spiceinit] w]
+    bx::error_of {bench::run_deck [bx::small_deck {}] $dir {}}
+} -result {bench: run folder <dir> is not empty}
+
+# a bounded loop of about 400 s, stopped at the limit
+test bench-3.7 {time limit} -setup {
+    set saved_limit $bench::time_limit_s
+    set bench::time_limit_s 1
+} -body {
+    bx::error_of {
+        bench::run_deck [bx::small_deck {
+            {let count = 0}
+            {while count < 10000000}
+            {let count = count + 1}
+            end
+            {echo "count = $&count"}
+        }] [bx::temp] {count}
+    }
+} -cleanup {
+    set bench::time_limit_s $saved_limit
+} -match glob -result {bench: ngspice in <dir> ended with a kill at the time limit of 1 s: *}
+
+# ----------------------------------------------------------------------
+# 4. bench/dycml_xor2.sp with stand-ins
+# ----------------------------------------------------------------------
+test bench-4.1 {nominal: every figure} -body {
+    bx::run_case nominal.sp
+} -match figures -result {
+    swing_pct_00  30   droop_pct_00  2   delay_ps_00  175
+    swing_pct_01  25   droop_pct_01  3   delay_ps_01  225
+    swing_pct_10  35   droop_pct_10  1   delay_ps_10  125
+    swing_pct_11  20   droop_pct_11  4   delay_ps_11  275
+    swing_pct_min 20   swing_pct_max 35  droop_pct_max 4  delay_ps_max 275
+    energy_fj     0    energy_clk_fj 0
+}
+
+test bench-4.2 {swapped sense: the wrong output low gives a small swing} -body {
+    bx::run_case swapped.sp
+} -match figures -result {
+    swing_pct_00  2    droop_pct_00  30  delay_ps_00  175
+    swing_pct_01  3    droop_pct_01  25  delay_ps_01  225
+    swing_pct_10  1    droop_pct_10  35  delay_ps_10  125
+    swing_pct_11  4    droop_pct_11  20  delay_ps_11  275
+    swing_pct_min 1    swing_pct_max 4   droop_pct_max 35 delay_ps_max 275
+    energy_fj     0    energy_clk_fj 0
+}
+
+test bench-4.3 {swing of 14.9 % in pair 10: least swing under 15} -body {
+    set figures [bx::run_case swing_14p9.sp]
+    set result [bx::pick $figures {swing_pct_10 swing_pct_min swing_pct_max}]
+    dict set result under_15 [expr {[dict get $figures swing_pct_min] < 15}]
+    return $result
+} -match figures -result {
+    swing_pct_10 14.9  swing_pct_min 14.9  swing_pct_max 30  under_15 1
+}
+
+test bench-4.4 {worst picks: least swing first, the others last} -body {
+    bx::pick [bx::run_case ascending.sp] $bx::picks
+} -match figures -result {
+    swing_pct_min 18   swing_pct_max 30   droop_pct_max 4   delay_ps_max 275
+}
+
+test bench-4.5 {worst picks: least swing last, the others first} -body {
+    bx::pick [bx::run_case descending.sp] $bx::picks
+} -match figures -result {
+    swing_pct_min 18   swing_pct_max 30   droop_pct_max 4   delay_ps_max 275
+}
+
+test bench-4.6 {energy: mean over the pairs, clock share apart} -body {
+    bx::pick [bx::run_case energy.sp] {energy_fj energy_clk_fj}
+} -match figures -result {
+    energy_fj     2887.376
+    energy_clk_fj 825.0
+}
+
+# hand value 1089 fJ; within 0.2 %, as ngspice integrates the 50 ps
+# edge in 1 ps steps (it printed 1088.46)
+test bench-4.6b {energy: a 100 fF clock load counts its charge once} -body {
+    set figures [bx::run_case clock_load.sp]
+    lmap name {energy_fj energy_clk_fj} {
+        expr {abs([dict get $figures $name] / 1089.0 - 1.0) < 0.002}
+    }
+} -result {1 1}
+
+test bench-4.7 {outputs stuck at VDD in pair 10: measurement fails} -body {
+    bx::error_of {bx::run_case stuck.sp}
+} -result {bench: ngspice in <dir> printed "bench error: a measurement of pair 2 (0 to 3: 00 01 10 11) failed" (exit status 1)}
+
+test bench-4.8 {garbled stand-in, line dropped by ngspice} -body {
+    bx::error_of {bx::run_case garbled_dropped.sp}
+} -result {bench: ngspice in <dir> reported an error: Warning: 'rleak y 0' is not a valid resistor instance line, ignored!}
+
+test bench-4.9 {garbled stand-in, run stopped by ngspice} -body {
+    bx::error_of {bx::run_case garbled_stopped.sp}
+} -match glob -result {bench: ngspice in <dir> ended with exit status 1: Error on line * cleak y 0 ten_ff}
+
+test bench-4.10 {missing stand-in file} -body {
+    string map [list $bx::cases <cases>] [bx::error_of {bx::run_case no_such_standin.sp}]
+} -result {bench: no file <cases>/no_such_standin.sp}
+
+# ----------------------------------------------------------------------
+# Cleanup
+# ----------------------------------------------------------------------
+if {$bx::scratch ne ""} {
+    file delete -force $bx::scratch
+}
+cleanupTests
