@@ -18,7 +18,7 @@ define stage
 	echo "stage $(1): $$(( $$(date +%s) - t0 )) s of $(3) s budget"; exit $$rc
 endef
 
-.PHONY: all netlist layout lef doc xor signoff test test-tcl test-py site-probe clean
+.PHONY: all netlist layout lef doc xor signoff test test-tcl test-py site-probe c1-charge clean
 
 # ----------------------------------------------------------------------
 # Views
@@ -88,6 +88,24 @@ site-probe:
 	    ../../tests/cases/site_probe.tcl > magic.log 2>&1
 	@! grep FULLDIFF-ERROR build/site_probe/magic.log
 	-signoff run tests/cases/site_probe.toml --only drc -v
+
+# C1 of dycml_xor2_hv: Q(VC1) for both orientations at both corners, with
+# the kit's models; the parameters go last, where ngspice takes them
+C1_CORNERS := typ:mos_tt:25:3.3 slow:mos_ss:125:3.0
+c1-charge:
+	@for c in $(C1_CORNERS); do \
+	    IFS=: read -r name mos temp vdd <<< "$$c"; \
+	    dir=build/c1_charge/$$name; rm -rf $$dir; mkdir -p $$dir; \
+	    cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$dir/; \
+	    { head -n 1 bench/c1_charge.sp; \
+	      echo ".lib cornerMOShv.lib $$mos"; echo ".temp $$temp"; \
+	      sed -e '1d' -e '/^\.end$$/d' bench/c1_charge.sp; \
+	      echo ".param vdd = $$vdd"; echo ".end"; } > $$dir/run.sp; \
+	    (cd $$dir && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1) || { echo "c1-charge: ngspice failed in $$dir"; exit 1; }; \
+	    if grep -q "failed" $$dir/run.log; then echo "c1-charge: a measurement failed in $$dir"; exit 1; fi; \
+	    echo "== $$name ($$mos, $$temp C, $$vdd V)"; \
+	    grep -E '^(q|c)_(gate|chan|ref)_' $$dir/run.log | awk '{print $$1, $$3}'; \
+	done
 
 clean:
 	rm -rf build

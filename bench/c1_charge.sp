@@ -1,6 +1,6 @@
 * c1_charge -- charge of the MOS capacitor C1 against its voltage
 * ----------------------------------------------------------------------
-* C1 of dycml_xor2_hv is an sg13_hv_nmos of one finger on the virtual
+* C1 of dycml_xor2_hv is an sg13_hv_nmos of two fingers on the virtual
 * ground vgnd. Each orientation of it is ramped from 0 V to 3.0 V, slowly
 * enough to be quasi-static, beside an ideal reference capacitor ramped
 * the same way. Orientations:
@@ -19,7 +19,7 @@
 * Parameters
 * ----------------------------------------------------------------------
 .param vdd     = 3.3
-.param w_c1    = 4.5u
+.param w_c1    = 3.5u
 .param l_c1    = 2u
 .param c_ref   = 10f           $ reference capacitor
 .param v_ramp  = 3.0           $ ramp end voltage
@@ -48,8 +48,8 @@ Vref   vg_ref   0 PWL(0 0 {t_ramp} {v_ramp})
 * Tie the chan gate to {vdd}, not to a fixed 3.3 V: its channel pinches
 * off near VDD - VTN, so its charge follows the corner's supply.
 * pin order d g s b
-XC1g   VSS      vg_gate  VSS      VSS  sg13_hv_nmos w={w_c1} l={l_c1} ng=1 m=1
-XC1c   vg_chan  VDD      vg_chan  VSS  sg13_hv_nmos w={w_c1} l={l_c1} ng=1 m=1
+XC1g   VSS      vg_gate  VSS      VSS  sg13_hv_nmos w={w_c1} l={l_c1} ng=2 m=1
+XC1c   vg_chan  VDD      vg_chan  VSS  sg13_hv_nmos w={w_c1} l={l_c1} ng=2 m=1
 Cref   vg_ref   VSS      {c_ref}
 
 * Ramp over 30 ns: a 60 ns ramp moves every figure by under 0.01 %.

@@ -51,7 +51,9 @@ Cy_b   Y_b 0 {cl}
 Iy     Y   0 {iload}
 Iy_b   Y_b 0 {iload}
 
-.tran 1p 13.8n
+* Steps of up to 5 ps: swing and delay within 0.1 % of 1 ps steps, the
+* clock's energy within 1 %, at 2 s a run on one thread (10 s at 1 ps)
+.tran 5p 13.8n
 
 * ----------------------------------------------------------------------
 * Measurements
@@ -60,6 +62,7 @@ Iy_b   Y_b 0 {iload}
 * its energy is taken from the start of its evaluation to the start of
 * the next, which holds the precharge that restores it.
 .control
+set num_threads = 1
 run
 let ok        = 1
 let vdd_v     = -1
