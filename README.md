@@ -15,7 +15,9 @@ This table lists what is built so far.
 |---|---|
 | Row template (`layout/template.tcl`, `doc/template.md`) | drawn: site 1.44 um (3 Metal2 tracks), row 5.04 um (12 Metal1 tracks), DigiBnd over every cell |
 | `inv_hv` | schematic, symbol, layout, LEF, Verilog; drc, lvs, pex, lef, original, abutment and logic pass in signoff |
-| Every other cell, the benches, Liberty, the routed block | not built yet; each stands in `signoff/pending` |
+| `dycml_xor2_hv` | schematic, symbol, layout (block of two rows), LEF, Verilog, bench `bench/dycml_xor2.sp`; drc, lvs, pex, lef, original and logic pass, and its swing, droop and delay rows hold at both corners; datasheet `doc/dycml_xor2_hv.md` |
+| Faults | A and A_b swapped, and C1's only contact removed, in `dycml_xor2_hv`: both caught by signoff's lvs |
+| Every other cell, their benches, Liberty, the routed block | not built yet; each stands in `signoff/pending` |
 
 ## 2. Commands
 
@@ -40,7 +42,13 @@ own under `build/run/`, sets `PDK=ihp-sg13g2` for the kit's files and creates
 Other targets: `make lef` copies fresh LEF views into `lef/` (committed),
 `make xor` lays out every cell twice and XORs the GDS files layer by layer,
 `make site-probe` redraws the probe cells that set the site width
-(`doc/template.md`, section 3).
+(`doc/template.md`, section 3), `make c1-charge` prints the charge of the
+MOS capacitor C1 against its voltage at both corners (`bench/c1_charge.sp`).
+
+The benches under `bench/` are plain ngspice decks that signoff runs on the
+extracted cells for the rows of the specification; to print one while
+designing, `signoff sim signoff/fulldiff.toml dycml_xor2 --corner
+typ_3p3V_25C`. Their figures are defined once in `doc/measurements.md`.
 
 ## 3. Tools
 
@@ -57,7 +65,9 @@ No release is cut while that list holds a row.
 
 ## 4. Tests
 
-`make test` runs the tcltest suites in `tests/` (`tclsh tests/all.tcl`),
+`make test` runs the tcltest suites in `tests/` (`tclsh tests/all.tcl`:
+`tests/fulldiff.test` for the command, `tests/bench.test` for the benches'
+measuring code with its stand-ins in `tests/cases/`),
 pytest (`tests/test_gds_xor.py`), the XOR check on two fresh layouts of every
 cell, prints `signoff/pending`, and ends with `signoff run
 signoff/fulldiff.toml`, whose verdict is the last line. `.ci/run` calls it

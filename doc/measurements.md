@@ -97,16 +97,19 @@ minus the same difference at the input, over one 400 MHz period, in ps.
 
 ## 3. Benches
 
-The table lists the benches that exist now. Only `bench/dycml_xor2.sp`
-does; the benches of the other cells come with their cells, and their rows
-stand in `signoff/pending` until then.
+The table lists the benches that exist now: `bench/dycml_xor2.sp`, which
+signoff runs for the rows of `dycml_xor2_hv`, and `bench/c1_charge.sp`,
+which instantiates no cell and is run by `make c1-charge`. The benches of
+the other cells come with their cells, and their rows stand in
+`signoff/pending` until then.
 
 | Bench file | Cell | Figures it prints |
 |---|---|---|
 | `bench/dycml_xor2.sp` | `dycml_xor2_hv` | `swing_pct_00` `_01` `_10` `_11`, `droop_pct_00` ... `_11`, `delay_ps_00` ... `_11`, `swing_pct_min`, `swing_pct_max`, `droop_pct_max`, `delay_ps_max`, `energy_fj`, `energy_clk_fj` |
+| `bench/c1_charge.sp` | C1 of `dycml_xor2_hv` alone, both orientations | `q_gate_fc_1p6` ... `_2p4`, `c_gate_ff_*`, `q_chan_fc_*`, `c_chan_ff_*`, and the 10 fF reference `q_ref_fc_*`, `c_ref_ff_*` |
 
-Every bench takes the common parameters of the table below, each as a
-`.param` line of its Parameters section.
+Every bench of a cell takes the common parameters of the table below,
+each as a `.param` line of its Parameters section.
 
 | Parameter | Meaning | Default |
 |---|---|---|
@@ -115,22 +118,85 @@ Every bench takes the common parameters of the table below, each as a
 | `in_lo` | input low, share of VDD | 0.85 |
 | `iload` | DC current drawn from each output to VSS, negative when pushed in | 0 |
 
-A run at another value changes the bench's own `.param` line. ngspice keeps
-the last `.param` of a name without a warning, so a line added ahead of the
-bench's own is lost; `bench::substitute` refuses a header that sets a name
-the deck sets.
+ngspice keeps the last `.param` of a name without a warning. signoff
+writes its values after the deck as well as before it, so they hold; a
+line added only ahead of the bench's own is lost, and `bench::substitute`
+refuses a header that sets a name the deck sets.
 
-`bench/dycml_xor2.sp` takes the energy of section 2.5 as the integral of
--v * i of its VDD and CLK sources. For VDD, a constant source, that is VDD
-times the charge drawn. For CLK it is not: the energy that an ideal clock
-source puts into a capacitive clock pin on the rising edge comes back to it
-on the falling edge, so the deck prints about 2 fJ for a 100 fF clock load
-where section 2.5 gives 1089 fJ (`tests/cases/dycml_xor2/clock_load.sp`).
+`bench/dycml_xor2.sp` takes the energy of section 2.5 from its VDD and
+CLK sources. For VDD, a constant source, it integrates -v * i, which is
+VDD times the charge drawn. For CLK it counts only the charge that the
+clock source delivers, times VDD: an integral of -v * i would hand back on
+the falling edge the energy that the rising edge put into a capacitive
+clock pin, and print about 2 fJ for a 100 fF clock load where section 2.5
+gives 1089 fJ (`tests/cases/dycml_xor2/clock_load.sp`, test 4.6b).
+
+The deck is a `.control` section rather than `.meas` lines alone: the
+delay's end point is half of a value measured in the same run, which a
+`.meas` line cannot take as its `val`. It sets `num_threads = 1` and
+steps of up to 5 ps; against 1 ps steps that moved swing and delay by
+under 0.1 % and the clock's energy by 1 %, at 3.0 s a run on one thread
+instead of 10 s (one-off timing on the typical corner, 10 fF).
 
 ## 4. Checks against a second source
 
-The DyCML energy and delay checks against a second source are written here
-with their numbers once `dycml_xor2_hv` is extracted.
+Each figure of `bench/dycml_xor2.sp` was compared once, on the extracted
+`dycml_xor2_hv` at the typical corner with 10 fF loads and full inputs,
+with a second source. The run is signoff's own deck of that point
+(`signoff sim signoff/fulldiff.toml dycml_xor2 --corner typ_3p3V_25C`,
+folder `typ_3p3V_25C_cl_10f`), run again with `wrdata` of v(CLK), v(Y)
+and v(Y_b) and a print of v(xdut.vgnd) at the end of each evaluation;
+these one-off runs are not kept as tests. The layout and deck are those
+of commit 6b5667e for section 4.1 (1 ps steps) and of commit ab7bc7b for
+the deck's figures of section 4.2 (5 ps steps).
+
+### 4.1 Delay and swing from the waveform
+
+An awk script read the written waveform, found CLK crossing 1.65 V after
+each evaluation start, |Y - Y_b| at 10 ps before CLK falls, and the time
+at which |Y - Y_b| first reaches half of it, by linear interpolation
+between points; it shares no code with the deck. The table compares it
+with the deck (run with 1 ps steps).
+
+| Pair | CLK at 50 % (ns) | abs(Y - Y_b) at end (V) | Delay, waveform (ps) | Delay, deck (ps) |
+|---|---|---|---|---|
+| 00 | 3.7750 | 1.2934 | 168.56 | 168.563 |
+| 01 | 6.2750 | 1.3193 | 163.17 | 163.168 |
+| 10 | 8.7750 | 1.3142 | 162.01 | 162.015 |
+| 11 | 11.2750 | 1.3034 | 165.58 | 165.580 |
+
+The deck's swing and droop of pair 00 (39.32 % and 0.13 % of 3.3 V) give
+a low output of 2.002 V and a high one of 3.296 V, a difference of
+1.293 V, as the waveform's 1.2934 V. A swapped edge (CLK falling) or the
+full instead of the half value would move the delay by hundreds of ps.
+
+### 4.2 Energy
+
+The thesis's energy per evaluation, VDD x Vswing x CL (*Dynamic
+Current-Mode Digital Circuits*, equation 3.30), counts only the charge of
+the output. In this cell every charge that leaves an output or an inner
+node at evaluation ends on the virtual ground, which the discharge device
+empties during precharge, and all of it was drawn from VDD. The hand
+values below use the extraction's wiring capacitance and the charge of C1
+from `bench/c1_charge.sp` (`make c1-charge`).
+
+| Term | Hand value | Deck |
+|---|---|---|
+| Output only: 3.3 V x 1.298 V (39.33 %) x 10 fF, part of the next line | 42.8 fJ | |
+| C1 and vgnd: 3.3 V x (Q_C1(1.99 V) = 50.0 fC + 4.0 fF x 1.99 V) | 191 fJ | |
+| clk_b node: (0.6 um2 of gate x 4.6 fF/um2 + 1.0 fF of wiring + 1.2 fF of drains) x 3.3 V x 3.3 V | 53 fJ | |
+| VDD share (C1 and vgnd, clk_b) | 244 fJ | 300.8 fJ |
+| Clock: (8.0 um2 of gate x 4.6 fF/um2 + 5.9 fF of wiring) x 3.3 V x 3.3 V | 454 fJ | 330.7 fJ |
+| Total | 698 fJ | 631.5 fJ |
+
+The total agrees within 11 %, the VDD share within 19 % and the clock's
+within 27 %; a factor of 2 in either share would be far outside. The hand
+clock value is an upper bound: it takes the whole gate area at the full
+oxide capacitance (4.6 fF/um2, the slope of Q_C1 between 2.2 V and 2.4 V),
+which the precharge pMOS reach only in inversion. The output-only term of
+the thesis is 14 % of the VDD share here, because C1 (25 fF) is larger
+than the load and the virtual ground ends near 2 V (the fulldiff
+architecture, section 7; design review finding R2).
 
 ## 5. Tests of the measuring code
 
@@ -157,7 +223,7 @@ The table lists the stand-ins and what their tests compare.
 | `stuck.sp` | both outputs at VDD in pair 10 | the bench error of pair 10 ends the run |
 | `garbled_dropped.sp` | a resistor line without a value | ngspice's warning fails the run |
 | `garbled_stopped.sp` | a capacitor value written as a word | exit status 1 fails the run |
-| `clock_load.sp` | 100 fF on CLK | no test yet (section 3) |
+| `clock_load.sp` | 100 fF on CLK | `energy_clk_fj` within 0.5 % of 1089 fJ (test 4.6b) |
 
 A stand-in file that does not exist fails its test too. The tolerances are
 0.02 % of VDD, 0.5 ps and 0.1 fJ: a factor of 2, a swapped sense or a

@@ -129,6 +129,17 @@ Blocks (LEF CLASS BLOCK) are a whole number of rows high and sites wide,
 with their rails at the row rails' heights; a block of n rows has VSS at
 y = 0 and rails every 5.04.
 
+The template's procedures for blocks are listed below; `dycml_xor2_hv`
+(two rows) is drawn with them.
+
+| Procedure | Draws |
+|---|---|
+| `tpl::begin NAME SITES 0 ROWS` | a block of ROWS row heights |
+| `tpl::block_rails` | a Metal1 rail on every row boundary, VSS on even ones and VDD on odd ones, each with one tap segment per site as in the row cells, and an NWell strip 0.77 each side of every VDD rail |
+| `tpl::block_rail_pins` | the VDD pin on the first VDD rail and the VSS pin on the lowest rail; the block joins its other rails inside |
+| `tpl::via via1\|via2 X Y ?h?` | a via with landing pads of 0.3 by 0.5 on both metals, upright or across (h), which meet the least area of Metal2 and Metal3 (M2.d, M3.d) |
+| `tpl::via_stack X Y` | Via1 and Via2 at one point, Metal1 to Metal3 |
+
 ## 3. Site width
 
 The site width is the width of the narrowest DRC-clean cell that holds
