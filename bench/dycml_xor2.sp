@@ -52,7 +52,7 @@ Iy     Y   0 {iload}
 Iy_b   Y_b 0 {iload}
 
 * Steps of up to 5 ps: swing and delay within 0.1 % of 1 ps steps, the
-* clock's energy within 1 %, at 2 s a run on one thread (10 s at 1 ps)
+* clock's energy within 1 %, at 3 s a run on one thread (10 s at 1 ps)
 .tran 5p 13.8n
 
 * ----------------------------------------------------------------------
@@ -92,21 +92,30 @@ while k < 4
   let t_clk   = 2.5e-9 * (k + 1) + 1.25e-9
   let t_end   = t_clk + 1.25e-9 - 10e-12
   let t_next  = t_clk + 2.5e-9
-  let t_half  = -1
-  let t_cross = -1
-  let vy      = -1
-  let vy_b    = -1
-  let d_end   = -1
-  let eq_vdd  = -1e9
-  let eq_clk  = -1e9
-  meas tran vy     find v(Y)   at=$&t_end
-  meas tran vy_b   find v(Y_b) at=$&t_end
-  meas tran d_end  find dabs   at=$&t_end
-  meas tran t_half when v(CLK)=$&vdd_v/2 rise=1 td=$&t_clk
+  * ngspice prints each measure; a name of its own per pair (suffix k)
+  * keeps every printed name to one value
+  let y_v_$&k            = -1
+  let y_b_v_$&k          = -1
+  let diff_v_$&k         = -1
+  let t_clk50_s_$&k      = -1
+  let t_cross_s_$&k      = -1
+  let energy_vdd_j_$&k   = -1e9
+  let energy_clk_j_$&k   = -1e9
+  meas tran y_v_$&k          find v(Y)   at=$&t_end
+  meas tran y_b_v_$&k        find v(Y_b) at=$&t_end
+  meas tran diff_v_$&k       find dabs   at=$&t_end
+  meas tran t_clk50_s_$&k    when v(CLK)=$&vdd_v/2 rise=1 td=$&t_clk
+  let vy      = y_v_$&k
+  let vy_b    = y_b_v_$&k
+  let d_end   = diff_v_$&k
+  let t_half  = t_clk50_s_$&k
   let half    = d_end / 2
-  meas tran t_cross when dabs=$&half rise=1 td=$&t_half
-  meas tran eq_vdd integ p_vdd from=$&t_clk to=$&t_next
-  meas tran eq_clk integ p_clk from=$&t_clk to=$&t_next
+  meas tran t_cross_s_$&k    when dabs=$&half rise=1 td=$&t_half
+  meas tran energy_vdd_j_$&k integ p_vdd from=$&t_clk to=$&t_next
+  meas tran energy_clk_j_$&k integ p_clk from=$&t_clk to=$&t_next
+  let t_cross = t_cross_s_$&k
+  let eq_vdd  = energy_vdd_j_$&k
+  let eq_clk  = energy_clk_j_$&k
   if vy < 0 | vy_b < 0 | d_end < 0 | t_half < 0 | t_cross < 0 | eq_vdd < -1e8 | eq_clk < -1e8
     echo "bench error: a measurement of pair $&k (0 to 3: 00 01 10 11) failed"
     let ok = 0

@@ -11,20 +11,30 @@ fulldiff_hv design review table
 
 This is the project's own review table for the ``fulldiff_hv`` library, one
 row per finding, each with its fix and the test or run that covers it.
-Findings R1 to R10 come from the first design review of the plan (fulldiff
-architecture). Cases C1 to C4 come from a second review of the plan, filed as
-issue 5, and rest on hand calculation only: none has been simulated.
+Findings R1 to R10 come from the first review of the plan (the design review,
+section 1). Cases C1 to C4 come from a second review of the plan, filed as
+issue 5 (the design review, section 2); they were found by hand calculation,
+and their rules are now rows of the locked specification. Findings R11 to R14
+come from the review of the amended plan (the design review, section 3), which
+probed four faults with schematic ngspice runs on the kit's models. That
+review came after the second one, so R11 to R14 follow C1 to C4. Findings D1
+to D3 come from the work on ``dycml_xor2_hv`` (issue 7).
 
 2. Findings and cases
 =====================
 
-The table below gives each finding and case, in the order of the reviews. The
-severities of R1 to R10 are those of the first design review. Those of C1 to
-C4 are set here: high where an npn13G2 can pass a breakdown limit, medium where
-a legal condition that no bench applies can break a level or a function. A
-"covered by" entry names only what exists in the work tree now, and says
-"not yet" for the rest, with its key in ``signoff/pending`` where it has
-one.
+The table below gives each finding and case in the order of the reviews: R1
+to R10, C1 to C4, R11 to R14, then D1 to D3. The severities of the R and C
+rows are those of the design review. Those of D1 to D3 are set here: medium
+where a binding row failed or a printed figure was wrong, low where the bench
+could take a figure from the wrong pair. Plan steps are those of the fulldiff
+architecture, section 11. A "covered by" entry names only what exists in the
+work tree now, and says "not yet" for the rest, with its key in
+``signoff/pending`` where it has one. The figures of ``dycml_xor2_hv`` are
+those that signoff's spec check printed on the extracted netlist
+(``signoff sim signoff/fulldiff.toml dycml_xor2 --corner CORNER``, commit
+ab7bc7b), as in the dycml_xor2_hv datasheet, section 5, unless an entry
+names a one-off run.
 
 .. list-table:: Findings, fixes and coverage
    :header-rows: 1
@@ -48,11 +58,17 @@ one.
        specification. The C1 study takes a two-sided charge balance, and the
        swing is sized so the latch has overdrive. The 20 % target is printed
        only.
-     - Not yet: the bench rows ``dycml_xor2_swing`` and ``dycml_xor2_droop``
-       and the logic check of the levels, with ``dycml_xor2_hv`` (issue 3),
-       and the C1 study (plan step 7). Listed in ``signoff/pending`` as
-       ``fulldiff:spec:dycml_xor2_swing``, ``fulldiff:spec:dycml_xor2_droop``,
-       ``fulldiff:logic:dycml_xor2_hv/*`` and ``plan:study:c1_sizing``.
+     - Now: the rows ``dycml_xor2_swing`` and ``dycml_xor2_droop`` pass at
+       both corners, at 5 fF and 30 fF, with full and weak inputs (signoff's
+       spec check on the extracted netlist), and signoff's logic check of
+       ``dycml_xor2_hv`` passes with the locked levels (output 0 at least
+       15 % below VDD, output 1 within 5 % of VDD). The latch is 2 x 1.5 um
+       / 0.5 um sg13_hv_pmos a side. The largest droop is 2.92 % (slow
+       corner, 30 fF, weak inputs). A first layout with the Y and Y_b Metal2
+       buses side by side (2.45 fF between them) gave 6.04 % there; the
+       buses were parted by the n1/n2 bus and the capacitor C1 narrowed from
+       4.5 um to 3.5 um, which gave 2.92 % (D1). Not yet: the C1 study (plan
+       step 9), listed as ``plan:study:c1_sizing``.
    * - R2
      - C1 study premise inverted. The plan had the virtual ground below VTN;
        its own equations give VDD - Vswing (2.64 V) or VDD - VTN(body). A
@@ -60,13 +76,19 @@ one.
        swing. A capacitance taken at one bias misstates the charge of a MOS
        capacitor swept from 0 V to 2.2 V.
      - high
-     - The plan's text is corrected (the plan, section 7: the virtual ground
-       ends near 2.2 V to 2.6 V). C1 is Q(VC1)/VC1 from a simulated sweep,
-       for both orientations of the MOS capacitor.
-     - Not yet: the C1 study (plan step 7), which prints predicted against
-       extracted swing and droop and gates nothing, listed as
-       ``plan:study:c1_sizing``, and the swing row it is set against,
-       ``fulldiff:spec:dycml_xor2_swing`` (issue 3).
+     - The plan's text is corrected (the fulldiff architecture, section 7:
+       the virtual ground ends near 2.2 V to 2.6 V). C1 is Q(VC1)/VC1 from a
+       simulated sweep, for both orientations of the MOS capacitor.
+     - Now: ``bench/c1_charge.sp`` gives Q(VC1) and Q(VC1)/VC1 for both
+       orientations at both corners (``make c1-charge``). For the cell's C1
+       (sg13_hv_nmos, 2 fingers, 3.5 um / 2 um, gate on ``vgnd``)
+       Q(2.0 V) = 50.2 fC, so C1 = 25.1 fF at the typical corner (49.1 fC
+       and 24.6 fF at the slow corner); the other orientation (gate at VDD)
+       gives 76.6 fC and 38.3 fF at the typical corner. The virtual ground
+       ended at 1.98 V to 2.00 V at the typical corner with 10 fF loads
+       (one-off run). Not yet: the C1 study (plan step 9), which prints
+       predicted against extracted swing and droop and gates nothing, listed
+       as ``plan:study:c1_sizing``.
    * - R3
      - HBT breakdown against swing. In the upper quad Vce(off) = Vce(on) +
        Vswing, and the input crossing adds about half the input swing. At the
@@ -79,7 +101,7 @@ one.
        wherever an npn13G2 would see more than 1.4 V; the 20 % swing printed
        only.
      - Not yet: the bench row ``cml_xor2_hbt_vce``, with ``cml_xor2_hbt``
-       (plan step 4). Listed as ``fulldiff:spec:cml_xor2_hbt_vce``.
+       (plan step 6). Listed as ``fulldiff:spec:cml_xor2_hbt_vce``.
    * - R4
      - Breakdown judged only at mild corners, and not in the bias cell. VBE
        is highest at 3.6 V and -40 C, about 0.13 V over typical, so 1.35 V
@@ -92,8 +114,8 @@ one.
        allowed in ``bias_hbt``; the bias current band printed only
        (``bias_current``). The swing rows bind the product of current and
        load.
-     - Not yet: the bench rows of ``cml_xor2_hbt`` (plan step 4) and
-       ``bias_hbt`` (plan step 3). Listed as
+     - Not yet: the bench rows of ``cml_xor2_hbt`` (plan step 6) and
+       ``bias_hbt`` (plan step 5). Listed as
        ``fulldiff:spec:cml_xor2_hbt_vce_cold``,
        ``fulldiff:spec:cml_xor2_hbt_vbe_reverse``,
        ``fulldiff:spec:cml_xor2_hbt_vbe_reverse_cold``,
@@ -120,10 +142,10 @@ one.
        the probe cells of ``tests/cases/site_probe.tcl`` run through
        signoff's drc check (``make site-probe``, outside CI);
        signoff's abutment check of ``inv_hv`` in CI (``make test``).
-       Not yet: ``fill_hv`` and ``tap_hv`` (plan step 9), listed as
+       Not yet: ``fill_hv`` and ``tap_hv`` (plan step 11), listed as
        ``fulldiff:drc:fill_hv``, ``fulldiff:abutment:fill_hv``,
        ``fulldiff:drc:tap_hv`` and ``fulldiff:abutment:tap_hv``; the routed
-       block (plan step 2), listed as ``fulldiff:routed:run``.
+       block (plan step 3), listed as ``fulldiff:routed:run``.
    * - R6
      - DyCML output into a static converter. During precharge Y = Y_b = VDD,
        outside the legal inputs of ``diff2cmos_hv``, so its output becomes a
@@ -133,7 +155,7 @@ one.
        Digital Circuits*, section 2.5) with the phase-detector slice; DyCML's
        duty and phase figures are measured after it.
      - Not yet: ``dycml2cmos_hv`` and the phase-detector slice (plan step
-       10), listed as ``plan:cell:dycml2cmos_hv`` and
+       12), listed as ``plan:cell:dycml2cmos_hv`` and
        ``plan:block:phase_detector_slice``.
    * - R7
      - Toggle loop has no start-up. At power-up both outputs are precharged
@@ -142,7 +164,7 @@ one.
      - medium
      - The thesis's two start-up nMOS; cycles counted after start-up; a
        bracket check (lower frequency passes, upper fails) before bisection.
-     - Not yet: the toggle-loop study with ``dycml_inv_hv`` (plan step 7).
+     - Not yet: the toggle-loop study with ``dycml_inv_hv`` (plan step 9).
        The cell is listed as ``fulldiff:drc:dycml_inv_hv`` and its other
        keys, the study as ``plan:study:toggle_rate``.
    * - R8
@@ -157,11 +179,16 @@ one.
        from misses.
      - Partly now: ``bin/fulldiff`` fails with one line on a missing
        netlist or layout output or a missing tool (``tests/fulldiff.test``).
-       Not yet: the measurement-list checks, with the benches and
-       ``fulldiff sim``, ``char``, ``mc`` and ``study`` (plan steps 5 to 8),
-       listed as ``plan:command:sim``, ``plan:command:char``,
-       ``plan:command:mc``, ``plan:study:c1_sizing`` and
-       ``plan:study:toggle_rate``.
+       ``bench/dycml_xor2.sp`` checks each of its measurements and, when one
+       fails, exits with status 1 and prints no figure; a half-value
+       crossing taken after the end of its evaluation is an error too (D3).
+       Case 4.7 of ``tests/bench.test`` (outputs stuck at VDD) shows the
+       failure. ``tcl/bench.tcl`` holds a run's figures against the full
+       list it expects. Not yet: the measurement-list checks of the other
+       benches, and those of ``fulldiff sim`` (plan step 8), ``char`` (plan
+       step 4), ``mc`` (plan step 10) and the studies (plan step 9), listed
+       as ``plan:command:sim``, ``plan:command:char``, ``plan:command:mc``,
+       ``plan:study:c1_sizing`` and ``plan:study:toggle_rate``.
    * - R9
      - Budgets do not close on 2 cores. 19 CPU-s a Monte Carlo run puts
        ``make mc-full`` at 2 hours on 8 cores and 8 hours on 2; the one-seed
@@ -172,12 +199,14 @@ one.
        Monte Carlo limited to the spread test with 20 runs; characterisation
        stepped with ``alterparam``.
      - Partly now: ``make test`` and ``.ci/run`` print each stage's time
-       against its budget (47 s in all on 8 cores, README section 5). Not
-       yet: the 4 s figure needs the first extracted rival (issue 3); the
-       spread test and
-       ``plan:fault:mc_one_seed`` come with ``fulldiff mc`` (plan step 8);
-       ``alterparam`` stepping with ``fulldiff char`` (plan step 5, listed
-       as ``fulldiff:liberty:run``).
+       against its budget (47 s in all on 8 cores, README section 5). One
+       run of ``bench/dycml_xor2.sp`` on the extracted ``dycml_xor2_hv``
+       takes 3.0 s on one thread (``set num_threads = 1`` in the deck,
+       steps of up to 5 ps; 10 s with 1 ps steps), under the 4 s of the
+       budget (one-off timing on one machine, typical corner, 10 fF). Not
+       yet: the spread test and ``plan:fault:mc_one_seed``, with
+       ``fulldiff mc`` (plan step 10); ``alterparam`` stepping with
+       ``fulldiff char`` (plan step 4, listed as ``fulldiff:liberty:run``).
    * - R10
      - HBT mismatch is not Pelgrom-scaled. The kit's npn13G2 mismatch is a
        fixed 10 % area sigma (``qarea``), so a Pelgrom estimate misjudges the
@@ -185,59 +214,200 @@ one.
      - low
      - The spread test's hand estimate uses the 10 % area sigma for the HBT
        rival.
-     - Not yet: the spread test, with ``fulldiff mc`` (plan step 8), whose
+     - Not yet: the spread test, with ``fulldiff mc`` (plan step 10), whose
        fault is listed as ``plan:fault:mc_one_seed``.
    * - C1
-     - The HBT tail's worst Vce is at 3.6 V and hot, which no row runs. The
+     - The HBT tail's worst Vce is at 3.6 V and hot, which no row ran. The
        tail collector sits about two VBE below VDD, so its Vce rises as VBE
        falls: 3.6 V - 2 x 0.7 V - 0.45 V = 1.75 V at 125 C, over 1.4 V,
-       while every specified corner passes.
+       while every corner then specified passed.
      - high
-     - Not built yet. Rule for ``cml_xor2_hbt`` and ``bias_hbt``: their
-       3.6 V breakdown benches also run at 125 C and print the larger Vce,
-       held to the same 1.4 V by a project row in
-       ``signoff/fulldiff.toml``. The locked rows are not changed.
-     - Not yet: the benches of ``bias_hbt`` (plan step 3) and
-       ``cml_xor2_hbt`` (plan step 4). Pending key
-       ``plan:case:hbt_vce_hot_3p6V``.
+     - The locked specification carries it: ``cml_xor2_hbt_vce_hot``,
+       ``cml_xor2_hbt_vbe_reverse_hot``, ``bias_vce_hot`` and
+       ``bias_vbe_reverse_hot`` run at 3.6 V and 125 C, held to 1.4 V of Vce
+       and 1.0 V of reverse VBE. The tail's degeneration is set from this
+       case (R13).
+     - Not yet: the rows, with ``cml_xor2_hbt`` (plan step 6) and
+       ``bias_hbt`` (plan step 5). Listed as
+       ``fulldiff:spec:cml_xor2_hbt_vce_hot``,
+       ``fulldiff:spec:cml_xor2_hbt_vbe_reverse_hot``,
+       ``fulldiff:spec:bias_vce_hot`` and
+       ``fulldiff:spec:bias_vbe_reverse_hot``.
    * - C2
-     - No largest swing is set, so a legal driver can break down the HBT
+     - No largest swing was set, so a legal driver could break down the HBT
        XOR. The levels bound a low only from above. At the 20 % target
        (0.72 V at 3.6 V) the off device sees 0.2 + 0.9 + 0.36 = 1.46 V; a
        ``cmos2diff_hv`` whose low is VSS meets its levels yet puts about
        2.7 V of reverse VBE on the HBT pair, where 1.0 V is allowed.
      - high
-     - Not built yet. Rule: a largest current-mode swing, at or above the
-       20 % target; ``cmos2diff_hv`` and the XOR outputs are held to it; the
-       HBT breakdown benches run with inputs at that swing.
-     - Not yet: the project row for the largest swing, the output benches of
-       ``cmos2diff_hv`` (plan step 9) and of the XOR rivals, and the
-       breakdown benches of ``cml_xor2_hbt`` (plan step 4). Pending key
-       ``plan:case:largest_swing``.
+     - The locked specification carries it: ``cml_xor2_hbt_swing_max`` and
+       ``cmos2diff_swing_max`` hold the largest swing to 20 % of VDD, and
+       the HBT breakdown rows run with ``in_lo = [0.85, 0.80]``. The largest
+       swing of DyCML and MCML is printed only (R12).
+     - Now: ``dycml_xor2_swing_max`` is printed (R12). Not yet:
+       ``cml_xor2_hbt_swing_max`` and the breakdown rows, with
+       ``cml_xor2_hbt`` (plan step 6); ``cmos2diff_swing_max``, with
+       ``cmos2diff_hv`` (plan step 11); ``mcml_xor2_swing_max``, with
+       ``mcml_xor2_hv`` (plan step 5), a printed row with no key. Listed as
+       ``fulldiff:spec:cml_xor2_hbt_swing_max``,
+       ``fulldiff:spec:cml_xor2_hbt_vce``,
+       ``fulldiff:spec:cml_xor2_hbt_vce_cold``,
+       ``fulldiff:spec:cml_xor2_hbt_vce_hot``,
+       ``fulldiff:spec:cml_xor2_hbt_vbe_reverse``,
+       ``fulldiff:spec:cml_xor2_hbt_vbe_reverse_cold``,
+       ``fulldiff:spec:cml_xor2_hbt_vbe_reverse_hot`` and
+       ``fulldiff:spec:cmos2diff_swing_max``.
    * - C3
-     - Receivers are driven with a 15 % differential, high at VDD, but a
+     - Receivers were driven with a 15 % differential, high at VDD, but a
        passing driver may deliver only 10 %: high at VDD - 5 %, low at
-       VDD - 15 %. At the slow corner that is 0.30 V against the 0.45 V the
-       ``diff2cmos_hv`` bench applies.
+       VDD - 15 %. At the slow corner that is 0.30 V against the 0.45 V of
+       full inputs.
      - medium
-     - Not built yet. Rule: every receiver's function and delay benches also
-       run with the input high at VDD - 5 % and low at VDD - 15 %, and print
-       the worse result against the existing limits.
-     - Not yet: the benches of ``diff2cmos_hv`` (plan step 5) and of the
-       other receivers. Pending key ``plan:case:receiver_weak_high``.
+     - The locked specification carries it: ``in_hi = [1.0, 0.95]`` on the
+       swing, droop and delay rows of every receiver (``dycml_xor2_*``,
+       ``mcml_xor2_*``, ``cml_xor2_hbt_*``, ``diff2cmos_delay``), held to
+       the same limits as with full inputs.
+     - Now: ``dycml_xor2_swing``, ``dycml_xor2_droop`` and
+       ``dycml_xor2_delay`` pass at both corners with full and weak inputs.
+       At 30 fF with weak inputs the least swing is 27.1 % typical and
+       20.3 % slow, the droop 2.33 % and 2.92 %, the delay 298 ps and
+       412 ps. Not yet: the rows of ``mcml_xor2_hv`` (plan step 5),
+       ``cml_xor2_hbt`` (plan step 6) and ``diff2cmos_hv`` (plan step 7).
+       Listed as ``fulldiff:spec:mcml_xor2_swing``,
+       ``fulldiff:spec:mcml_xor2_droop``,
+       ``fulldiff:spec:mcml_xor2_delay``,
+       ``fulldiff:spec:cml_xor2_hbt_swing``,
+       ``fulldiff:spec:cml_xor2_hbt_droop``,
+       ``fulldiff:spec:cml_xor2_hbt_delay`` and
+       ``fulldiff:spec:diff2cmos_delay``.
    * - C4
      - The HBT XOR's resistive input shift draws DC current through its
-       input pins (0.2 V across 2 kohm is 100 uA a pin), and no driver is
+       input pins (0.2 V across 2 kohm is 100 uA a pin), and no driver was
        tested with it. A current-mode driver with 3.3 kohm loads drops a
        further 0.33 V, twice the 0.165 V (5 % of 3.3 V) that the output 1
        level allows.
      - medium
-     - Not built yet. Rule: a largest DC input current for current-mode
-       pins, checked on ``cml_xor2_hbt``; ``cmos2diff_hv`` and the other
-       drivers are loaded with it when their output levels are checked.
-     - Not yet: the input current of ``cml_xor2_hbt`` (plan step 4) and the
-       loaded output benches of ``cmos2diff_hv`` (plan step 9) and the XOR
-       rivals. Pending key ``plan:case:hbt_input_current``.
+     - The locked specification carries it: ``cml_xor2_hbt_input_current``
+       holds every input pin to 20 uA either way, and the swing and droop
+       rows of ``cmos2diff_*`` and ``cml_xor2_hbt_*`` sweep ``iload``
+       (R14). In the plan the shift's current comes from inside the cell.
+     - Not yet: the rows, with ``cml_xor2_hbt`` (plan step 6) and
+       ``cmos2diff_hv`` (plan step 11). Listed as
+       ``fulldiff:spec:cml_xor2_hbt_input_current``,
+       ``fulldiff:spec:cml_xor2_hbt_swing``,
+       ``fulldiff:spec:cml_xor2_hbt_droop``,
+       ``fulldiff:spec:cml_xor2_hbt_swing_max``,
+       ``fulldiff:spec:cmos2diff_swing``,
+       ``fulldiff:spec:cmos2diff_droop`` and
+       ``fulldiff:spec:cmos2diff_swing_max``.
+   * - R11
+     - At a 30 % swing the npn13G2 Gilbert XOR passes 1.4 V. The input
+       crossing adds about 0.46 times the input swing to the upper quad's
+       Vce: a probe gave 1.58 V typical and 1.68 V at 3.6 V and -40 C with a
+       0.3 V upper shift, and the lower pair reached 1.59 V when B toggled.
+       A smaller upper shift lowers Vce only by forward-biasing VBC.
+     - high
+     - The largest swing is 20 % of VDD, and only on outputs that may reach
+       an npn13G2 base (``cml_xor2_hbt``, ``cmos2diff_hv``); the HBT
+       breakdown rows drive ``in_lo`` at 0.85 and 0.80. The topology stays
+       an npn13G2 Gilbert pair; the shifts share the stack's voltage and the
+       rows judge the result.
+     - Not yet: the locked row ``cml_xor2_hbt_swing_max`` (largest swing
+       20 % of VDD) and the breakdown rows run with ``in_lo`` at 0.85 and
+       0.80 (``cml_xor2_hbt_vce``, ``cml_xor2_hbt_vce_cold``,
+       ``cml_xor2_hbt_vce_hot``, ``cml_xor2_hbt_vbe_reverse``,
+       ``cml_xor2_hbt_vbe_reverse_cold``, ``cml_xor2_hbt_vbe_reverse_hot``),
+       with ``cml_xor2_hbt`` (plan step 6); ``cmos2diff_swing_max``, with
+       ``cmos2diff_hv`` (plan step 11). Listed as
+       ``fulldiff:spec:cml_xor2_hbt_swing_max``,
+       ``fulldiff:spec:cml_xor2_hbt_vce``,
+       ``fulldiff:spec:cml_xor2_hbt_vce_cold``,
+       ``fulldiff:spec:cml_xor2_hbt_vce_hot``,
+       ``fulldiff:spec:cml_xor2_hbt_vbe_reverse``,
+       ``fulldiff:spec:cml_xor2_hbt_vbe_reverse_cold``,
+       ``fulldiff:spec:cml_xor2_hbt_vbe_reverse_hot`` and
+       ``fulldiff:spec:cmos2diff_swing_max``.
+   * - R12
+     - One C1 cannot hold DyCML between 15 % and 30 %. Its swing falls
+       roughly as 1/CL over a 6:1 load range: with an ideal C1 of 6 fF it
+       was 15.0 % at 30 fF and 39 % at 5 fF, and no C1 from 4 fF to 14 fF
+       fitted both ends.
+     - high
+     - DyCML and MCML outputs feed only MOS gates, which need no largest
+       swing, so ``dycml_xor2_swing_max`` and ``mcml_xor2_swing_max`` are
+       printed and gate nothing.
+     - Now: signoff prints ``dycml_xor2_swing_max`` from
+       ``bench/dycml_xor2.sp``: 41.7 % at the typical corner and 42.3 % at
+       the slow corner at 5 fF with inputs at the least swing (low at 85 %
+       of VDD), and 42.6 % and 43.2 % with the input low at 70 % of VDD.
+       Not yet: ``mcml_xor2_swing_max``, with ``mcml_xor2_hv`` (plan step
+       5); as a printed row it has no key, and the cell's binding rows are
+       listed as ``fulldiff:spec:mcml_xor2_swing``,
+       ``fulldiff:spec:mcml_xor2_droop`` and
+       ``fulldiff:spec:mcml_xor2_delay``.
+   * - R13
+     - The planned tail fails at 3.6 V and 125 C: with 0.45 V of
+       degeneration a probe's tail reached 1.56 V of Vce there.
+     - high
+     - The degeneration drop is set from the hot case, at least
+       3.6 V - 1.4 V - 2 VBE(125 C), about 0.75 V. A probe with 0.8 V gave
+       1.21 V and kept 0.61 V of headroom at 3.0 V and 125 C.
+     - Not yet: the rows ``cml_xor2_hbt_vce_hot`` and ``bias_vce_hot``
+       (3.6 V, 125 C), with ``cml_xor2_hbt`` (plan step 6) and ``bias_hbt``
+       (plan step 5). Listed as ``fulldiff:spec:cml_xor2_hbt_vce_hot`` and
+       ``fulldiff:spec:bias_vce_hot``.
+   * - R14
+     - Input current may flow either way, but drivers were loaded one way.
+       With the shift's current from inside the cell, the pin current is a
+       difference and may flow out. A ``cmos2diff_hv`` of 150 uA into
+       3.3 kohm at 3.0 V swings 18.7 % with 20 uA drawn, but 14.3 %, under
+       the 15 % row, with 20 uA pushed in.
+     - medium
+     - ``iload`` is signed in every bench: the DC current drawn from each
+       output, negative when pushed in. The rows of ``cmos2diff_hv`` and
+       ``cml_xor2_hbt`` load the outputs both ways.
+     - Now: ``bench/dycml_xor2.sp`` takes ``iload``, signed as above. Not
+       yet: ``cmos2diff_swing``, ``cmos2diff_droop`` and
+       ``cmos2diff_swing_max`` at ``iload = ["-20u", "20u"]``, with
+       ``cmos2diff_hv`` (plan step 11); ``cml_xor2_hbt_swing`` at -20 uA,
+       ``cml_xor2_hbt_droop`` and ``cml_xor2_hbt_swing_max`` at 20 uA, with
+       ``cml_xor2_hbt`` (plan step 6). Listed as
+       ``fulldiff:spec:cmos2diff_swing``,
+       ``fulldiff:spec:cmos2diff_droop``,
+       ``fulldiff:spec:cmos2diff_swing_max``,
+       ``fulldiff:spec:cml_xor2_hbt_swing``,
+       ``fulldiff:spec:cml_xor2_hbt_droop`` and
+       ``fulldiff:spec:cml_xor2_hbt_swing_max``.
+   * - D1
+     - In the first layout of ``dycml_xor2_hv`` the Y and Y_b Metal2 buses
+       ran side by side, coupled by 2.45 fF. At the slow corner, 30 fF,
+       weak inputs, the droop rose to 6.04 %, over the 5 % of
+       ``dycml_xor2_droop``.
+     - medium
+     - The n1/n2 bus runs between the Y_b and Y buses, and n1 and n2 rise to
+       the upper row on Metal3; the coupling is now 0.89 fF. The capacitor
+       C1 is 3.5 um wide, from 4.5 um.
+     - Now: the row ``dycml_xor2_droop``, 2.92 % at that point.
+   * - D2
+     - The bench took the clock's energy as the integral of -v*i of the
+       clock source, which hands back on the falling edge what the rising
+       edge took. A 100 fF clock load printed about 2 fJ instead of
+       1089 fJ.
+     - medium
+     - The clock's share counts only the charge that the clock source
+       delivers, times VDD.
+     - Now: case 4.6b of ``tests/bench.test``, with the stand-in
+       ``tests/cases/dycml_xor2/clock_load.sp`` (1089 fJ within 0.5 %).
+   * - D3
+     - The delay's half-value crossing was searched with no upper bound, so
+       a pair that did not cross within its evaluation could take the
+       crossing of a later pair.
+     - low
+     - A crossing after the end of its evaluation is a bench error: the
+       bench exits with status 1 and prints no figure.
+     - Not yet: no case exercises this branch alone. The stuck-output case
+       4.7 of ``tests/bench.test`` fails earlier, at its failed
+       measurement. No key in ``signoff/pending``.
 
 3. Notes
 ========
@@ -251,9 +421,9 @@ The notes below list what the table leaves open beyond its rows.
   VDD, high temperature is worse, so both corners run at 3.6 V.
 * Case C2 bounds R3 from the driver's side. The 1.46 V at the 20 % target is
   the R3 case, so the largest swing must be one at which R3's fix still holds
-  1.4 V.
-* The rules of C1 to C4 go into ``signoff/fulldiff.toml`` as project rows;
-  the locked specification is not changed.
+  1.4 V; R11 sets it at 20 % of VDD.
 * The C1 study, the toggle-loop study, ``dycml2cmos_hv`` and the commands
   that carry the measurement-list checks of R8 stand in ``signoff/pending``
   under project keys (``plan:...``), which signoff does not judge.
+* Findings R15 to R17 (the design review, section 4) have no rows in this
+  table yet.

@@ -64,45 +64,6 @@ set tpl::tgo_ext_um 0.435
 tpl::block_rails
 
 # ----------------------------------------------------------------------
-# Helpers
-# ----------------------------------------------------------------------
-# source and drain columns of an nf-finger device, pitch l + 0.38
-proc columns {xc l nf} {
-    set pitch [expr {$l + 0.38}]
-    set x0 [expr {$xc - $nf * $pitch / 2.0}]
-    set out {}
-    for {set i 0} {$i <= $nf} {incr i} { lappend out [expr {$x0 + $i * $pitch}] }
-    return $out
-}
-# gate fingers as {x0 x1} pairs
-proc fingers {xc l nf} {
-    set out {}
-    foreach xs [lrange [columns $xc $l $nf] 0 end-1] {
-        set g0 [expr {$xs + 0.19}]
-        lappend out [list $g0 [expr {$g0 + $l}]]
-    }
-    return $out
-}
-# poly from each finger to a gate bar, and the bar from x_from to x_to
-proc gate_bar {xc l nf y_activ y_bar0 y_bar1 x_from x_to} {
-    foreach f [fingers $xc $l $nf] {
-        lassign $f g0 g1
-        tpl::rect poly $g0 [expr {min($y_activ, $y_bar0)}] $g1 [expr {max($y_activ, $y_bar1)}]
-    }
-    tpl::rect poly $x_from $y_bar0 $x_to $y_bar1
-}
-# wire with square ends, so that two wires meet without a notch
-proc route {layer w x0 y0 x1 y1} {
-    set h [expr {$w / 2.0}]
-    tpl::rect $layer [expr {min($x0,$x1) - $h}] [expr {min($y0,$y1) - $h}] \
-                     [expr {max($x0,$x1) + $h}] [expr {max($y0,$y1) + $h}]
-}
-# Metal1 strip of a column to a rail
-proc to_rail {x y_from y_rail} {
-    tpl::wire m1 0.26 $x $y_from $x $y_rail
-}
-
-# ----------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------
 set nopt "topc 0 botc 0 viasrc 0 viadrn 0 viagate 0"
@@ -145,34 +106,33 @@ tpl::rect nwell 24.40 [tpl::nwell_y] $tpl::width [expr {[tpl::row_h] - $tpl::nw_
 # ----------------------------------------------------------------------
 # Column nets
 # ----------------------------------------------------------------------
-set top_n1 [expr {$y_n1 + $w_pdn - 0.07}]
-set c_m9   [columns $x_m9   $l_n 4]
-set c_m10  [columns $x_m10  $l_n 4]
-set c_foot [columns $x_foot $l_n 2]
-set c_c1   [columns $x_c1   $l_c1 2]
-set c_dis  [columns $x_dis  $l_n 1]
-set c_inv  [columns $x_inv  $l_n 1]
-set c_invp [columns $x_inv  $l_p 1]
-set c_m6   [columns $x_m6   $l_n 4]
-set c_m5   [columns $x_m5   $l_n 4]
-set c_m7   [columns $x_m7   $l_n 4]
-set c_m8   [columns $x_m8   $l_n 4]
-set c_p1y  [columns $x_prech_y  $l_p 2]
-set c_p1yb [columns $x_prech_yb $l_p 2]
+set c_m9   [tpl::columns $x_m9   $l_n 4]
+set c_m10  [tpl::columns $x_m10  $l_n 4]
+set c_foot [tpl::columns $x_foot $l_n 2]
+set c_c1   [tpl::columns $x_c1   $l_c1 2]
+set c_dis  [tpl::columns $x_dis  $l_n 1]
+set c_inv  [tpl::columns $x_inv  $l_n 1]
+set c_invp [tpl::columns $x_inv  $l_p 1]
+set c_m6   [tpl::columns $x_m6   $l_n 4]
+set c_m5   [tpl::columns $x_m5   $l_n 4]
+set c_m7   [tpl::columns $x_m7   $l_n 4]
+set c_m8   [tpl::columns $x_m8   $l_n 4]
+set c_p1y  [tpl::columns $x_prech_y  $l_p 2]
+set c_p1yb [tpl::columns $x_prech_yb $l_p 2]
 
 # sources of precharge and latch pMOS to the VDD rail
 set vdd_y [tpl::row_h]
 foreach c [list $c_p1y $c_p1yb] {
     foreach x [list [lindex $c 0] [lindex $c 2]] {
-        to_rail $x [expr {$y_p1 + 0.07}] $vdd_y
-        to_rail $x [expr {$y_p2 + $w_latch - 0.07}] $vdd_y
+        tpl::to_rail $x [expr {$y_p1 + 0.07}] $vdd_y
+        tpl::to_rail $x [expr {$y_p2 + $w_latch - 0.07}] $vdd_y
     }
 }
 # C1 plates, discharge source, inverter sources to the rails
-foreach x $c_c1 { to_rail $x [expr {$y_n1 + $w_c1 - 0.07}] 0 }
-to_rail [lindex $c_dis 1] [expr {$y_n1 + $w_small_n - 0.07}] 0
-to_rail [lindex $c_inv 1] [expr {$y_n1 + $w_small_n - 0.07}] 0
-to_rail [lindex $c_invp 1] [expr {$y_p1 + 0.07}] $vdd_y
+foreach x $c_c1 { tpl::to_rail $x [expr {$y_n1 + $w_c1 - 0.07}] 0 }
+tpl::to_rail [lindex $c_dis 1] [expr {$y_n1 + $w_small_n - 0.07}] 0
+tpl::to_rail [lindex $c_inv 1] [expr {$y_n1 + $w_small_n - 0.07}] 0
+tpl::to_rail [lindex $c_invp 1] [expr {$y_p1 + 0.07}] $vdd_y
 
 # ----------------------------------------------------------------------
 # Lower row buses: tail, vgnd, n1, n2
@@ -180,21 +140,20 @@ to_rail [lindex $c_invp 1] [expr {$y_p1 + 0.07}] $vdd_y
 set tail_cols [concat [lmap i {0 2 4} {lindex $c_m9 $i}] [lmap i {0 2 4} {lindex $c_m10 $i}] \
                       [list [lindex $c_foot 1]]]
 foreach x $tail_cols { tpl::via via1 $x $y_bus_tail }
-route m2 $w_bus [lindex $tail_cols 0] $y_bus_tail [lindex $tail_cols end] $y_bus_tail
+tpl::route m2 $w_bus [lindex $tail_cols 0] $y_bus_tail [lindex $tail_cols end] $y_bus_tail
 
-set x_c1_gate_wire [expr {$x_c1 + 0.0}]
 set vgnd_cols [list [lindex $c_foot 0] [lindex $c_foot 2] [lindex $c_dis 0]]
 foreach x $vgnd_cols { tpl::via via1 $x $y_bus_vgnd }
-route m2 $w_bus [lindex $vgnd_cols 0] $y_bus_vgnd [lindex $vgnd_cols end] $y_bus_vgnd
+tpl::route m2 $w_bus [lindex $vgnd_cols 0] $y_bus_vgnd [lindex $vgnd_cols end] $y_bus_vgnd
 
 set n1_low [list [lindex $c_m9 1] [lindex $c_m9 3]]
 set n2_low [list [lindex $c_m10 1] [lindex $c_m10 3]]
 foreach x [concat $n1_low $n2_low] { tpl::via via1 $x $y_bus_n_low }
-route m2 $w_bus [lindex $n1_low 0] $y_bus_n_low [lindex $n1_low end] $y_bus_n_low
+tpl::route m2 $w_bus [lindex $n1_low 0] $y_bus_n_low [lindex $n1_low end] $y_bus_n_low
 # n2 runs on to the foot's first column, where it rises to the upper row
 set x_n2_rise [lindex $c_foot 0]
 set x_n1_rise [lindex $n1_low 0]
-route m2 $w_bus [lindex $n2_low 0] $y_bus_n_low $x_n2_rise $y_bus_n_low
+tpl::route m2 $w_bus [lindex $n2_low 0] $y_bus_n_low $x_n2_rise $y_bus_n_low
 
 # ----------------------------------------------------------------------
 # Upper row buses: n1, n2, Y_b, Y
@@ -206,17 +165,17 @@ set y_up   [concat [lmap i {1 3} {lindex $c_m5 $i}] [lmap i {1 3} {lindex $c_m8 
 foreach x [concat $n1_up $n2_up] { tpl::via via1 $x $y_bus_n_up }
 foreach x $yb_up { tpl::via via1 $x $y_bus_yb }
 foreach x $y_up  { tpl::via via1 $x $y_bus_y }
-route m2 $w_bus [lindex $n1_up 0] $y_bus_n_up [lindex $n1_up end] $y_bus_n_up
-route m2 $w_bus [lindex $n2_up 0] $y_bus_n_up [lindex $n2_up end] $y_bus_n_up
-route m2 $w_bus $x_prech_yb $y_bus_yb [lindex $yb_up end] $y_bus_yb
-route m2 $w_bus $x_prech_y  $y_bus_y  [lindex $y_up end]  $y_bus_y
+tpl::route m2 $w_bus [lindex $n1_up 0] $y_bus_n_up [lindex $n1_up end] $y_bus_n_up
+tpl::route m2 $w_bus [lindex $n2_up 0] $y_bus_n_up [lindex $n2_up end] $y_bus_n_up
+tpl::route m2 $w_bus $x_prech_yb $y_bus_yb [lindex $yb_up end] $y_bus_yb
+tpl::route m2 $w_bus $x_prech_y  $y_bus_y  [lindex $y_up end]  $y_bus_y
 
 # n1 and n2 between the rows on Metal3, over the Y_b bus
 # pads: across at n1 (a Y_b via1 below), along at n2 (the n1 bus end)
 foreach x [list $x_n1_rise $x_n2_rise] pad_up {h v} {
     tpl::via via2 $x $y_bus_n_low h
     tpl::via via2 $x $y_bus_n_up $pad_up
-    route m3 $w_m3 $x $y_bus_n_low $x $y_bus_n_up
+    tpl::route m3 $w_m3 $x $y_bus_n_low $x $y_bus_n_up
 }
 
 # ----------------------------------------------------------------------
@@ -225,7 +184,7 @@ foreach x [list $x_n1_rise $x_n2_rise] pad_up {h v} {
 foreach x [list $x_prech_y $x_prech_yb] y_bus [list $y_bus_y $y_bus_yb] {
     tpl::via via1 $x $yc_p1
     tpl::via via1 $x $yc_p2
-    route m2 $w_bus $x $yc_p1 $x $y_bus
+    tpl::route m2 $w_bus $x $yc_p1 $x $y_bus
 }
 
 # ----------------------------------------------------------------------
@@ -234,7 +193,7 @@ foreach x [list $x_prech_y $x_prech_yb] y_bus [list $y_bus_y $y_bus_yb] {
 set y_bar_n1  [expr {$y_n1 + $w_pdn + 0.25}]
 set y_gc_n1   [expr {$y_bar_n1 + 0.15}]
 foreach xc [list $x_m9 $x_m10] {
-    gate_bar $xc $l_n 4 [expr {$y_n1 + $w_pdn}] $y_bar_n1 [expr {$y_bar_n1 + 0.30}] \
+    tpl::gate_bar $xc $l_n 4 [expr {$y_n1 + $w_pdn}] $y_bar_n1 [expr {$y_bar_n1 + 0.30}] \
         [expr {$xc - 1.77}] [expr {$xc + 1.77}]
     tpl::polycontact $xc $y_gc_n1
 }
@@ -244,26 +203,26 @@ tpl::rect m1 {*}$b_box
 tpl::rect m1 {*}$bb_box
 
 # foot: CLK from the Metal3 track
-gate_bar $x_foot $l_n 2 [expr {$y_n1 + $w_foot}] $y_bar_n1 [expr {$y_bar_n1 + 0.30}] \
+tpl::gate_bar $x_foot $l_n 2 [expr {$y_n1 + $w_foot}] $y_bar_n1 [expr {$y_bar_n1 + 0.30}] \
     [expr {$x_foot - 0.79}] [expr {$x_foot + 0.79}]
 tpl::polycontact $x_foot $y_gc_n1
 tpl::via_stack $x_foot $y_gc_n1
-route m3 $w_m3 $x_foot $y_clk $x_foot $y_gc_n1
+tpl::route m3 $w_m3 $x_foot $y_clk $x_foot $y_gc_n1
 
 # C1: gate on vgnd through its one contact
 set y_bar_c1  [expr {$y_n1 + $w_c1 + 0.25}]
 set y_gc_c1   [expr {$y_bar_c1 + 0.15}]
-gate_bar $x_c1 $l_c1 2 [expr {$y_n1 + $w_c1}] $y_bar_c1 [expr {$y_bar_c1 + 0.30}] \
+tpl::gate_bar $x_c1 $l_c1 2 [expr {$y_n1 + $w_c1}] $y_bar_c1 [expr {$y_bar_c1 + 0.30}] \
     [expr {$x_c1 - 2.19}] [expr {$x_c1 + 2.19}]
 tpl::polycontact $x_c1 $y_gc_c1
 tpl::via via1 $x_c1 $y_gc_c1
-route m2 $w_bus $x_c1 $y_bus_vgnd $x_c1 $y_gc_c1
+tpl::route m2 $w_bus $x_c1 $y_bus_vgnd $x_c1 $y_gc_c1
 
 # discharge: gate on clk_b, contact right of the finger
 set y_bar_s   [expr {$y_n1 + $w_small_n + 0.25}]
 set y_gc_s    [expr {$y_bar_s + 0.15}]
 set x_gc_dis  [expr {$x_dis + 1.10}]
-gate_bar $x_dis $l_n 1 [expr {$y_n1 + $w_small_n}] $y_bar_s [expr {$y_bar_s + 0.30}] \
+tpl::gate_bar $x_dis $l_n 1 [expr {$y_n1 + $w_small_n}] $y_bar_s [expr {$y_bar_s + 0.30}] \
     [expr {$x_dis - 0.30}] [expr {$x_gc_dis + 0.15}]
 tpl::polycontact $x_gc_dis $y_gc_s
 
@@ -284,7 +243,7 @@ tpl::wire m1 $w_m1 $x_gc_dis $y_gc_s $x_clkb $y_gc_s
 set y_bar_p1  [expr {$y_p1 - 0.45}]
 set x_gc_prech [expr {($x_prech_y + $x_prech_yb) / 2.0}]
 foreach xc [list $x_prech_y $x_prech_yb] {
-    gate_bar $xc $l_p 2 $y_p1 $y_bar_p1 [expr {$y_bar_p1 + 0.30}] \
+    tpl::gate_bar $xc $l_p 2 $y_p1 $y_bar_p1 [expr {$y_bar_p1 + 0.30}] \
         [expr {$xc - 0.69}] [expr {$xc + 0.69}]
 }
 tpl::rect poly [expr {$x_prech_y - 0.69}] $y_bar_p1 [expr {$x_prech_yb + 0.69}] [expr {$y_bar_p1 + 0.30}]
@@ -293,7 +252,7 @@ tpl::polycontact $x_gc_prech $y_clk
 tpl::via_stack $x_gc_prech $y_clk
 
 # CLK track
-route m3 $w_m3 $x_gc_prech $y_clk $x_gc_inv $y_clk
+tpl::route m3 $w_m3 $x_gc_prech $y_clk $x_gc_inv $y_clk
 
 # ----------------------------------------------------------------------
 # Gates, upper row
@@ -302,8 +261,8 @@ set y_bar_n2  [expr {$y_n2 - 0.25 - 0.30}]
 set y_gc_n2   [expr {$y_bar_n2 + 0.15}]
 set y_ab_wire 6.35
 # A: one bar over M5 and M7
-gate_bar $x_m5 $l_n 4 $y_n2 $y_bar_n2 [expr {$y_bar_n2 + 0.30}] [expr {$x_m5 - 1.77}] [expr {$x_m7 + 1.77}]
-gate_bar $x_m7 $l_n 4 $y_n2 $y_bar_n2 [expr {$y_bar_n2 + 0.30}] [expr {$x_m7 - 1.77}] [expr {$x_m7 + 1.77}]
+tpl::gate_bar $x_m5 $l_n 4 $y_n2 $y_bar_n2 [expr {$y_bar_n2 + 0.30}] [expr {$x_m5 - 1.77}] [expr {$x_m7 + 1.77}]
+tpl::gate_bar $x_m7 $l_n 4 $y_n2 $y_bar_n2 [expr {$y_bar_n2 + 0.30}] [expr {$x_m7 - 1.77}] [expr {$x_m7 + 1.77}]
 set x_gc_a [expr {($x_m5 + $x_m7) / 2.0}]
 tpl::polycontact $x_gc_a $y_gc_n2
 set a_box [list [expr {$x_gc_a - 0.30}] [expr {$y_gc_n2 - 0.18}] [expr {$x_gc_a + 0.30}] [expr {$y_gc_n2 + 0.18}]]
@@ -311,8 +270,8 @@ tpl::rect m1 {*}$a_box
 # A_b: bars over M6 and M8, joined on Metal1 below
 set x_gc_ab1 [expr {$x_m6 + 0.49}]
 set x_gc_ab2 [expr {$x_m8 + 0.53}]
-gate_bar $x_m6 $l_n 4 $y_n2 $y_bar_n2 [expr {$y_bar_n2 + 0.30}] [expr {$x_m6 - 1.77}] [expr {$x_m6 + 1.77}]
-gate_bar $x_m8 $l_n 4 $y_n2 $y_bar_n2 [expr {$y_bar_n2 + 0.30}] [expr {$x_m8 - 1.77}] [expr {$x_m8 + 1.77}]
+tpl::gate_bar $x_m6 $l_n 4 $y_n2 $y_bar_n2 [expr {$y_bar_n2 + 0.30}] [expr {$x_m6 - 1.77}] [expr {$x_m6 + 1.77}]
+tpl::gate_bar $x_m8 $l_n 4 $y_n2 $y_bar_n2 [expr {$y_bar_n2 + 0.30}] [expr {$x_m8 - 1.77}] [expr {$x_m8 + 1.77}]
 tpl::polycontact $x_gc_ab1 $y_gc_n2
 tpl::polycontact $x_gc_ab2 $y_gc_n2
 tpl::wire m1 $w_m1 $x_gc_ab1 $y_gc_n2 $x_gc_ab1 $y_ab_wire
@@ -325,9 +284,9 @@ set y_bar_p2  [expr {$y_p2 + $w_latch + 0.25}]
 set y_gc_p2   [expr {$y_bar_p2 + 0.15}]
 set x_gc_m3   [expr {($x_prech_y + $x_prech_yb) / 2.0}]
 set x_gc_m4   [expr {$x_prech_yb + 1.17}]
-gate_bar $x_prech_y  $l_p 2 [expr {$y_p2 + $w_latch}] $y_bar_p2 [expr {$y_bar_p2 + 0.30}] \
+tpl::gate_bar $x_prech_y  $l_p 2 [expr {$y_p2 + $w_latch}] $y_bar_p2 [expr {$y_bar_p2 + 0.30}] \
     [expr {$x_prech_y - 0.69}] [expr {$x_gc_m3 + 0.15}]
-gate_bar $x_prech_yb $l_p 2 [expr {$y_p2 + $w_latch}] $y_bar_p2 [expr {$y_bar_p2 + 0.30}] \
+tpl::gate_bar $x_prech_yb $l_p 2 [expr {$y_p2 + $w_latch}] $y_bar_p2 [expr {$y_bar_p2 + 0.30}] \
     [expr {$x_prech_yb - 0.69}] [expr {$x_gc_m4 + 0.15}]
 tpl::polycontact $x_gc_m3 $y_gc_p2
 tpl::polycontact $x_gc_m4 $y_gc_p2
@@ -346,7 +305,7 @@ tpl::via via1 $x_prech_y $y_link h
 set x_strap 0.30
 tpl::via via1 $x_strap 0
 tpl::via via1 $x_strap [tpl::height]
-route m2 0.30 $x_strap 0 $x_strap [tpl::height]
+tpl::route m2 0.30 $x_strap 0 $x_strap [tpl::height]
 
 # ----------------------------------------------------------------------
 # Pins

@@ -132,6 +132,48 @@ proc tpl::mos {type inst xc yc params} {
     return $gname
 }
 
+# Source and drain columns (their x centres) of a device of nf fingers
+# centred at xc: contact 0.16 and 0.11 to each gate, pitch l + 0.38
+proc tpl::columns {xc l nf} {
+    set pitch [expr {$l + 0.38}]
+    set x0 [expr {$xc - $nf * $pitch / 2.0}]
+    set out {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend out [expr {$x0 + $i * $pitch}] }
+    return $out
+}
+
+# gate fingers of the same device as {x0 x1} pairs
+proc tpl::fingers {xc l nf} {
+    set out {}
+    foreach xs [lrange [columns $xc $l $nf] 0 end-1] {
+        set g0 [expr {$xs + 0.19}]
+        lappend out [list $g0 [expr {$g0 + $l}]]
+    }
+    return $out
+}
+
+# poly from each finger's end (y_activ) to a gate bar from y_bar0 to
+# y_bar1, and the bar from x_from to x_to
+proc tpl::gate_bar {xc l nf y_activ y_bar0 y_bar1 x_from x_to} {
+    foreach f [fingers $xc $l $nf] {
+        lassign $f g0 g1
+        rect poly $g0 [expr {min($y_activ, $y_bar0)}] $g1 [expr {max($y_activ, $y_bar1)}]
+    }
+    rect poly $x_from $y_bar0 $x_to $y_bar1
+}
+
+# wire with square ends, so that two wires meet without a notch
+proc tpl::route {layer w x0 y0 x1 y1} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x0,$x1) - $h}] [expr {min($y0,$y1) - $h}] \
+                [expr {max($x0,$x1) + $h}] [expr {max($y0,$y1) + $h}]
+}
+
+# Metal1 strip of a source or drain column on to a rail
+proc tpl::to_rail {x y_from y_rail} {
+    wire m1 0.26 $x $y_from $x $y_rail
+}
+
 # ----------------------------------------------------------------------
 # Cell frame
 # ----------------------------------------------------------------------

@@ -26,13 +26,13 @@ namespace eval bench {
 # ----------------------------------------------------------------------
 # Patterns
 # ----------------------------------------------------------------------
-# A figure line is "name = number" with one space each side of "=", as
-# the decks echo them. Keep it this strict: ngspice prints its own .meas
-# results as "name<padding>=  value", once per pair with other values,
-# and those must not be read as figures. ngspice's echo prints numbers
-# in plain or exponent form, never with a unit suffix.
+# A figure line is "name = number", as the decks echo them, or a .meas
+# result, "name<padding>=  number", which may go on with "from= ... to=
+# ..." or "at= ...". ngspice prints numbers in plain or exponent form,
+# never with a unit suffix. A .meas result "name = failed" is an error.
 namespace eval bench {
-    variable figure_pattern {^([A-Za-z_][A-Za-z0-9_]*) = ([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*$}
+    variable figure_pattern {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(?:\s+[a-z]+=.*)?\s*$}
+    variable failed_pattern {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*failed\s*$}
     variable error_pattern  {^\s*(bench error:.*?)\s*$}
     # ngspice messages on rejected or dropped netlist lines
     variable problem_patterns {
@@ -75,11 +75,14 @@ proc bench::write_file {path text} {
 # A name printed twice with one value is kept once; with two values, or
 # a "bench error:" line anywhere, the text is rejected.
 proc bench::read_figures {text} {
-    variable figure_pattern; variable error_pattern
+    variable figure_pattern; variable error_pattern; variable failed_pattern
     set figures [dict create]
     foreach line [split $text \n] {
         if {[regexp $error_pattern $line -> message]} {
             fail "output holds \"$message\""
+        }
+        if {[regexp $failed_pattern $line -> name]} {
+            fail "measurement $name failed"
         }
         if {![regexp $figure_pattern $line -> name value]} {
             continue

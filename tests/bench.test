@@ -34,6 +34,8 @@ namespace eval bx {
         pct  0.02
         ps   0.5
         fj   0.1
+        fc   0.05
+        ff   0.02
     }
 }
 source [file join $bx::root tcl bench.tcl]
@@ -59,6 +61,30 @@ proc bx::run_case {name} {
     set standin [bench::read_file [file join $cases $name]]
     set text [bench::substitute [bench::read_file $deck] $standin]
     return [bench::run_deck $text [temp] $figures_xor2]
+}
+
+# bench/c1_charge.sp with its two MOS capacitor lines replaced by a
+# stand-in from tests/cases/c1_charge/
+proc bx::run_c1_case {name} {
+    variable root
+    set deck [bench::read_file [file join $root bench c1_charge.sp]]
+    set standin [bench::read_file [file join $root tests cases c1_charge $name]]
+    set lines {}
+    set replaced 0
+    foreach line [split $deck \n] {
+        if {[regexp -nocase {^XC1[gc]\s} $line]} {
+            if {!$replaced} { lappend lines $standin }
+            incr replaced
+            continue
+        }
+        lappend lines $line
+    }
+    if {$replaced != 2} { error "c1_charge.sp: $replaced capacitor lines, not 2" }
+    set names {}
+    foreach kind {gate chan ref} {
+        foreach v {1p6 1p8 2p0 2p2 2p4} { lappend names q_${kind}_fc_$v c_${kind}_ff_$v }
+    }
+    return [bench::run_deck [join $lines \n] [temp] $names]
 }
 
 # named figures only
@@ -112,11 +138,11 @@ proc bx::small_deck {lines} {
 # ----------------------------------------------------------------------
 # 1. bench::read_figures
 # ----------------------------------------------------------------------
-test bench-1.1 {figure lines in ngspice output, .meas lines left out} -body {
+test bench-1.1 {figure lines and .meas results in ngspice output} -body {
     bench::read_figures [join {
         {Circuit: * dycml_xor2 -- bench}
-        {vy                  =  2.310000e+00}
-        {eq_vdd              =  0.00000e+00 from=  3.75000e-09 to=  6.25000e-09}
+        {y_v_0               =  2.310000e+00}
+        {energy_vdd_j_0      =  0.00000e+00 from=  3.75000e-09 to=  6.25000e-09}
         {delay_ps_max = 1.23e-10}
         {droop_pct_max = -4.5}
         {swing_pct_min = 12}
@@ -126,7 +152,11 @@ test bench-1.1 {figure lines in ngspice output, .meas lines left out} -body {
         {2x = 3}
         {ngspice-45 done}
     } \n]
-} -result {delay_ps_max 1.23e-10 droop_pct_max -4.5 swing_pct_min 12 energy_fj .5 energy_clk_fj 3E+02}
+} -result {y_v_0 2.310000e+00 energy_vdd_j_0 0.00000e+00 delay_ps_max 1.23e-10 droop_pct_max -4.5 swing_pct_min 12 energy_fj .5 energy_clk_fj 3E+02}
+
+test bench-1.1b {a failed .meas result} -body {
+    bx::error_of {bench::read_figures "swing_pct_min = 20\nq_gate_fc_1p6       =   failed\n"}
+} -result {bench: measurement q_gate_fc_1p6 failed}
 
 test bench-1.2 {a name printed twice with one value} -body {
     bench::read_figures "delay_ps_max = 175\ndelay_ps_max = 1.75e2\n"
@@ -264,7 +294,7 @@ test bench-3.7 {time limit} -setup {
 # 4. bench/dycml_xor2.sp with stand-ins
 # ----------------------------------------------------------------------
 test bench-4.1 {nominal: every figure} -body {
-    bx::run_case nominal.sp
+    bx::pick [bx::run_case nominal.sp] $bx::figures_xor2
 } -match figures -result {
     swing_pct_00  30   droop_pct_00  2   delay_ps_00  175
     swing_pct_01  25   droop_pct_01  3   delay_ps_01  225
@@ -275,7 +305,7 @@ test bench-4.1 {nominal: every figure} -body {
 }
 
 test bench-4.2 {swapped sense: the wrong output low gives a small swing} -body {
-    bx::run_case swapped.sp
+    bx::pick [bx::run_case swapped.sp] $bx::figures_xor2
 } -match figures -result {
     swing_pct_00  2    droop_pct_00  30  delay_ps_00  175
     swing_pct_01  3    droop_pct_01  25  delay_ps_01  225
@@ -337,6 +367,32 @@ test bench-4.9 {garbled stand-in, run stopped by ngspice} -body {
 test bench-4.10 {missing stand-in file} -body {
     string map [list $bx::cases <cases>] [bx::error_of {bx::run_case no_such_standin.sp}]
 } -result {bench: no file <cases>/no_such_standin.sp}
+
+# ----------------------------------------------------------------------
+# 5. bench/c1_charge.sp with ideal capacitors
+# ----------------------------------------------------------------------
+test bench-5.1 {c1_charge: charge and Q/VC1 of ideal capacitors} -body {
+    bx::pick [bx::run_c1_case ideal.sp] {
+        q_gate_fc_1p6 q_gate_fc_2p4 c_gate_ff_2p0
+        q_chan_fc_1p6 q_chan_fc_2p4 c_chan_ff_2p0 c_ref_ff_2p0
+    }
+} -match figures -result {
+    q_gate_fc_1p6 32.0
+    q_gate_fc_2p4 48.0
+    c_gate_ff_2p0 20.0
+    q_chan_fc_1p6 48.0
+    q_chan_fc_2p4 72.0
+    c_chan_ff_2p0 30.0
+    c_ref_ff_2p0  10.0
+}
+
+test bench-5.2 {c1_charge: garbled capacitor line fails} -body {
+    bx::error_of {bx::run_c1_case garbled.sp}
+} -match glob -result {bench: ngspice in <dir> *}
+
+test bench-5.3 {c1_charge: missing stand-in file fails} -body {
+    regsub {/\S+/tests/} [bx::error_of {bx::run_c1_case no_such.sp}] {<root>/tests/}
+} -result {bench: no file <root>/tests/cases/c1_charge/no_such.sp}
 
 # ----------------------------------------------------------------------
 # Cleanup
