@@ -199,9 +199,9 @@ names a one-off run.
        Monte Carlo limited to the spread test with 20 runs; characterisation
        stepped with ``alterparam``.
      - Partly now: ``make test`` and ``.ci/run`` print each stage's time
-       against its budget (47 s in all on 8 cores, README section 5). One
-       run of ``bench/dycml_xor2.sp`` on the extracted ``dycml_xor2_hv``
-       takes 3.0 s on one thread (``set num_threads = 1`` in the deck,
+       against its budget (35 s in all on 8 cores at commit 0584f8c, README
+       section 5). One run of ``bench/dycml_xor2.sp`` on the extracted
+       ``dycml_xor2_hv`` takes 3.0 s on one thread (``set num_threads = 1`` in the deck,
        steps of up to 5 ps; 10 s with 1 ps steps), under the 4 s of the
        budget (one-off timing on one machine, typical corner, 10 fF). Not
        yet: the spread test and ``plan:fault:mc_one_seed``, with
