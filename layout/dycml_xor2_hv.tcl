@@ -101,7 +101,9 @@ tpl::mos sg13_hv_pmos xm15 $x_inv  $yc_p1 "w $w_inv_p l $l_p nf 1 $popt"
 # precharge and latch pMOS on the left, inverter pMOS on the right
 set nw_left_x1 [expr {$x_prech_yb + 1.03 + $tpl::nw_encl_um}]
 tpl::rect nwell 0 [tpl::nwell_y] $nw_left_x1 [expr {$y_p2 + $w_latch + $tpl::nw_encl_um}]
-tpl::rect nwell 24.40 [tpl::nwell_y] $tpl::width [expr {[tpl::row_h] - $tpl::nw_top_ext_um}]
+# inverter NWell 0.51 left of its pMOS Activ, 2.14 right of C1's
+set nw_right_x0 [expr {$x_inv - 1.10}]
+tpl::rect nwell $nw_right_x0 [tpl::nwell_y] $tpl::width [expr {[tpl::row_h] - $tpl::nw_top_ext_um}]
 
 # ----------------------------------------------------------------------
 # Column nets
