@@ -18,12 +18,12 @@ define stage
 	echo "stage $(1): $$(( $$(date +%s) - t0 )) s of $(3) s budget"; exit $$rc
 endef
 
-.PHONY: all netlist layout lef doc xor signoff test test-tcl test-py site-probe c1-charge clean
+.PHONY: all netlist layout lef block doc xor signoff test test-tcl test-py site-probe c1-charge clean
 
 # ----------------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------------
-all: netlist layout
+all: netlist layout block
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 
@@ -38,6 +38,26 @@ build/gds/%.gds: layout/%.tcl layout/template.tcl
 # committed LEF follows the fresh build; signoff's rebuilt check holds them equal
 lef: layout
 	cp build/lef/fulldiff_hv_site.lef $(CELLS:%=build/lef/%.lef) lef/
+
+# routed block: OpenROAD places and routes, Magic streams the GDS; each
+# script ends its log with one "route:" or "stream:" line
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCK_SRC  := $(wildcard block/*.v block/*.sdc block/*.tcl) $(wildcard lef/*.lef)
+
+block: build/block/fulldiff_block.gds
+
+build/block/fulldiff_block.odb: $(BLOCK_SRC)
+	@mkdir -p build/block
+	@openroad -no_init -no_splash -exit block/route.tcl > build/block/route.log 2>&1; rc=$$?; \
+	    line=$$(grep -E '^route: ' build/block/route.log); \
+	    echo "$${line:-route: openroad ended with code $$rc and no route: line; see build/block/route.log}"; \
+	    [ $$rc -eq 0 ] && [ -f $@ ]
+
+build/block/fulldiff_block.gds: build/block/fulldiff_block.odb $(CELLS:%=build/gds/%.gds) block/stream.tcl
+	@PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) block/stream.tcl > build/block/stream.log 2>&1; rc=$$?; \
+	    line=$$(grep -E '^stream: ' build/block/stream.log | tail -n 1); \
+	    echo "$${line:-stream: magic ended with code $$rc and no stream: line; see build/block/stream.log}"; \
+	    [ $$rc -eq 0 ] && [ -f $@ ]
 
 # template datasheet drawing, made from the layout of inv_hv
 doc: build/gds/inv_hv.gds
@@ -68,7 +88,8 @@ signoff:
 
 # own tests first, then signoff on what was just built; verdict last
 test:
-	$(call stage,views,$(MAKE) --no-print-directory all,60)
+	$(call stage,views,$(MAKE) --no-print-directory netlist layout,60)
+	$(call stage,block,$(MAKE) --no-print-directory block,120)
 	$(call stage,tcltest,$(MAKE) --no-print-directory test-tcl,120)
 	$(call stage,pytest,$(MAKE) --no-print-directory test-py,60)
 	$(call stage,xor,$(MAKE) --no-print-directory xor,60)

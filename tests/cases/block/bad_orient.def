@@ -1,0 +1,16 @@
+# ----------------------------------------------------------------------
+# bad_orient.def -- a row in orientation FN, which the template has no rails for
+# ----------------------------------------------------------------------
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN nbl_case ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 14400 10080 ) ;
+ROW ROW_0 fulldiff_hv_site 0 0 N DO 10 BY 1 STEP 1440 0 ;
+ROW ROW_1 fulldiff_hv_site 0 5040 FN DO 10 BY 1 STEP 1440 0 ;
+COMPONENTS 2 ;
+    - u0 inv_hv + PLACED ( 0 0 ) N ;
+    - u1 inv_hv + PLACED ( 4320 5040 ) FN ;
+END COMPONENTS
+END DESIGN
