@@ -51,7 +51,7 @@ build/block/fulldiff_block.odb: $(BLOCK_SRC)
 	@openroad -no_init -no_splash -exit block/route.tcl > build/block/route.log 2>&1; rc=$$?; \
 	    line=$$(grep -E '^route: ' build/block/route.log); \
 	    echo "$${line:-route: openroad ended with code $$rc and no route: line; see build/block/route.log}"; \
-	    [ $$rc -eq 0 ] && [ -f $@ ]
+	    [ $$rc -eq 0 ] && [ -f $@ ] && grep -v '^#' build/block/fulldiff_block.rpt
 
 build/block/fulldiff_block.gds: build/block/fulldiff_block.odb $(CELLS:%=build/gds/%.gds) block/stream.tcl
 	@PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) block/stream.tcl > build/block/stream.log 2>&1; rc=$$?; \

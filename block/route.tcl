@@ -69,6 +69,7 @@ proc fail {name msg} {
 }
 
 source [file join [file dirname [info script]] nbl.tcl]
+source [file join [file dirname [info script]] finish.tcl]
 
 # ----------------------------------------------------------------------
 # Inputs
@@ -209,7 +210,7 @@ step detailed_placement {
 }
 step nbl_gaps {
     set moves [nbl::repair [ord::get_db_block] $nbl_moves]
-    puts "route: $moves cells moved to close nBuLay gaps across rows"
+    puts "route: nBuLay repair: $moves cells moved"
 }
 step check_placement {
     check_placement -verbose
@@ -233,23 +234,13 @@ step detailed_route {
 # ----------------------------------------------------------------------
 # Routed: no detailed-router violation, no unrouted net
 # ----------------------------------------------------------------------
-step drc_count {
-    if {![file isfile $drc_rpt]} { error "the detailed router wrote no $drc_rpt" }
-    set violations [regexp -all -line {^\s*violation type:} [read [set fh [open $drc_rpt]]][close $fh]]
-    if {$violations > 0} { error "$violations violations left by the detailed router, listed in $drc_rpt" }
+step violations {
+    finish::violations $drc_rpt [drt::detailed_route_num_drvs]
 }
-step unrouted {
-    set open_nets {}
-    foreach net [[ord::get_db_block] getNets] {
-        set pins [expr {[llength [$net getITerms]] + [llength [$net getBTerms]]}]
-        if {[$net isSpecial]} {
-            if {[llength [$net getSWires]] == 0} { lappend open_nets [$net getName] }
-        } elseif {$pins > 1 && [$net getWire] eq "NULL"} {
-            lappend open_nets [$net getName]
-        }
-    }
-    if {[llength $open_nets] > 0} {
-        error "[llength $open_nets] nets left unrouted: [lrange $open_nets 0 4]"
+step open_nets {
+    set open [finish::open_nets [ord::get_db_block]]
+    if {[llength $open] > 0} {
+        error "[llength $open] nets left unrouted: [lrange $open 0 4]"
     }
 }
 

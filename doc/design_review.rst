@@ -17,17 +17,20 @@ issue 5 (the design review, section 2); they were found by hand calculation,
 and their rules are now rows of the locked specification. Findings R11 to R14
 come from the review of the amended plan (the design review, section 3), which
 probed four faults with schematic ngspice runs on the kit's models. That
-review came after the second one, so R11 to R14 follow C1 to C4. Findings D1
-to D3 come from the work on ``dycml_xor2_hv`` (issue 7).
+review came after the second one, so R11 to R14 follow C1 to C4. Finding R15
+comes from the review of the first work orders (the design review, section
+4). Findings D1 to D3 come from the work on ``dycml_xor2_hv`` (issue 7), and
+B1 from the work on the routed block (issue 8).
 
 2. Findings and cases
 =====================
 
 The table below gives each finding and case in the order of the reviews: R1
-to R10, C1 to C4, R11 to R14, then D1 to D3. The severities of the R and C
-rows are those of the design review. Those of D1 to D3 are set here: medium
-where a binding row failed or a printed figure was wrong, low where the bench
-could take a figure from the wrong pair. Plan steps are those of the fulldiff
+to R10, C1 to C4, R11 to R15, then D1 to D3 and B1. The severities of the R
+and C rows are those of the design review. Those of D1 to D3 are set here:
+medium where a binding row failed or a printed figure was wrong, low where
+the bench could take a figure from the wrong pair. B1 is high, as R15 is,
+because the block fails drc. Plan steps are those of the fulldiff
 architecture, section 11. A "covered by" entry names only what exists in the
 work tree now, and says "not yet" for the rest, with its key in
 ``signoff/pending`` where it has one. The figures of ``dycml_xor2_hv`` are
@@ -378,6 +381,22 @@ names a one-off run.
        ``fulldiff:spec:cml_xor2_hbt_swing``,
        ``fulldiff:spec:cml_xor2_hbt_droop`` and
        ``fulldiff:spec:cml_xor2_hbt_swing_max``.
+   * - R15
+     - A one-site gap in a row breaks NBL.b. The kit's ntap1 brings nBuLay
+       under each cell's NWell, and NBL.b asks 1.5 um between nBuLay
+       regions. Two ``inv_hv`` one site (1.44 um) apart failed signoff's drc;
+       two sites apart and plain abutment passed.
+     - high
+     - Until ``fill_hv`` exists, ``block/route.tcl`` runs
+       ``check_placement``, which refuses a one-site gap inside a row (its
+       old ``-disallow_one_site_gaps`` option is deprecated), and stops on
+       a failure. OpenROAD's detailed placer avoids such gaps. The gaps
+       across rows that this leaves are finding B1.
+     - Now: cases ``tests/cases/block/gap_row.def`` (refused, test 3.1 of
+       ``tests/block.test``), ``gap_two_sites.def`` and ``abut_rows.def``
+       (legal, test 3.5); signoff's routed drc on the block. Not yet:
+       ``fill_hv`` (plan step 11), listed as ``fulldiff:routed:fill_hv``
+       and the other ``fill_hv`` keys.
    * - D1
      - In the first layout of ``dycml_xor2_hv`` the Y and Y_b Metal2 buses
        ran side by side, coupled by 2.45 fF. At the slow corner, 30 fF,
@@ -408,6 +427,28 @@ names a one-off run.
      - Not yet: no case exercises this branch alone. The stuck-output case
        4.7 of ``tests/bench.test`` fails earlier, at its failed
        measurement. No key in ``signoff/pending``.
+   * - B1
+     - R15's fix misses gaps across rows. Magic writes nBuLay under the
+       whole NWell, which reaches 0.77 um past the VDD rail, so the nBuLay
+       of two rows that share a VDD rail meets in one band. A cell in one
+       row and a cell in the other, one site apart, break NBL.b, and
+       ``check_placement`` passes them. The first routed build had one:
+       signoff's routed drc failed on NBL.b at (26.64, 20.16). Given a
+       one-site gap inside a row, the detailed placer moved a cell to the
+       other row and left such a gap.
+     - high
+     - ``block/nbl.tcl`` finds gaps under 1.5 um in the band of each VDD
+       rail, over both rows, and moves single cells by one or two sites,
+       keeping a move only when it lowers the count of gaps of both kinds.
+       It stops after 100 moves, and the run fails if any gap is left.
+       ``check_placement`` runs after it. Both stand until ``fill_hv``
+       exists.
+     - Now: tests 3.2 to 3.9 of ``tests/block.test``, with the cases
+       ``gap_rows.def`` (passed by ``check_placement``, found and repaired
+       in one move), ``gap_1p49.def`` and ``gap_1p50.def`` (just under and
+       at the limit), a bound of 0 moves, and a row orientation with no
+       rails; signoff's routed drc on the block, which passes after one
+       move.
 
 3. Notes
 ========
@@ -425,5 +466,6 @@ The notes below list what the table leaves open beyond its rows.
 * The C1 study, the toggle-loop study, ``dycml2cmos_hv`` and the commands
   that carry the measurement-list checks of R8 stand in ``signoff/pending``
   under project keys (``plan:...``), which signoff does not judge.
-* Findings R15 to R17 (the design review, section 4) have no rows in this
-  table yet.
+* Findings R16 and R17 (the design review, section 4) have no rows in this
+  table yet. They come with ``bias_hbt`` and ``cml_xor2_hbt`` (plan steps 5
+  and 6, issues 10 and 11).

@@ -129,6 +129,7 @@ source block/nbl.tcl
 set tech $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 foreach f [list $tech lef/fulldiff_hv_site.lef lef/inv_hv.lef] { read_lef $f }
 read_def $::env(CASE)
+if {[info exists ::env(DPL)]} { detailed_placement }
 set block [ord::get_db_block]
 proc placed {} { expr {[catch {check_placement}] ? "refused" : "legal"} }
 if {[catch {
@@ -142,10 +143,11 @@ puts "probe: $line"
 }
 close $fh
 
-proc blk::probe {case {moves ""}} {
+proc blk::probe {case {moves ""} {dpl 0}} {
     variable cases; variable probe
     set env [list CASE [file join $cases $case.def]]
     if {$moves ne ""} { lappend env MOVES $moves } else { lappend env MOVES <unset> }
+    if {$dpl} { lappend env DPL 1 } else { lappend env DPL <unset> }
     return [run $env [temp] openroad -no_init -no_splash -exit $probe]
 }
 
@@ -253,6 +255,12 @@ test block-3.2 {one site apart across rows: legal to check_placement, a gap here
     blk::probe gap_rows
 } -result {0 {probe: gaps 1 in_row 0 check legal}}
 
+# the detailed placer moves a cell of gap_row to the other row: the gap
+# it leaves is one check_placement lets through
+test block-3.2b {detailed placement on gap_row: the gap moves across rows} -body {
+    blk::probe gap_row "" 1
+} -result {0 {probe: gaps 1 in_row 0 check legal}}
+
 test block-3.3 {one site apart across rows: repaired by one move} -body {
     blk::probe gap_rows 10
 } -result {0 {probe: gaps 1 in_row 0 check legal moved 1 gaps 0 check legal}}
@@ -281,6 +289,53 @@ test block-3.8 {repair bounded by count: no move allowed} -body {
 test block-3.9 {a row in an orientation the template has no rails for} -body {
     blk::probe bad_orient
 } -result {0 {probe: error: row ROW_1 has orientation MY; R0 or MX expected}}
+
+# ----------------------------------------------------------------------
+# 3b. Routed gates of block/finish.tcl
+# ----------------------------------------------------------------------
+# the violation count runs in this tclsh; open_nets in OpenROAD
+namespace eval finish {}
+source [file join $blk::root block finish.tcl]
+
+test block-3.10 {no violation listed, none counted} -body {
+    finish::violations [file join $blk::cases drc_none.rpt] 0
+} -result 0
+
+test block-3.11 {one violation, just past zero} -body {
+    list [catch {finish::violations [file join $blk::cases drc_one.rpt] 1} msg] \
+        [string map [list $blk::cases <cases>] $msg]
+} -result {1 {1 violations left by the detailed router, listed in <cases>/drc_one.rpt}}
+
+test block-3.12 {the router's count and its report disagree, both ways} -body {
+    set a [catch {finish::violations [file join $blk::cases drc_one.rpt] 0} msg_a]
+    set b [catch {finish::violations [file join $blk::cases drc_none.rpt] 1} msg_b]
+    string map [list $blk::cases <cases>] [list $a $msg_a $b $msg_b]
+} -result {1 {the detailed router counts 0 violations, and <cases>/drc_one.rpt lists 1} 1 {the detailed router counts 1 violations, and <cases>/drc_none.rpt lists 0}}
+
+test block-3.13 {no report, or no count from the router} -body {
+    set a [catch {finish::violations /nonexistent/drc.rpt 0} msg_a]
+    set b [catch {finish::violations [file join $blk::cases drc_none.rpt] ""} msg_b]
+    list $a $msg_a $b $msg_b
+} -result {1 {the detailed router wrote no /nonexistent/drc.rpt} 1 {the detailed router gave no violation count ()}}
+
+test block-3.14 {open nets: a signal and a supply net with no wire} -body {
+    set out [blk::temp]
+    set script [file join $out open.tcl]
+    set fh [open $script w]
+    puts $fh {
+source block/finish.tcl
+set tech $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+foreach f [list $tech lef/fulldiff_hv_site.lef lef/inv_hv.lef] { read_lef $f }
+read_def $::env(CASE)
+puts "open: [finish::open_nets [ord::get_db_block]]"
+}
+    close $fh
+    set unrouted [blk::run [list CASE [file join $blk::cases unrouted.def]] $out \
+        openroad -no_init -no_splash -exit $script]
+    set routed [blk::run [list CASE [file join $blk::good fulldiff_block.def]] $out \
+        openroad -no_init -no_splash -exit $script]
+    list $unrouted $routed
+} -result {{0 {open: VDD n1}} {0 {open: }}}
 
 # ----------------------------------------------------------------------
 # 4. Stream: the DEF to GDS in Magic

@@ -17,13 +17,14 @@ This table lists what is built so far.
 | `inv_hv` | schematic, symbol, layout, LEF, Verilog; drc, lvs, pex, lef, original, abutment and logic pass in signoff |
 | `dycml_xor2_hv` | schematic, symbol, layout (block of two rows), LEF, Verilog, bench `bench/dycml_xor2.sp`; drc, lvs, pex, lef, original and logic pass, and its swing, droop and delay rows hold at both corners; datasheet `doc/dycml_xor2_hv.md` |
 | Faults | A and A_b swapped, and C1's only contact removed, in `dycml_xor2_hv`: both caught by signoff's lvs |
-| Every other cell, their benches, Liberty, the routed block | not built yet; each stands in `signoff/pending` |
+| Routed block (`block/`, `doc/block.md`) | 34 `inv_hv` placed and routed by OpenROAD and streamed by Magic; signoff's routed drc, lvs and use of `inv_hv` pass; the six row cells not drawn yet stand in `signoff/pending` |
+| Every other cell, their benches, Liberty | not built yet; each stands in `signoff/pending` |
 
 ## 2. Commands
 
 Two commands set up and run everything on a fresh machine:
 
-    make          # every view of every drawn cell under build/
+    make          # every view of every drawn cell, and the routed block, under build/
     make test     # the project's tests, the XOR check, then signoff
 
 The project's own command is `bin/fulldiff` (put `bin/` on `PATH` to type
@@ -39,7 +40,10 @@ one line `fulldiff: ...` and exit status 1. Each run works in a folder of its
 own under `build/run/`, sets `PDK=ihp-sg13g2` for the kit's files and creates
 `$HOME/.xschem` when it is missing.
 
-Other targets: `make lef` copies fresh LEF views into `lef/` (committed),
+Other targets: `make block` places and routes the block of row cells with
+OpenROAD (`block/route.tcl`) and streams its GDS with Magic
+(`block/stream.tcl`) into `build/block/`, printing its figures;
+`make lef` copies fresh LEF views into `lef/` (committed),
 `make xor` lays out every cell twice and XORs the GDS files layer by layer,
 `make site-probe` redraws the probe cells that set the site width
 (`doc/template.md`, section 3), `make c1-charge` prints the charge of the
@@ -53,8 +57,8 @@ typ_3p3V_25C`. Their figures are defined once in `doc/measurements.md`.
 ## 3. Tools
 
 The project needs, on `PATH`: tclsh with tcllib, xschem, Magic 8.3, netgen,
-ngspice, KLayout with its Python module (`PYTHON_EXE`), pytest, and the
-machine's sign-off command `signoff`. `PDK_ROOT` must hold `ihp-sg13g2`.
+ngspice, OpenROAD, KLayout with its Python module (`PYTHON_EXE`), pytest,
+and the machine's sign-off command `signoff`. `PDK_ROOT` must hold `ihp-sg13g2`.
 `.ci/run` installs tcl, tcllib and make from Debian's packages and pytest
 from PyPI, and fails at once when one of the other tools is missing.
 
@@ -65,10 +69,12 @@ No release is cut while that list holds a row.
 
 ## 4. Tests
 
-`make test` runs the tcltest suites in `tests/` (`tclsh tests/all.tcl`:
-`tests/fulldiff.test` for the command, `tests/bench.test` for the benches'
-measuring code with its stand-ins in `tests/cases/`),
-pytest (`tests/test_gds_xor.py`), the XOR check on two fresh layouts of every
+`make test` builds every view and the routed block, then runs the
+tcltest suites in `tests/` (`tclsh tests/all.tcl`): `tests/fulldiff.test`
+for the command, `tests/bench.test` for the benches' measuring code with
+its stand-ins in `tests/cases/`, and `tests/block.test` for the block's
+scripts with their cases in `tests/cases/block/`. It then runs pytest
+(`tests/test_gds_xor.py`) and the XOR check on two fresh layouts of every
 cell, prints `signoff/pending`, and ends with `signoff run
 signoff/fulldiff.toml`, whose verdict is the last line. `.ci/run` calls it
 with an empty `HOME` allowed and fails on SIGNOFF FAIL.

@@ -1,0 +1,176 @@
+# fulldiff_block
+
+Datasheet of the routed block of the `fulldiff_hv` library. The block
+shows that the row cells place, route, and pass DRC and LVS in a real
+block. Netlist `block/fulldiff_block.v`, constraints
+`block/fulldiff_block.sdc`, floorplan `block/floorplan.tcl`, scripts
+`block/route.tcl` (OpenROAD), `block/nbl.tcl` (OpenROAD) and
+`block/stream.tcl` (Magic). `make block` builds it. Lengths are in um.
+
+## 1. Design
+
+The block holds two inverter trees of `inv_hv`, one for each of the inputs
+`a` and `b`, with 17 cells in each tree. The table gives the levels of one
+tree.
+
+| Level | Cells | Fanout of each | Drives |
+|---|---|---|---|
+| chain | `c0`, `c1`, `c2` | 1, then 4 from `c2` | the next cell |
+| spread | `f0` to `f3` | 1, 2, 3 and 4 | the leaves |
+| leaves | 10 | 1 | one output port each |
+
+The block has 34 cells, 22 signal ports (`a`, `b`, `ya00` to `ya33` and
+`yb00` to `yb33`), and the supply ports `VDD` and `VSS`. Each row cell
+that is drawn joins this netlist. The scripts read every committed
+`lef/*.lef`, so they take a new cell unchanged. Today `inv_hv` is the only
+row cell that is drawn.
+
+The constraints set a 400 MHz virtual clock and loads of 5 fF to 30 fF on
+the outputs, the workload of the specification. Nothing uses them yet,
+because no row cell has Liberty. `route.tcl` reads them only to check the
+port names, with units set to ns and pF.
+
+## 2. Floorplan and placement
+
+The core is 6 rows of 24 `fulldiff_hv_site` sites (1.44 by 5.04), with
+margins of 3 sites at each side and 1 row at the top and bottom. The rows
+alternate R0 and MX, so two neighbouring rows share a rail. The core's
+origin lies on both routing grids: 5.04 is 12 Metal1 tracks, and 1.44 is 3
+Metal2 tracks.
+
+Placement runs in four steps, each with fixed settings:
+
+1. global placement at a target density of 0.60;
+2. detailed placement, then mirroring to shorten wires;
+3. the nBuLay repair of `block/nbl.tcl`, below;
+4. `check_placement`, which stops the run on any fault.
+
+The nBuLay rule needs this care. Magic writes nBuLay under the whole NWell
+of each row cell, and the NWell reaches 0.77 past the VDD rail. NBL.b asks
+1.5 between nBuLay regions, so a gap of one site (1.44) between two cells
+fails drc. Such a gap can lie between two cells in one row. It can also lie
+between two cells in the two rows that share a VDD rail, because their
+nBuLay meets in one band about that rail. `check_placement` refuses the
+first kind, and OpenROAD's detailed placer avoids it, but neither sees the
+second kind. Given two cells one site apart in one row, the detailed placer
+moved one of them to the other row, which left a gap of the second kind
+(test 3.2b of `tests/block.test`). The first routed build, before the
+repair existed, had one such gap, and signoff's routed drc failed on NBL.b
+at (26.64, 20.16).
+
+`nbl::repair` therefore moves single cells by one or two sites. It keeps a
+move only when the move stays in the cell's row, overlaps nothing, and
+lowers the count of gaps of both kinds. It stops after 100 moves. Both
+measures stand until `fill_hv` exists to fill the gaps. In the build of
+section 5, the repair moved one cell.
+
+## 3. Power grid
+
+Each row boundary carries a Metal1 rail 0.44 wide, laid by `pdngen` over
+the cells' own rails. The boundaries alternate between VDD and VSS. Six
+Metal4 straps cross the rails, each 1.20 wide, in three pairs of VDD and
+VSS:
+
+- the pairs are 14.40 apart;
+- within a pair, the straps are 2.88 apart, centre to centre;
+- each strap spans the core's height.
+
+A via stack (Via1, Via2, Via3) joins each strap to each rail of its own
+net. The straps themselves are the block pins `VDD` and `VSS`, on Metal4.
+There is no ring and no upper-metal grid: the block is 43 wide, and the
+phase-detector slice (plan step 12) will choose its own grid.
+
+## 4. Routing
+
+Signal nets route on Metal2 to Metal4; Metal1 is left to the cells and
+rails. Tracks follow the kit's technology LEF:
+
+| Layers | Preferred direction | Pitch | Pitch across |
+|---|---|---|---|
+| Metal1, Metal3, Metal5 | horizontal | 0.42 | 0.48 |
+| Metal2, Metal4 | vertical | 0.48 | 0.42 |
+
+The flow platform's `make_tracks` sets Metal1 to 0.48 and Metal2 to 0.42,
+the swap of these, so `route.tcl` makes its own. Signal pins sit on the die
+edge: Metal2 on the top and bottom, Metal3 on the sides.
+
+The routers run with fixed settings: 50 congestion iterations for global
+routing, and 64 iterations with seed 7 for detailed routing. The run
+fails when the detailed router leaves any violation, or when any net with
+two or more pins has no wire.
+
+## 5. Figures
+
+`route.tcl` writes the figures below to `build/block/fulldiff_block.rpt`.
+They come from `make block` at commit 8e6a767, and `.ci/run` printed the
+same at that commit.
+
+| Figure | Value |
+|---|---|
+| Die | 43.20 x 40.32 (1741.8 um2) |
+| Core | 34.56 x 30.24 (1045.1 um2), 6 rows |
+| Cells | 34 `inv_hv` |
+| Cell area | 493.5 um2 |
+| Utilisation of the core | 47.2 % |
+| Nets | 38, with `VDD` and `VSS` |
+| Block pins | 24 |
+| Signal wire | 447.0: Metal2 248.9, Metal3 198.2 |
+| Routed layers | signals on Metal2 and Metal3 (Metal4 was allowed, and unused); power on Metal1 and Metal4 |
+| Cells moved by the nBuLay repair | 1 |
+| Time | route 2 s, stream 1 s |
+
+The run is repeatable: two runs gave equal DEFs (test 1.4 of
+`tests/block.test`).
+
+Two figures were compared with a second source (tests 1.2 and 1.3 of
+`tests/block.test`):
+
+- **Utilisation** was checked by hand from the floorplan:
+  34 x 2.88 x 5.04 / (24 x 1.44 x 6 x 5.04) = 47.2 %.
+- **Wire length** was checked against the DEF. The sum of the DEF's
+  routed segments, |dx| + |dy| for each, is 449.2. `report_wire_length`
+  gives 447.0, 0.5 % less, and the test allows 2 %.
+
+## 6. Sign-off
+
+signoff's `[routed]` check reads `build/block/fulldiff_block.odb` and
+`build/block/fulldiff_block.gds`. At commit 8e6a767, it gave these results
+(`signoff run signoff/fulldiff.toml`):
+
+- drc: no violation in the kit's KLayout deck;
+- lvs: 68 devices match;
+- `uses/inv_hv`: the block uses the cell as now drawn.
+
+The check also asks for every row cell of the locked list. The six that
+are not drawn yet (`diff2cmos_hv`, `buf_hv`, `tie_hv`, `tap_hv`, `fill_hv`,
+`cmos2diff_hv`) each stand in `signoff/pending` with their plan step.
+
+Magic streams the GDS. It reads the cells' fresh GDS after
+`gds readonly true`, which keeps them as drawn, then the kit's technology
+LEF, then the committed cell LEF, and last the DEF. Magic drops the
+routed vias if the technology LEF comes after the DEF.
+
+## 7. Not run
+
+The block is not signed off for these; each waits on a part that does not
+exist yet:
+
+- **Timing:** no static timing and no timing-driven placement, because no
+  row cell has Liberty (plan step 4, issue 9).
+- **Antennas, density and IR drop:** signoff's routed check notes that it
+  judges none of these, and the project runs no check of its own for them.
+- **Fill:** no filler cells are placed; `fill_hv` is plan step 11.
+
+## 8. Workarounds in the scripts
+
+Each workaround is named at its place in the script, with its reason.
+
+| Workaround | Script | Reason |
+|---|---|---|
+| Tracks made from the technology LEF's pitches | `route.tcl` | The flow platform's `make_tracks` swaps the Metal1 and Metal2 pitches. |
+| `set_cmd_units -time ns -capacitance pF` before `read_sdc` | `route.tcl` | With no Liberty read, OpenSTA takes SDC values in s and F. |
+| Error text taken from the step's own output | `route.tcl` | An OpenROAD error leaves only its code (such as `DRT-0509`) in the Tcl error. |
+| Layers given by `set_routing_layers` alone | `route.tcl` | `detailed_route -bottom_routing_layer` is refused as deprecated (DRT-0509). |
+| nBuLay repair across rows | `nbl.tcl` | NBL.b, section 2; `check_placement` sees only gaps inside one row. |
+| `gds readonly true` before the cells' GDS | `stream.tcl` | Otherwise Magic redraws the cells, and the block's `inv_hv` differs from the cell's. |
+| Technology LEF read before the DEF | `stream.tcl` | Otherwise Magic drops the routed vias. |
