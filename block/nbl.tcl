@@ -1,148 +1,170 @@
 # ----------------------------------------------------------------------
-# nbl.tcl -- nBuLay gaps across rows that share a VDD rail
+# nbl.tcl -- nBuLay gaps in and across rows, and their repair
 # ----------------------------------------------------------------------
-# Sourced by block/route.tcl (OpenROAD). Magic writes nBuLay under the
-# whole NWell of every row cell, and the NWell reaches 0.77 um past the
-# VDD rail, so the nBuLay of two rows that share a VDD rail meets in one
-# band. NBL.b asks 1.5 um between nBuLay regions: a one-site (1.44 um)
-# gap in that band fails drc, whether both cells lie in one row or one
-# in each. check_placement sees only the first kind; these procedures
-# find both and move cells by whole sites until none is left.
+# Sourced by block/route.tcl (OpenROAD). Hazard: Magic writes nBuLay
+# under each row cell's whole NWell, 0.77 um past the VDD rail, so two
+# rows that share a VDD rail meet in one nBuLay band. NBL.b asks 1.5 um:
+# a one-site (1.44 um) gap fails drc in one row or across the two rows.
+# check_placement sees only the first kind. Lengths are in database
+# units (_dbu) unless named _um.
 
 namespace eval nbl {
-    variable space_um   1.50   ;# NBL.b, nBuLay space
+    variable space_um   1.50   ;# NBL.b
 }
 
 # ----------------------------------------------------------------------
-# Bands: the VDD rails' heights, each with the x-ranges of the cells
-# that touch it
+# Rows and cells
 # ----------------------------------------------------------------------
-# R0 rows carry VDD on top, MX rows at the bottom (the template's rails)
+# VDD rail heights: R0 rows on top, MX rows at the bottom
 proc nbl::vdd_rails {block} {
-    set rails {}
+    set rails_dbu {}
     foreach row [$block getRows] {
-        set y  [lindex [$row getOrigin] 1]
-        set h  [[$row getSite] getHeight]
+        set y_dbu [lindex [$row getOrigin] 1]
+        set h_dbu [[$row getSite] getHeight]
         switch -- [$row getOrient] {
-            R0      { lappend rails [expr {$y + $h}] }
-            MX      { lappend rails $y }
+            R0      { lappend rails_dbu [expr {$y_dbu + $h_dbu}] }
+            MX      { lappend rails_dbu $y_dbu }
             default { error "row [$row getName] has orientation [$row getOrient]; R0 or MX expected" }
         }
     }
-    return [lsort -integer -unique $rails]
+    return [lsort -integer -unique $rails_dbu]
 }
 
-# x-ranges {xlo xhi inst} of the instances whose box holds height y
-proc nbl::band {block y} {
+# movable row cell: CORE class, not fixed
+proc nbl::movable {inst} {
+    expr {[[$inst getMaster] getType] eq "CORE"
+          && [$inst getPlacementStatus] ni {FIRM LOCKED COVER}}
+}
+
+# {xlo xhi inst}, by xlo, of instances whose box holds height y
+# (block macros too: their nBuLay is taken as reaching their sides)
+proc nbl::band {block y_dbu} {
     set ranges {}
     foreach inst [$block getInsts] {
         set box [$inst getBBox]
-        if {[$box yMin] <= $y && $y <= [$box yMax]} {
+        if {[$box yMin] <= $y_dbu && $y_dbu <= [$box yMax]} {
             lappend ranges [list [$box xMin] [$box xMax] $inst]
         }
     }
     return [lsort -integer -index 0 $ranges]
 }
 
+# {xlo xhi inst}, by xlo, of instances whose box starts at height y
+proc nbl::row {block y_dbu} {
+    set ranges {}
+    foreach inst [$block getInsts] {
+        set box [$inst getBBox]
+        if {[$box yMin] == $y_dbu} { lappend ranges [list [$box xMin] [$box xMax] $inst] }
+    }
+    return [lsort -integer -index 0 $ranges]
+}
+
 # ----------------------------------------------------------------------
-# Gaps under NBL.b: {y x_from x_to} in database units
+# Gaps under NBL.b
 # ----------------------------------------------------------------------
-proc nbl::gaps {block} {
-    variable space_um
-    set space [expr {round($space_um * [$block getDbUnitsPerMicron])}]
+# gaps {y_dbu end_dbu start_dbu cells} of sorted ranges; cells border them
+proc nbl::gaps_of {ranges y_dbu space_dbu} {
     set found {}
-    foreach y [vdd_rails $block] {
-        set end ""
-        foreach range [band $block $y] {
-            lassign $range xlo xhi
-            if {$end ne "" && $xlo > $end && $xlo - $end < $space} {
-                lappend found [list $y $end $xlo]
-            }
-            if {$end eq "" || $xhi > $end} { set end $xhi }
+    set end_dbu ""
+    set left {}
+    foreach range $ranges {
+        lassign $range xlo xhi inst
+        if {$end_dbu ne "" && $xlo > $end_dbu && $xlo - $end_dbu < $space_dbu} {
+            set cells [list $inst]
+            foreach r $left { if {[lindex $r 1] == $end_dbu} { lappend cells [lindex $r 2] } }
+            lappend found [list $y_dbu $end_dbu $xlo $cells]
         }
+        if {$end_dbu eq "" || $xhi > $end_dbu} { set end_dbu $xhi }
+        lappend left $range
     }
     return $found
 }
 
-# gaps in one row between two cells, 0 < gap < space (the same rule)
-proc nbl::row_gaps {block} {
+proc nbl::space_dbu {block} {
     variable space_um
-    set space [expr {round($space_um * [$block getDbUnitsPerMicron])}]
-    set count 0
-    foreach row [$block getRows] {
-        set y [lindex [$row getOrigin] 1]
-        set ranges {}
-        foreach inst [$block getInsts] {
-            if {[[$inst getBBox] yMin] == $y} {
-                lappend ranges [list [[$inst getBBox] xMin] [[$inst getBBox] xMax]]
-            }
-        }
-        set end ""
-        foreach range [lsort -integer -index 0 $ranges] {
-            lassign $range xlo xhi
-            if {$end ne "" && $xlo > $end && $xlo - $end < $space} { incr count }
-            set end $xhi
-        }
+    return [expr {round($space_um * [$block getDbUnitsPerMicron])}]
+}
+
+# across rows: in the band of each VDD rail, over both rows
+proc nbl::gaps {block} {
+    set found {}
+    foreach y_dbu [vdd_rails $block] {
+        lappend found {*}[gaps_of [band $block $y_dbu] $y_dbu [space_dbu $block]]
     }
-    return $count
+    return $found
+}
+
+# in one row, bridged or not by a cell of the other row (a notch then)
+proc nbl::row_gaps {block} {
+    set found {}
+    foreach y_dbu [lsort -integer -unique [lmap r [$block getRows] {lindex [$r getOrigin] 1}]] {
+        lappend found {*}[gaps_of [row $block $y_dbu] $y_dbu [space_dbu $block]]
+    }
+    return $found
+}
+
+proc nbl::count {block} {
+    expr {[llength [gaps $block]] + [llength [row_gaps $block]]}
 }
 
 # ----------------------------------------------------------------------
-# Repair: move one cell a site or two at a time, bounded by count
+# Repair: one cell a site or two at a time, bounded by count
 # ----------------------------------------------------------------------
-# A move is kept only when it stays in its row, overlaps nothing and
-# lowers the number of gaps (both kinds); else it is undone.
-proc nbl::legal {block inst x} {
-    set box  [$inst getBBox]
-    set w    [expr {[$box xMax] - [$box xMin]}]
-    set ylo  [$box yMin]
-    set row  ""
+# legal: inside its row, overlapping no instance
+proc nbl::legal {block inst x_dbu} {
+    set box   [$inst getBBox]
+    set w_dbu [expr {[$box xMax] - [$box xMin]}]
+    set row   ""
     foreach r [$block getRows] {
-        if {[lindex [$r getOrigin] 1] == $ylo} { set row $r }
+        if {[lindex [$r getOrigin] 1] == [$box yMin]} { set row $r }
     }
     if {$row eq ""} { return 0 }
     set rbox [$row getBBox]
-    if {$x < [$rbox xMin] || $x + $w > [$rbox xMax]} { return 0 }
+    if {$x_dbu < [$rbox xMin] || $x_dbu + $w_dbu > [$rbox xMax]} { return 0 }
     foreach other [$block getInsts] {
         if {$other eq $inst} { continue }
         set obox [$other getBBox]
-        if {[$obox yMin] >= [$box yMax] || [$obox yMax] <= $ylo} { continue }
-        if {[$obox xMin] < $x + $w && $x < [$obox xMax]} { return 0 }
+        if {[$obox yMin] >= [$box yMax] || [$obox yMax] <= [$box yMin]} { continue }
+        if {[$obox xMin] < $x_dbu + $w_dbu && $x_dbu < [$obox xMax]} { return 0 }
     }
     return 1
 }
 
+# A move is kept when it is legal and lowers the count of both kinds;
+# else undone. Gaps in turn, until none is left or no move helps.
 proc nbl::repair {block max_moves} {
-    set site  [[[lindex [$block getRows] 0] getSite] getWidth]
-    set moves 0
-    set score [expr {[llength [gaps $block]] + [row_gaps $block]}]
+    set site_dbu [[[lindex [$block getRows] 0] getSite] getWidth]
+    set moves    0
+    set score    [count $block]
     while {$score > 0} {
         if {$moves >= $max_moves} {
             error "$score nBuLay gaps left after $max_moves moves"
         }
-        lassign [lindex [gaps $block] 0] y end start
-        if {$y eq ""} { error "[row_gaps $block] one-site gaps left inside rows" }
         set moved 0
-        foreach range [band $block $y] {
-            lassign $range xlo xhi inst
-            if {$xhi != $end && $xlo != $start} { continue }
-            foreach step {1 -1 2 -2} {
-                set x [expr {$xlo + $step * $site}]
-                if {![legal $block $inst $x]} { continue }
-                set y0 [[$inst getBBox] yMin]
-                $inst setLocation $x $y0
-                set new [expr {[llength [gaps $block]] + [row_gaps $block]}]
-                if {$new < $score} {
-                    set score $new
-                    set moved 1
-                    break
+        foreach gap [concat [gaps $block] [row_gaps $block]] {
+            foreach inst [lindex $gap 3] {
+                if {![movable $inst]} { continue }
+                set x_dbu [[$inst getBBox] xMin]
+                set y_dbu [[$inst getBBox] yMin]
+                foreach step {1 -1 2 -2} {
+                    set x_new [expr {$x_dbu + $step * $site_dbu}]
+                    if {![legal $block $inst $x_new]} { continue }
+                    $inst setLocation $x_new $y_dbu
+                    set new [count $block]
+                    if {$new < $score} {
+                        set score $new
+                        set moved 1
+                        break
+                    }
+                    $inst setLocation $x_dbu $y_dbu
                 }
-                $inst setLocation $xlo $y0
+                if {$moved} { break }
             }
             if {$moved} { break }
         }
         if {!$moved} {
-            error "no one-cell move closes the nBuLay gap at y = [expr {double($y) / [$block getDbUnitsPerMicron]}] um"
+            lassign [lindex [concat [gaps $block] [row_gaps $block]] 0] y_dbu
+            error "no one-cell move closes the nBuLay gap at y = [expr {double($y_dbu) / [$block getDbUnitsPerMicron]}] um"
         }
         incr moves
     }

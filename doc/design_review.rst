@@ -20,20 +20,23 @@ probed four faults with schematic ngspice runs on the kit's models. That
 review came after the second one, so R11 to R14 follow C1 to C4. Finding R15
 comes from the review of the first work orders (the design review, section
 4). Findings D1 to D3 come from the work on ``dycml_xor2_hv`` (issue 7), and
-B1 from the work on the routed block (issue 8).
+B1 from the work on the routed block (issue 8). That work changed the
+plan's placement, so a fresh reviewer, who saw only the work order and
+the plan, reviewed it. Findings B2 to B7 are that reviewer's B-R1 to
+B-R6.
 
 2. Findings and cases
 =====================
 
 The table below gives each finding and case in the order of the reviews: R1
-to R10, C1 to C4, R11 to R15, then D1 to D3 and B1. The severities of the R
-and C rows are those of the design review. Those of D1 to D3 are set here:
-medium where a binding row failed or a printed figure was wrong, low where
-the bench could take a figure from the wrong pair. B1 is high, as R15 is,
-because the block fails drc. Plan steps are those of the fulldiff
-architecture, section 11. A "covered by" entry names only what exists in the
-work tree now, and says "not yet" for the rest, with its key in
-``signoff/pending`` where it has one. The figures of ``dycml_xor2_hv`` are
+to R10, C1 to C4, R11 to R15, then D1 to D3 and B1 to B7. The severities of
+the R and C rows are those of the design review. Those of D1 to D3 are set
+here: medium where a binding row failed or a printed figure was wrong, low
+where the bench could take a figure from the wrong pair. B1 is high, as R15
+is, because the block fails drc; B2 to B7 keep the fresh reviewer's. Plan
+steps are those of the fulldiff architecture, section 11. A "covered by"
+entry names only what exists in the work tree now, and says "not yet" for
+the rest, with its key in ``signoff/pending`` where it has one. The figures of ``dycml_xor2_hv`` are
 those that signoff's spec check printed on the extracted netlist
 (``signoff sim signoff/fulldiff.toml dycml_xor2 --corner CORNER``, commit
 ab7bc7b), as in the dycml_xor2_hv datasheet, section 5, unless an entry
@@ -449,6 +452,64 @@ names a one-off run.
        at the limit), a bound of 0 moves, and a row orientation with no
        rails; signoff's routed drc on the block, which passes after one
        move.
+   * - B2
+     - Review B-R1. The repair could move fixed instances and block
+       macros. A fixed ``dycml_xor2_hv`` one site left of an ``inv_hv``
+       stopped the run with ODB-0359 (no origin change for a FIRM
+       instance), and a macro left as placed would have moved silently.
+     - medium
+     - Only row cells (LEF class CORE) that are not fixed move; a macro
+       stays an obstacle whose nBuLay reaches its sides.
+     - Now: tests 3.4c and 3.4f of ``tests/block.test``, with
+       ``gap_fixed_left.def`` and ``gap_macro.def``.
+   * - B3
+     - Review B-R2. The repair takes every instance's box as nBuLay of one
+       net. An npn13G2 inside a macro has nBuLay on its collector, which
+       needs 3.2 um from other nBuLay (NBL.c), so a row cell abutting such
+       a macro would count as no gap.
+     - medium
+     - None yet: no macro with an npn13G2 is placed in the block. The
+       phase-detector slice (plan step 12) places the HBT rival as a macro
+       and needs a rule for it first: a nBuLay-free edge in the macro or
+       a placement halo.
+     - Not yet: listed as ``plan:block:nbl_macros``; named in the block
+       datasheet, section 7.
+   * - B4
+     - Review B-R3. A one-site gap in one row that a cell of the other row
+       bridges is a notch under NBL.b. The repair counted it but tried no
+       move for it, and stopped at once.
+     - low
+     - The repair takes gaps inside a row as candidates too.
+     - Now: test 3.4e of ``tests/block.test``, with ``gap_notch.def``.
+   * - B5
+     - Review B-R4. The repair's branches were tested in one order only: no
+       case had the left cell in the MX row, a move of the right-hand cell,
+       or a two-site move.
+     - low
+     - Cases for each.
+     - Now: tests 3.4b (left cell in the MX row, the right one fixed),
+       3.4c (the right-hand cell moves) and 3.4d (only a two-site move
+       closes the gap) of ``tests/block.test``.
+   * - B6
+     - Review B-R5. The plan (architecture, section 8) and R15 name only
+       gaps inside a row. The reviewer also asked whether ``nbl.tcl``
+       comes near a check that signoff makes, and suggested drawing
+       ``fill_hv`` before plan step 11, which would remove both kinds of
+       gap.
+     - medium
+     - R15 now names B1. The plan is not this project's file to edit. The
+       repair moves cells and judges nothing: the block's drc verdict
+       stays signoff's. Drawing ``fill_hv`` earlier is a change to the
+       order of work, which is for the plan's owner.
+     - Now: this row and B1. Not yet: ``fill_hv`` (plan step 11), listed
+       as ``fulldiff:routed:fill_hv`` and the other ``fill_hv`` keys.
+   * - B7
+     - Review B-R6. ``nbl.tcl`` broke the house style: its comments were
+       sentences, not labels, its database-unit values had no unit in
+       their names, and one section title named the wrong fields.
+     - low
+     - Comments shortened to labels, names given ``_dbu``, title mended.
+     - Now: ``block/nbl.tcl``.
 
 3. Notes
 ========

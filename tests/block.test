@@ -127,16 +127,23 @@ set fh [open $blk::probe w]
 puts $fh {
 source block/nbl.tcl
 set tech $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-foreach f [list $tech lef/fulldiff_hv_site.lef lef/inv_hv.lef] { read_lef $f }
+read_lef $tech
+read_lef lef/fulldiff_hv_site.lef
+foreach f [lsort [glob lef/*.lef]] { if {$f ne "lef/fulldiff_hv_site.lef"} { read_lef $f } }
 read_def $::env(CASE)
 if {[info exists ::env(DPL)]} { detailed_placement }
 set block [ord::get_db_block]
 proc placed {} { expr {[catch {check_placement}] ? "refused" : "legal"} }
 if {[catch {
-    set line "gaps [llength [nbl::gaps $block]] in_row [nbl::row_gaps $block] check [placed]"
+    set line "gaps [llength [nbl::gaps $block]] in_row [llength [nbl::row_gaps $block]] check [placed]"
     if {[info exists ::env(MOVES)]} {
         append line " moved [nbl::repair $block $::env(MOVES)]"
         append line " gaps [llength [nbl::gaps $block]] check [placed]"
+        set at {}
+        foreach inst [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} [$block getInsts]] {
+            lappend at [format %s=%.2f [$inst getName] [expr {[[$inst getBBox] xMin] / 1000.0}]]
+        }
+        append line " at [join $at { }]"
     }
 } err]} { set line "error: $err" }
 puts "probe: $line"
@@ -263,11 +270,31 @@ test block-3.2b {detailed placement on gap_row: the gap moves across rows} -body
 
 test block-3.3 {one site apart across rows: repaired by one move} -body {
     blk::probe gap_rows 10
-} -result {0 {probe: gaps 1 in_row 0 check legal moved 1 gaps 0 check legal}}
+} -result {0 {probe: gaps 1 in_row 0 check legal moved 1 gaps 0 check legal at u0=0.00 u1=5.76}}
 
 test block-3.4 {one site apart in one row: repaired by one move} -body {
     blk::probe gap_row 10
-} -result {0 {probe: gaps 1 in_row 1 check refused moved 1 gaps 0 check legal}}
+} -result {0 {probe: gaps 1 in_row 1 check refused moved 1 gaps 0 check legal at u0=0.00 u1=5.76}}
+
+test block-3.4b {the left cell in the MX row, the right one fixed: the left moves} -body {
+    blk::probe gap_rows_mirror 10
+} -result {0 {probe: gaps 1 in_row 0 check legal moved 1 gaps 0 check legal at u0=1.44 u1=4.32}}
+
+test block-3.4c {the left cell fixed: the right-hand cell moves} -body {
+    blk::probe gap_fixed_left 10
+} -result {0 {probe: gaps 1 in_row 0 check legal moved 1 gaps 0 check legal at u0=0.00 u1=5.76}}
+
+test block-3.4d {only a two-site move closes the gap} -body {
+    blk::probe gap_two_site_move 10
+} -result {0 {probe: gaps 1 in_row 0 check legal moved 1 gaps 0 check legal at u0=0.00 u1=7.20 u2=5.76}}
+
+test block-3.4e {a gap in one row bridged across rows (a notch): repaired} -body {
+    blk::probe gap_notch 10
+} -result {0 {probe: gaps 0 in_row 1 check refused moved 1 gaps 0 check legal at u0=0.00 u1=2.88 u2=1.44}}
+
+test block-3.4f {a fixed block macro one site from a row cell: the row cell moves} -body {
+    blk::probe gap_macro 10
+} -result {0 {probe: gaps 1 in_row 1 check legal moved 1 gaps 0 check legal at m0=0.00 u0=30.24}}
 
 test block-3.5 {two sites apart and abutting: no gap} -body {
     list [blk::probe gap_two_sites] [blk::probe abut_rows]

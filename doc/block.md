@@ -58,9 +58,14 @@ moved one of them to the other row, which left a gap of the second kind
 repair existed, had one such gap, and signoff's routed drc failed on NBL.b
 at (26.64, 20.16).
 
-`nbl::repair` therefore moves single cells by one or two sites. It keeps a
-move only when the move stays in the cell's row, overlaps nothing, and
-lowers the count of gaps of both kinds. It stops after 100 moves. Both
+`nbl::repair` therefore moves single cells by one or two sites. It counts
+gaps under 1.5 of both kinds: those in the band of each VDD rail, over both
+rows, and those inside one row, which include a gap that a cell of the
+other row bridges (a notch). It moves only row cells (LEF class CORE) that
+are not fixed. A block macro stays in place, and its nBuLay is taken to
+reach its sides, as that of `dycml_xor2_hv` does. A move is kept only when
+it stays in the cell's row, overlaps nothing, and lowers the count. The
+repair stops after 100 moves, and the run fails if a gap is left. Both
 measures stand until `fill_hv` exists to fill the gaps. In the build of
 section 5, the repair moved one cell.
 
@@ -160,6 +165,17 @@ exist yet:
 - **Antennas, density and IR drop:** signoff's routed check notes that it
   judges none of these, and the project runs no check of its own for them.
 - **Fill:** no filler cells are placed; `fill_hv` is plan step 11.
+- **Macros with nBuLay of their own net:** the repair takes each block
+  macro's nBuLay as reaching its sides, on the cells' net. An npn13G2 in a
+  macro has nBuLay on its collector, which needs 3.2 from other nBuLay
+  (NBL.c) and its own distance from NWell (NBL.d). No such macro is placed
+  yet; the phase-detector slice (plan step 12) needs a rule for it, listed
+  in `signoff/pending`.
+- **A floorplan that places but cannot route:** the test of too small a die
+  (test 2.5 of `tests/block.test`) fails at global placement. No floorplan
+  was found that placed and then failed in the router: 2 rows of 34 sites,
+  the full 100 %, routed clean. The router's own failure paths are tested
+  on their parts (tests 3.10 to 3.14).
 
 ## 8. Workarounds in the scripts
 
