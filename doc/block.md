@@ -107,8 +107,8 @@ two or more pins has no wire.
 ## 5. Figures
 
 `route.tcl` writes the figures below to `build/block/fulldiff_block.rpt`.
-They come from `make block` at commit 8e6a767, and `.ci/run` printed the
-same at that commit.
+They come from `make block` at commit 9d09044, which prints them; CI prints
+them in its block stage.
 
 | Figure | Value |
 |---|---|
@@ -119,7 +119,7 @@ same at that commit.
 | Utilisation of the core | 47.2 % |
 | Nets | 38, with `VDD` and `VSS` |
 | Block pins | 24 |
-| Signal wire | 447.0: Metal2 248.9, Metal3 198.2 |
+| Signal wire | 448.1: Metal2 239.7, Metal3 208.4 |
 | Routed layers | signals on Metal2 and Metal3 (Metal4 was allowed, and unused); power on Metal1 and Metal4 |
 | Cells moved by the nBuLay repair | 1 |
 | Time | route 2 s, stream 1 s |
@@ -133,14 +133,14 @@ Two figures were compared with a second source (tests 1.2 and 1.3 of
 - **Utilisation** was checked by hand from the floorplan:
   34 x 2.88 x 5.04 / (24 x 1.44 x 6 x 5.04) = 47.2 %.
 - **Wire length** was checked against the DEF. The sum of the DEF's
-  routed segments, |dx| + |dy| for each, is 449.2. `report_wire_length`
-  gives 447.0, 0.5 % less, and the test allows 2 %.
+  routed segments, |dx| + |dy| for each, is 450.3. `report_wire_length`
+  gives 448.1, 0.5 % less, and the test allows 2 %.
 
 ## 6. Sign-off
 
 signoff's `[routed]` check reads `build/block/fulldiff_block.odb` and
-`build/block/fulldiff_block.gds`. At commit 8e6a767, it gave these results
-(`signoff run signoff/fulldiff.toml`):
+`build/block/fulldiff_block.gds`. At commit 9d09044, it gave these results
+(`signoff run signoff/fulldiff.toml --only routed`):
 
 - drc: no violation in the kit's KLayout deck;
 - lvs: 68 devices match;
