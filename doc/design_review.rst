@@ -21,9 +21,10 @@ review came after the second one, so R11 to R14 follow C1 to C4. Finding R15
 comes from the review of the first work orders (the design review, section
 4). Findings D1 to D3 come from the work on ``dycml_xor2_hv`` (issue 7), and
 B1 from the work on the routed block (issue 8). That work changed the
-plan's placement, so a fresh reviewer, who saw only the work order and
-the plan, reviewed it. Findings B2 to B7 are that reviewer's B-R1 to
-B-R6.
+plan's placement, so it had a fresh review by a helper that saw only the
+work order and the plan; the helper read the block's files at commit
+1b3f716, before ``block/finish.tcl`` existed, and ran its own placement
+cases. Findings B2 to B7 are that review's B-R1 to B-R6.
 
 2. Findings and cases
 =====================
@@ -33,7 +34,7 @@ to R10, C1 to C4, R11 to R15, then D1 to D3 and B1 to B7. The severities of
 the R and C rows are those of the design review. Those of D1 to D3 are set
 here: medium where a binding row failed or a printed figure was wrong, low
 where the bench could take a figure from the wrong pair. B1 is high, as R15
-is, because the block fails drc; B2 to B7 keep the fresh reviewer's. Plan
+is, because the block fails drc; B2 to B7 keep the fresh review's. Plan
 steps are those of the fulldiff architecture, section 11. A "covered by"
 entry names only what exists in the work tree now, and says "not yet" for
 the rest, with its key in ``signoff/pending`` where it has one. The figures of ``dycml_xor2_hv`` are
@@ -492,7 +493,7 @@ names a one-off run.
        closes the gap) of ``tests/block.test``.
    * - B6
      - Review B-R5. The plan (architecture, section 8) and R15 name only
-       gaps inside a row. The reviewer also asked whether ``nbl.tcl``
+       gaps inside a row. The review also asked whether ``nbl.tcl``
        comes near a check that signoff makes, and suggested drawing
        ``fill_hv`` before plan step 11, which would remove both kinds of
        gap.

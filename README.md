@@ -88,7 +88,7 @@ Each figure names the command and commit that made it.
 
 | Figure | Value | Command, commit |
 |---|---|---|
-| CI time, 8 cores | 35 s (install 4 s, views 1 s, tcltest 4 s, pytest 8 s, XOR 2 s, signoff 16 s) | `HOME=$(mktemp -d) bash .ci/run` in a fresh clone with shared/ beside it, commit 0584f8c |
+| CI time, 8 cores | 55 s (install 4 s, views 1 s, block 2 s, tcltest 14 s, pytest 9 s, XOR 3 s, signoff 22 s) | `HOME=$(mktemp -d) bash .ci/run` in a fresh clone with shared/ beside it, commit 57daa16 |
 | Site width | 1.44 um, 3 Metal2 tracks | `make site-probe`, commit 170ea5e (`doc/template.md`, section 3) |
 | Row height | 5.04 um, 12 Metal1 tracks, with DigiBnd; 5.46 um, 13 tracks, without | `make site-probe` and `make test`, commit 170ea5e (`doc/template.md`, section 4) |
 | `inv_hv` area | 14.515 um2 (2.88 x 5.04) | `signoff run signoff/fulldiff.toml`, figure `inv_hv.area_um2`, commit 0db6322 |
@@ -96,3 +96,4 @@ Each figure names the command and commit that made it.
 | `dycml_xor2_hv`, 30 fF, weak inputs | least swing 27.1 % typical, 20.3 % slow; droop 2.33 %, 2.92 %; delay 298 ps, 412 ps | `signoff sim signoff/fulldiff.toml dycml_xor2 --corner CORNER`, commit ab7bc7b (`doc/dycml_xor2_hv.md`, section 5) |
 | `dycml_xor2_hv`, 10 fF, full inputs | delay 169 ps typical, 324 ps slow; energy 631 fJ, 496 fJ (clock 331 fJ, 262 fJ) | the same |
 | One run of `bench/dycml_xor2.sp` on the extracted cell | 3.0 s on one thread | one-off timing of signoff's deck of the typical corner, 10 fF, commit ab7bc7b |
+| Routed block | 34 `inv_hv`, die 43.20 x 40.32 um, core utilisation 47.2 %, signal wire 448.1 um on Metal2 and Metal3; signoff's routed drc, lvs and use of `inv_hv` pass | `make block` and `signoff run signoff/fulldiff.toml --only routed`, commit 9d09044 (`doc/block.md`, sections 5 and 6) |
