@@ -11,6 +11,11 @@ SIGNOFF    := signoff run signoff/fulldiff.toml
 
 # drawn cells: a layout file and a schematic each
 CELLS      := $(filter-out template,$(basename $(notdir $(wildcard layout/*.tcl))))
+# characterised cells: a char file each; corners of the locked limits
+CHAR_CELLS := $(filter-out grid,$(basename $(notdir $(wildcard char/*.tcl))))
+CORNERS    := typ_3p3V_25C slow_3p0V_125C
+LIBS       := $(CORNERS:%=build/lib/fulldiff_hv_%.lib)
+TYP_LIB    := lib/fulldiff_hv_typ_3p3V_25C.lib
 
 # stage timer: prints a stage's time against its budget
 define stage
@@ -18,12 +23,12 @@ define stage
 	echo "stage $(1): $$(( $$(date +%s) - t0 )) s of $(3) s budget"; exit $$rc
 endef
 
-.PHONY: all netlist layout lef block doc xor signoff test test-tcl test-py site-probe c1-charge clean
+.PHONY: all netlist layout lef char lib specify verilog block doc xor signoff test test-tcl test-py site-probe c1-charge clean
 
 # ----------------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------------
-all: netlist layout block
+all: netlist layout char specify block
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 
@@ -38,6 +43,26 @@ build/gds/%.gds: layout/%.tcl layout/template.tcl
 # committed LEF follows the fresh build; signoff's rebuilt check holds them equal
 lef: layout
 	cp build/lef/fulldiff_hv_site.lef $(CELLS:%=build/lef/%.lef) lef/
+
+# Liberty at every corner from the extracted netlists (fulldiff char);
+# committed by make lib, which signoff's rebuilt check holds equal
+char: $(LIBS)
+
+$(LIBS) &: $(wildcard char/*.tcl) tcl/char.tcl tcl/bench.tcl $(CHAR_CELLS:%=build/gds/%.gds) $(CHAR_CELLS:%=lef/%.lef) signoff/fulldiff.limits.toml
+	$(FULLDIFF) char
+
+lib: char
+	cp $(LIBS) lib/
+
+# Verilog specify delays from the committed typical Liberty; committed
+# by make verilog
+specify: $(CHAR_CELLS:%=build/verilog/%.v)
+
+build/verilog/%.v: verilog/%.v $(TYP_LIB) tcl/specify.tcl tcl/liberty.tcl
+	tclsh tcl/specify.tcl $(TYP_LIB) verilog/$*.v $@
+
+verilog: specify
+	cp $(CHAR_CELLS:%=build/verilog/%.v) verilog/
 
 # routed block: OpenROAD places and routes, Magic streams the GDS; each
 # script ends its log with one "route:" or "stream:" line
@@ -89,6 +114,7 @@ signoff:
 # own tests first, then signoff on what was just built; verdict last
 test:
 	$(call stage,views,$(MAKE) --no-print-directory netlist layout,60)
+	$(call stage,char,$(MAKE) --no-print-directory char specify,300)
 	$(call stage,block,$(MAKE) --no-print-directory block,120)
 	$(call stage,tcltest,$(MAKE) --no-print-directory test-tcl,120)
 	$(call stage,pytest,$(MAKE) --no-print-directory test-py,60)

@@ -6,6 +6,7 @@
 #
 #   bench::read_figures TEXT                   dict of figure lines
 #   bench::run_deck DECK_TEXT DIR EXPECTED     ngspice -b, dict of figures
+#   bench::run_decks JOBS MAX_JOBS             several decks in parallel
 #   bench::substitute DECK_TEXT STANDIN_TEXT ?HEADER?
 #                                              deck with Xdut replaced
 #   bench::read_file PATH                      text of a deck or stand-in
@@ -21,6 +22,8 @@ namespace eval bench {
     variable state
     variable text
     variable serial        0
+    variable chan_of
+    variable timer_of
 }
 
 # ----------------------------------------------------------------------
@@ -174,24 +177,66 @@ proc bench::param_lines {lines} {
 # ngspice -b in DIR, with the kit named in PDK and one thread. Returns
 # the dict of figures; every name in EXPECTED must be there.
 proc bench::run_deck {deck_text dir expected} {
-    variable deck_name; variable log_name; variable kit
+    return [lindex [run_decks [list [list $deck_text $dir $expected]] 1] 0]
+}
+
+# Several decks, at most MAX_JOBS ngspice runs at a time, each in its
+# own folder with one thread. JOBS is a list of {deck_text dir expected
+# ?files?}, FILES a dict of name and text written beside the deck;
+# returns their figure dicts in the same order. The first failure, in
+# list order, is raised once every run has ended.
+proc bench::run_decks {jobs max_jobs} {
+    variable deck_name; variable kit
+    if {![string is integer -strict $max_jobs] || $max_jobs < 1} {
+        fail "job count \"$max_jobs\" is not a whole number of at least 1"
+    }
     if {![on_path ngspice]} {
         fail "ngspice not found on PATH"
     }
-    # a left .spiceinit would load models and options into the run
-    if {[file exists $dir]} {
-        set held [lsearch -all -inline -not -regexp \
-            [glob -nocomplain -directory $dir -tails * .*] {^\.\.?$}]
-        if {[llength $held]} {
-            fail "run folder $dir is not empty"
+    foreach job $jobs {
+        lassign $job deck_text dir expected files
+        # a left .spiceinit would load models and options into the run
+        if {[file exists $dir]} {
+            set held [lsearch -all -inline -not -regexp \
+                [glob -nocomplain -directory $dir -tails * .*] {^\.\.?$}]
+            if {[llength $held]} {
+                fail "run folder $dir is not empty"
+            }
+        } elseif {[catch {file mkdir $dir} err]} {
+            fail "cannot create $dir: $err"
         }
-    } elseif {[catch {file mkdir $dir} err]} {
-        fail "cannot create $dir: $err"
+        write_file [file join $dir $deck_name] $deck_text
+        dict for {name text} $files {
+            write_file [file join $dir $name] $text
+        }
     }
-    write_file [file join $dir $deck_name] $deck_text
 
     set env_changes [list PDK $kit OMP_NUM_THREADS 1]
-    lassign [run_ngspice $dir $env_changes] status out
+    set runs [run_ngspice_all [lmap job $jobs {lindex $job 1}] \
+        $env_changes $max_jobs]
+
+    set results {}
+    set first_error ""
+    foreach job $jobs run $runs {
+        lassign $job deck_text dir expected
+        lassign $run status out
+        if {[catch {check_output $dir $status $out $expected} figures]} {
+            if {$first_error eq ""} { set first_error $figures }
+            lappend results {}
+            continue
+        }
+        lappend results $figures
+    }
+    if {$first_error ne ""} {
+        return -code error -errorcode BENCH $first_error
+    }
+    return $results
+}
+
+# Output of one run: log written, then the exit status, netlist
+# problems and the expected figures checked
+proc bench::check_output {dir status out expected} {
+    variable log_name
     write_file [file join $dir $log_name] $out
 
     set where "ngspice in $dir"
@@ -259,13 +304,42 @@ proc bench::netlist_problem {lines} {
 }
 
 # ----------------------------------------------------------------------
-# Child process
+# Child processes
 # ----------------------------------------------------------------------
-# Returns {status output}; status is "exit status N", "killed by SIGNAL"
-# or "a kill at the time limit of N s".
-proc bench::run_ngspice {dir env_changes} {
+# ngspice -b in each folder of DIRS, at most MAX_JOBS at a time. Returns
+# a list of {status output} in the order of DIRS; status is "exit status
+# N", "killed by SIGNAL" or "a kill at the time limit of N s".
+proc bench::run_ngspice_all {dirs env_changes max_jobs} {
+    variable state
+    set ids {}
+    set waiting $dirs
+    set running 0
+    set results [dict create]
+    while {[llength $waiting] || $running} {
+        while {[llength $waiting] && $running < $max_jobs} {
+            set dir [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            lappend ids [start_ngspice $dir $env_changes]
+            incr running
+        }
+        # one run ends, or reaches its time limit
+        vwait ::bench::ended
+        foreach id $ids {
+            if {[dict exists $results $id]} { continue }
+            if {$state($id) in {done timeout}} {
+                dict set results $id [finish_ngspice $id]
+                incr running -1
+            }
+        }
+    }
+    return [lmap id $ids {dict get $results $id}]
+}
+
+# Starts ngspice -b in DIR; returns the run's serial
+proc bench::start_ngspice {dir env_changes} {
     variable deck_name; variable time_limit_s
     variable state; variable text; variable serial
+    variable chan_of; variable timer_of
     set saved {}
     dict for {name value} $env_changes {
         if {[info exists ::env($name)]} {
@@ -293,12 +367,20 @@ proc bench::run_ngspice {dir env_changes} {
     set id [incr serial]
     set state($id) running
     set text($id)  ""
+    set chan_of($id) $chan
     fconfigure $chan -blocking 0 -translation auto
     fileevent $chan readable [list ::bench::collect $chan $id]
-    set timer [after [expr {round($time_limit_s * 1000)}] \
-        [list set ::bench::state($id) timeout]]
-    vwait ::bench::state($id)
-    after cancel $timer
+    set timer_of($id) [after [expr {round($time_limit_s * 1000)}] \
+        [list ::bench::mark $id timeout]]
+    return $id
+}
+
+# Ends run ID: returns {status output}
+proc bench::finish_ngspice {id} {
+    variable state; variable text; variable time_limit_s
+    variable chan_of; variable timer_of
+    set chan $chan_of($id)
+    after cancel $timer_of($id)
     fileevent $chan readable {}
     set out $text($id)
 
@@ -317,15 +399,24 @@ proc bench::run_ngspice {dir env_changes} {
             default     { set status "error on close: $err" }
         }
     }
-    unset state($id) text($id)
+    unset state($id) text($id) chan_of($id) timer_of($id)
     return [list $status $out]
+}
+
+# run ID ends as STATE; wakes run_ngspice_all
+proc bench::mark {id how} {
+    variable state
+    if {[info exists state($id)] && $state($id) eq "running"} {
+        set state($id) $how
+    }
+    set ::bench::ended $id
 }
 
 # output into text(ID); at end of file the run is done
 proc bench::collect {chan id} {
-    variable state; variable text
+    variable text
     append text($id) [read $chan]
     if {[eof $chan]} {
-        set state($id) done
+        mark $id done
     }
 }

@@ -6,13 +6,16 @@
 # are complete. Errors are raised as "fulldiff: ..." and printed once.
 
 package require json
+source [file join [file dirname [info script]] bench.tcl]
+source [file join [file dirname [info script]] char.tcl]
 
 namespace eval fulldiff {
     variable root   ""
     variable build  ""
     variable kit    ihp-sg13g2
     variable kits   {ihp-sg13g2}
-    variable usage  "usage: fulldiff \[-kit NAME\] netlist|layout|lvs CELL"
+    variable usage  "usage: fulldiff \[-kit NAME\] netlist|layout|lvs CELL | char \[-jobs N\] \[CELL ...\]"
+    variable library fulldiff_hv
 }
 
 # ----------------------------------------------------------------------
@@ -34,8 +37,11 @@ proc fulldiff::main {root_dir argv} {
         set build [file join $root build]
     }
     if {[catch {dispatch $argv} msg opts]} {
-        if {[dict get $opts -errorcode] eq "FULLDIFF"} {
+        set code [lindex [dict get $opts -errorcode] 0]
+        if {$code eq "FULLDIFF"} {
             puts stderr $msg
+        } elseif {$code in {BENCH CHAR}} {
+            puts stderr "fulldiff: $msg"
         } else {
             puts stderr "fulldiff: internal error: [lindex [split $msg \n] 0]"
         }
@@ -60,6 +66,7 @@ proc fulldiff::dispatch {argv} {
         netlist { cmd_netlist {*}$args }
         layout  { cmd_layout  {*}$args }
         lvs     { cmd_lvs     {*}$args }
+        char    { cmd_char    {*}$args }
         ""      { fail $usage }
         default { fail "unknown command '$cmd'; $usage" }
     }
@@ -367,4 +374,282 @@ proc fulldiff::cmd_lvs {args} {
     if {$bad} {
         fail "lvs of $cell does not pass"
     }
+}
+
+# ----------------------------------------------------------------------
+# char [-jobs N] [CELL ...]
+# ----------------------------------------------------------------------
+# Each cell with a file char/CELL.tcl, at every corner of the locked
+# limits: one ngspice session an arc for the grid, one for its
+# midpoints and one for the leakage states, spread over N workers.
+# Writes build/char/CORNER/CELL.lib, then build/lib/LIBRARY_CORNER.lib
+# from the fragments of every cell with a char file. On any failure no
+# library of build/lib is left in place.
+proc fulldiff::cmd_char {args} {
+    variable root; variable build; variable library
+    set jobs ""
+    set cells {}
+    while {[llength $args]} {
+        set args [lassign $args word]
+        if {$word eq "-jobs"} {
+            if {![llength $args]} { fail "usage: fulldiff char \[-jobs N\] \[CELL ...\]" }
+            set args [lassign $args jobs]
+            if {![string is integer -strict $jobs] || $jobs < 1} {
+                fail "-jobs takes a whole number of at least 1, not \"$jobs\""
+            }
+        } elseif {[string match -* $word]} {
+            fail "unknown option '$word'; usage: fulldiff char \[-jobs N\] \[CELL ...\]"
+        } else {
+            lappend cells $word
+        }
+    }
+    set char_cells [lsort [lmap f [glob -nocomplain -directory [file join $root char] *.tcl] {
+        set name [file rootname [file tail $f]]
+        if {$name eq "grid"} { continue }
+        set name
+    }]]
+    if {![llength $cells]} { set cells $char_cells }
+    if {![llength $cells]} { fail "no cell has a char file under char/" }
+    foreach cell $cells {
+        check_cell $cell
+        if {$cell ni $char_cells} {
+            fail "$cell has no char file yet (char/$cell.tcl)"
+        }
+    }
+    set kit_dir [setup_env]
+    need_tool ngspice
+    need_tool signoff
+    if {$jobs eq ""} { set jobs [core_count] }
+
+    set limits [file join $root signoff fulldiff.limits.toml]
+    set corners [char::read_corners [bench::read_file $limits]]
+    set outputs [lmap corner $corners {
+        file join $build lib ${library}_[dict get $corner name].lib
+    }]
+    set started [clock milliseconds]
+    if {[catch {char_run $kit_dir $cells $char_cells $corners $jobs} msg opts]} {
+        # a stale library would pass for this run's
+        foreach path $outputs { file delete -force $path }
+        return -options $opts $msg
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    foreach path $outputs {
+        puts "char: [relative $path]"
+    }
+    puts [format "char: %d cells, %d corners, %.1f s on %d workers" \
+        [llength $cells] [llength $corners] $seconds $jobs]
+}
+
+# cores of the machine, 1 when nproc cannot tell
+proc fulldiff::core_count {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+proc fulldiff::char_run {kit_dir cells char_cells corners jobs} {
+    variable root; variable build; variable library
+    set models_dir [file join $kit_dir libs.tech ngspice models]
+    set spiceinit  [bench::read_file [file join $kit_dir libs.tech ngspice .spiceinit]]
+    set grid_path  [file join $root char grid.tcl]
+
+    # cells: arcs, extracted netlist, area
+    set cell_data [dict create]
+    foreach cell $cells {
+        set data [char::read_cell [file join $root char $cell.tcl] $grid_path]
+        if {[dict get $data cell] ne $cell} {
+            fail "char/$cell.tcl names the cell [dict get $data cell]"
+        }
+        set netlist [extract $cell]
+        set ports [char::subckt_ports $netlist $cell]
+        char::check_ports $data $ports
+        dict set cell_data $cell [dict create data $data netlist $netlist \
+            ports $ports area [lef_area $cell]]
+    }
+
+    # sessions: grid and midpoints of each arc, leakage states
+    set run_root [file join $build run char]
+    set jobs_list {}
+    set keys {}
+    foreach cell $cells {
+        dict with cell_data $cell {}
+        foreach corner $corners {
+            set cname  [dict get $corner name]
+            set models [char::model_lines $corner $models_dir]
+            set files  [dict create .spiceinit $spiceinit $cell.spice $netlist]
+            set dir [file join $run_root $cell $cname]
+            file delete -force $dir
+            set k 0
+            foreach arc [dict get $data arcs] {
+                foreach {part points} [list grid [char::grid_points $data] \
+                                            mid  [char::mid_points $data]] {
+                    lassign [char::arc_deck $data $corner $arc $points $models \
+                        $cell.spice $ports] deck expected
+                    lappend jobs_list [list $deck [file join $dir arc$k-$part] $expected $files]
+                    lappend keys [list $cell $cname arc $k $part]
+                }
+                incr k
+            }
+            lassign [char::static_deck $data $corner $models $cell.spice $ports] deck expected
+            lappend jobs_list [list $deck [file join $dir static] $expected $files]
+            lappend keys [list $cell $cname static]
+        }
+    }
+    set results [bench::run_decks $jobs_list $jobs]
+    set figures [dict create]
+    foreach key $keys result $results {
+        dict set figures $key $result
+    }
+
+    # fragments of the cells run here
+    foreach cell $cells {
+        dict with cell_data $cell {}
+        foreach corner $corners {
+            set cname [dict get $corner name]
+            set fragment [char_cell $data $corner $area \
+                [dict filter $figures script {key value} {
+                    expr {[lindex $key 0] eq $cell && [lindex $key 1] eq $cname}
+                }]]
+            set path [file join $build char $cname $cell.lib]
+            file mkdir [file dirname $path]
+            bench::write_file $path.part $fragment
+            file rename -force $path.part $path
+        }
+    }
+
+    # libraries: every cell with a char file
+    foreach corner $corners {
+        set cname [dict get $corner name]
+        set groups {}
+        set grid ""
+        foreach cell $char_cells {
+            set path [file join $build char $cname $cell.lib]
+            if {![file isfile $path]} {
+                fail "$cell has not been characterised at $cname; run fulldiff char $cell"
+            }
+            lappend groups [string trimright [bench::read_file $path] \n]
+        }
+        set data [char::read_cell [file join $root char [lindex $char_cells 0].tcl] $grid_path]
+        set text [char::liberty_library $corner ${library}_$cname $groups \
+            [dict get $data transition_ns] [dict get $data load_pf] "fulldiff char"]
+        set path [file join $build lib ${library}_$cname.lib]
+        file mkdir [file dirname $path]
+        bench::write_file $path.part $text
+        file rename -force $path.part $path
+    }
+}
+
+# One cell at one corner from its sessions' figures: the cell group
+proc fulldiff::char_cell {data corner area figures} {
+    set cell  [dict get $data cell]
+    set cname [dict get $corner name]
+    set vdd   [dict get $corner vdd]
+
+    # leakage states; outputs at the levels the function gives
+    set static [dict get $figures [list $cell $cname static]]
+    set leakage {}
+    set leak_total 0.0
+    set k 0
+    foreach levels [dict get $data states] {
+        set power [dict get $static leakage_$k]
+        lappend leakage [list $levels $power]
+        set leak_total [expr {$leak_total + $power}]
+        foreach pin [dict get $data pins] {
+            lassign $pin name direction function
+            if {$direction ne "output"} { continue }
+            set want [eval_function $function $levels]
+            set level [dict get $static level_[char::node $name]_$k]
+            if {abs($level - ($want ? $vdd : 0.0)) > 0.1 * $vdd} {
+                fail "$cell at $cname: $name is at $level V with inputs {$levels},\
+                    where $function gives $want"
+            }
+        }
+        incr k
+    }
+    set leak_mean [expr {$leak_total / [llength $leakage]}]
+
+    # arcs: grid tables, midpoints, input charge
+    set arcs {}
+    set caps [dict create]
+    set errors {}
+    set k 0
+    foreach arc [dict get $data arcs] {
+        set grid_figures [dict get $figures [list $cell $cname arc $k grid]]
+        set mid_figures  [dict get $figures [list $cell $cname arc $k mid]]
+        set grid [char::arc_results $grid_figures [char::grid_points $data] $corner $arc]
+        set mid  [char::arc_results $mid_figures  [char::mid_points $data] $corner $arc]
+        lappend errors {*}[char::midpoint_errors $grid $mid $data]
+        set energy [char::energy_rows $grid $data $corner $arc $leak_mean]
+        lappend arcs [list $arc $grid $energy]
+        set drive [dict create [dict get $arc related] [dict get $arc edge]]
+        dict for {pin edge} [dict get $arc with] { dict set drive $pin $edge }
+        dict for {pin edge} $drive {
+            set cap [char::pin_capacitance \
+                [dict get $grid_figures qin_[char::node $pin]] $edge $vdd]
+            if {[dict exists $caps $pin $edge]} {
+                set cap [char::worst $cap [dict get $caps $pin $edge]]
+            }
+            dict set caps $pin $edge $cap
+        }
+        incr k
+    }
+    lassign [char::worst_midpoint $errors] pct ps kind tag miss
+    set summary [format "%s %s: worst between grid points is %s %s, %.2f %% and %.2f ps off" \
+        $cell $cname $kind $tag $pct $ps]
+    if {$miss} {
+        fail "$summary, over $char::mid_pct % and $char::mid_ps ps: add grid points there"
+    }
+    append summary " (bound: $char::mid_pct % or $char::mid_ps ps)"
+    puts "char: $summary"
+    dict for {pin edges} $caps {
+        foreach edge {rise fall} {
+            if {![dict exists $edges $edge]} {
+                fail "$cell: no arc drives $pin to $edge, so its capacitance is unmeasured"
+            }
+        }
+    }
+    return [char::liberty_cell $data $arcs $caps $leakage $area]
+}
+
+# Value of a Liberty function of single pins with ! & | ^ ( )
+proc fulldiff::eval_function {function levels} {
+    set expression $function
+    dict for {pin level} $levels {
+        regsub -all "\\m$pin\\M" $expression $level expression
+    }
+    set expression [string map {! ! & && | || ^ ^} $expression]
+    if {[regexp {[A-Za-z_]} $expression]} {
+        fail "function \"$function\" names a pin with no level in {$levels}"
+    }
+    return [expr "($expression) ? 1 : 0"]
+}
+
+# signoff extract CELL: the netlist text that characterisation uses
+proc fulldiff::extract {cell} {
+    variable root
+    set here [pwd]
+    cd $root
+    set status [catch {exec signoff extract signoff/fulldiff.toml $cell 2>@1} out]
+    cd $here
+    set path [file join $root build extracted $cell.spice]
+    if {$status || ![file isfile $path]} {
+        set last [lindex [split [string trim $out] \n] end]
+        fail "signoff extract of $cell failed: $last"
+    }
+    return [bench::read_file $path]
+}
+
+# Area from the committed LEF's SIZE, um2
+proc fulldiff::lef_area {cell} {
+    variable root
+    set path [file join $root lef $cell.lef]
+    if {![file isfile $path]} {
+        fail "$cell has no committed LEF ([relative $path])"
+    }
+    set text [bench::read_file $path]
+    if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> w h]} {
+        fail "[relative $path] has no SIZE"
+    }
+    return [expr {$w * $h}]
 }
