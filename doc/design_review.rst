@@ -24,17 +24,26 @@ B1 from the work on the routed block (issue 8). That work changed the
 plan's placement, so it had a fresh review by a helper that saw only the
 work order and the plan; the helper read the block's files at commit
 1b3f716, before ``block/finish.tcl`` existed, and ran its own placement
-cases. Findings B2 to B7 are that review's B-R1 to B-R6.
+cases. Findings B2 to B7 are that review's B-R1 to B-R6. Findings L1 to
+L5 come from the work on ``fulldiff char`` (issue 9). That work keeps the
+plan's data flow and departs from the plan's wording in two details, both
+stated in the README: the command writes ``build/lib/`` and ``make lib``
+copies it into the committed ``lib/``, as for LEF, so that signoff's
+rebuilt check compares two files; and each arc has a second ngspice
+session for the centres of its grid (L1).
 
 2. Findings and cases
 =====================
 
 The table below gives each finding and case in the order of the reviews: R1
-to R10, C1 to C4, R11 to R15, then D1 to D3 and B1 to B7. The severities of
+to R10, C1 to C4, R11 to R15, then D1 to D3, B1 to B7 and L1 to L5. The severities of
 the R and C rows are those of the design review. Those of D1 to D3 are set
 here: medium where a binding row failed or a printed figure was wrong, low
 where the bench could take a figure from the wrong pair. B1 is high, as R15
-is, because the block fails drc; B2 to B7 keep the fresh review's. Plan
+is, because the block fails drc; B2 to B7 keep the fresh review's. L1, L2,
+L4 and L5 are medium because a table or a leakage figure would be wrong
+without a failing check, L3 low because only a reader's handling is at
+stake. Plan
 steps are those of the fulldiff architecture, section 11. A "covered by"
 entry names only what exists in the work tree now, and says "not yet" for
 the rest, with its key in ``signoff/pending`` where it has one. The figures of ``dycml_xor2_hv`` are
@@ -191,11 +200,15 @@ names a one-off run.
        crossing taken after the end of its evaluation is an error too (D3).
        Case 4.7 of ``tests/bench.test`` (outputs stuck at VDD) shows the
        failure. ``tcl/bench.tcl`` holds a run's figures against the full
-       list it expects. Not yet: the measurement-list checks of the other
-       benches, and those of ``fulldiff sim`` (plan step 8), ``char`` (plan
-       step 4), ``mc`` (plan step 10) and the studies (plan step 9), listed
-       as ``plan:command:sim``, ``plan:command:char``, ``plan:command:mc``,
-       ``plan:study:c1_sizing`` and ``plan:study:toggle_rate``.
+       list it expects. ``fulldiff char`` holds every session against the
+       full list of its points, kinds and pins, fails on ngspice's
+       ``Error:`` line of a failed measurement, and removes the libraries
+       of ``build/lib/`` when it fails (L4; ``tests/char.test`` cases 3.2,
+       3.4, 6.3, 6.5 and 8.4). Not yet: the measurement-list checks of the
+       other benches, and those of ``fulldiff sim`` (plan step 8), ``mc``
+       (plan step 10) and the studies (plan step 9), listed as
+       ``plan:command:sim``, ``plan:command:mc``, ``plan:study:c1_sizing``
+       and ``plan:study:toggle_rate``.
    * - R9
      - Budgets do not close on 2 cores. 19 CPU-s a Monte Carlo run puts
        ``make mc-full`` at 2 hours on 8 cores and 8 hours on 2; the one-seed
@@ -511,6 +524,61 @@ names a one-off run.
      - low
      - Comments shortened to labels, names given ``_dbu``, title mended.
      - Now: ``block/nbl.tcl``.
+   * - L1
+     - Between grid points a table can be wrong where signoff does not
+       look. For kind ``cells`` its arcs check simulates one grid point of
+       each table and its sharp bends, not the centres of the grid cells
+       where a reader interpolates. A first grid of eight transitions left
+       the centre at 1.2 ns and 4.5 fF of ``inv_hv`` 4.62 % and 2.31 ps off.
+     - medium
+     - ``fulldiff char`` simulates the centre of every grid cell in a
+       second session of each arc and fails when one is over both 5 % and
+       2 ps, naming it; the grid gained 0.35, 0.6 and 1.0 ns.
+     - Now: every run of ``fulldiff char`` (worst centres in
+       ``doc/measurements.md``, section 6.6); ``tests/char.test`` cases
+       4.5 to 4.7b (the judgement), 5.1 to 5.4 (the interpolation).
+   * - L2
+     - Leakage from a schematic netlist is 2.2 times the extracted one in
+       ``inv_hv``'s state A = 1: without ``pre_layout=0`` the hv MOS model
+       takes its own junction sizes.
+     - medium
+     - The characteriser reads only the netlist that ``signoff extract``
+       writes, as the plan says.
+     - Now: ``fulldiff char``; the hand check of ``doc/measurements.md``,
+       section 6.9; signoff's arcs leakage items.
+   * - L3
+     - ``fall_power`` of ``inv_hv`` is negative at fast inputs (-49 fJ at
+       18.6 ps and 1 fF, typical): the pMOS channel charge goes back to
+       VDD. A power tool that clips negative internal energy to zero would
+       overstate a cycle by that much.
+     - low
+     - None in the tables, which hold what the supply gives; the sum of a
+       cycle is positive and is what signoff's arcs energy item judges.
+       Stated in ``doc/measurements.md``, section 6.5.
+     - Now: signoff's arcs energy items of ``inv_hv`` at both corners.
+   * - L4
+     - A failed characterisation could leave the last run's library in
+       ``build/lib/``, where ``make lib`` and signoff's rebuilt check would
+       take it for this run's.
+     - medium
+     - On any failure ``fulldiff char`` removes the libraries of every
+       corner from ``build/lib/``; fragments and libraries are written
+       under a temporary name and moved into place.
+     - Now: ``tests/char.test`` case 8.4.
+   * - L5
+     - Declared thresholds or driver that differ from the measured ones
+       shift every table (the trial of issue 9: 10/90 declared on 20/80
+       data missed by 25 %), and a transposed table passes every reader
+       that does not simulate.
+     - medium
+     - The header declares the thresholds the decks measure at (50 %,
+       20 % and 80 %, derate 1) and no driver waveform, as the decks drive
+       a straight ramp. The plan's Liberty fault swaps the axes of one
+       table.
+     - Now: signoff's arcs delay and slew items at both corners; the
+       ``liberty_axes_swap`` fault, caught by
+       ``arcs:inv_hv/typ_3p3V_25C/delay/A-Y/fall``; ``tests/char.test``
+       case 6.1 (a 10/90 transition would read 21.97 ps, not 13.86 ps).
 
 3. Notes
 ========

@@ -14,17 +14,18 @@ This table lists what is built so far.
 | Part | State |
 |---|---|
 | Row template (`layout/template.tcl`, `doc/template.md`) | drawn: site 1.44 um (3 Metal2 tracks), row 5.04 um (12 Metal1 tracks), DigiBnd over every cell |
-| `inv_hv` | schematic, symbol, layout, LEF, Verilog; drc, lvs, pex, lef, original, abutment and logic pass in signoff |
+| `inv_hv` | schematic, symbol, layout, LEF, Liberty at both corners, Verilog with specify delays; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass in signoff; datasheet `doc/inv_hv.md` |
 | `dycml_xor2_hv` | schematic, symbol, layout (block of two rows), LEF, Verilog, bench `bench/dycml_xor2.sp`; drc, lvs, pex, lef, original and logic pass, and its swing, droop and delay rows hold at both corners; datasheet `doc/dycml_xor2_hv.md` |
-| Faults | A and A_b swapped, and C1's only contact removed, in `dycml_xor2_hv`: both caught by signoff's lvs |
+| Characteriser (`fulldiff char`, `char/`) | Liberty of the row cells with a char file, `lib/fulldiff_hv_typ_3p3V_25C.lib` and `lib/fulldiff_hv_slow_3p0V_125C.lib`, from the extracted netlists (`doc/measurements.md`, section 6) |
+| Faults | A and A_b swapped, and C1's only contact removed, in `dycml_xor2_hv`: both caught by signoff's lvs; load and transition axes swapped in a Liberty table: caught by signoff's arcs |
 | Routed block (`block/`, `doc/block.md`) | 34 `inv_hv` placed and routed by OpenROAD and streamed by Magic; signoff's routed drc, lvs and use of `inv_hv` pass; the six row cells not drawn yet stand in `signoff/pending` |
-| Every other cell, their benches, Liberty | not built yet; each stands in `signoff/pending` |
+| Every other cell, their benches and Liberty | not built yet; each stands in `signoff/pending` |
 
 ## 2. Commands
 
 Two commands set up and run everything on a fresh machine:
 
-    make          # every view of every drawn cell, and the routed block, under build/
+    make          # every view of every drawn cell, Liberty, and the routed block, under build/
     make test     # the project's tests, the XOR check, then signoff
 
 The project's own command is `bin/fulldiff` (put `bin/` on `PATH` to type
@@ -33,12 +34,26 @@ The project's own command is `bin/fulldiff` (put `bin/` on `PATH` to type
     bin/fulldiff netlist CELL    # xschem/CELL.sch  -> build/netlist/CELL.spice
     bin/fulldiff layout CELL     # layout/CELL.tcl  -> build/gds, build/lef, build/mag
     bin/fulldiff lvs CELL        # signoff's lvs, this cell's lines from its report
+    bin/fulldiff char [CELL ...] # char/CELL.tcl    -> build/lib/fulldiff_hv_CORNER.lib
 
 Bad input (an unknown cell, a kit other than ihp-sg13g2, a missing
 `PDK_ROOT`, `HOME` or tool, an xschem or Magic error) ends the command with
 one line `fulldiff: ...` and exit status 1. Each run works in a folder of its
 own under `build/run/`, sets `PDK=ihp-sg13g2` for the kit's files and creates
 `$HOME/.xschem` when it is missing.
+
+`fulldiff char` characterises each cell that has a file `char/CELL.tcl`
+(default: all of them) at every corner of the locked limits, on the netlist
+that `signoff extract` writes, one ngspice session an arc and part (the
+grid, and the centres of its cells) spread over `nproc` workers (`-jobs
+N`), and prints its time. It writes `build/lib/`; `make lib` copies the
+libraries into the committed `lib/`, which signoff's `[[corner]]` entries
+read and its rebuilt check holds equal to a fresh build. The plan names
+`lib/` as the command's output; the copy step keeps the committed file
+apart from the fresh one, as for LEF. `make specify` writes the Verilog
+specify delays of each characterised cell from the committed typical
+Liberty into `build/verilog/` (`tcl/specify.tcl`), and `make verilog`
+copies them into `verilog/`.
 
 Other targets: `make block` places and routes the block of row cells with
 OpenROAD (`block/route.tcl`) and streams its GDS with Magic
@@ -69,10 +84,13 @@ No release is cut while that list holds a row.
 
 ## 4. Tests
 
-`make test` builds every view and the routed block, then runs the
+`make test` builds every view, the Liberty files (the stage `char`, with a
+budget of 300 s) and the routed block, then runs the
 tcltest suites in `tests/` (`tclsh tests/all.tcl`): `tests/fulldiff.test`
 for the command, `tests/bench.test` for the benches' measuring code with
-its stand-ins in `tests/cases/`, and `tests/block.test` for the block's
+its stand-ins in `tests/cases/`, `tests/char.test` for the characteriser,
+the Liberty reader and the specify generator with their cases in
+`tests/cases/char/`, and `tests/block.test` for the block's
 scripts with their cases in `tests/cases/block/`. It then runs pytest
 (`tests/test_gds_xor.py`) and the XOR check on two fresh layouts of every
 cell, prints `signoff/pending`, and ends with `signoff run
@@ -97,3 +115,5 @@ Each figure names the command and commit that made it.
 | `dycml_xor2_hv`, 10 fF, full inputs | delay 169 ps typical, 324 ps slow; energy 631 fJ, 496 fJ (clock 331 fJ, 262 fJ) | the same |
 | One run of `bench/dycml_xor2.sp` on the extracted cell | 3.0 s on one thread | one-off timing of signoff's deck of the typical corner, 10 fF, commit ab7bc7b |
 | Routed block | 34 `inv_hv`, die 43.20 x 40.32 um, core utilisation 47.2 %, signal wire 448.1 um on Metal2 and Metal3; signoff's routed drc, lvs and use of `inv_hv` pass | `make block` and `signoff run signoff/fulldiff.toml --only routed`, commit 9d09044 (`doc/block.md`, sections 5 and 6) |
+| `fulldiff char inv_hv`, both corners | 4.2 s on 8 workers, 10.6 s on 2, 24.3 s on 1 (`signoff extract` included) | `bin/fulldiff char [-jobs N]`, commit 70271dd (`doc/measurements.md`, section 6.7) |
+| `inv_hv` at 18.6 ps input transition, 10 fF | delay 47.9 ps rising, 43.0 ps falling (typical); 71.8 ps, 64.5 ps (slow); input 13.30 fF | `tclsh tcl/libtable.tcl`, commit 70271dd (`doc/inv_hv.md`, section 3) |

@@ -228,3 +228,219 @@ The table lists the stand-ins and what their tests compare.
 A stand-in file that does not exist fails its test too. The tolerances are
 0.02 % of VDD, 0.5 ps and 0.1 fJ: a factor of 2, a swapped sense or a
 delay taken from another point of the CLK edge (25 ps away) is far outside.
+
+## 6. Liberty characterisation
+
+`fulldiff char` (`tcl/char.tcl`) writes one Liberty file a corner,
+`build/lib/fulldiff_hv_CORNER.lib`, from the netlist that `signoff extract
+signoff/fulldiff.toml CELL` writes, with the kit's model sections of that
+corner: MOS (lv and hv), resistors, capacitors, HBT and diodes, as the
+locked `[[corner]]` names them. `make lib` copies the files into `lib/`,
+where they are committed and where signoff's `[[corner]]` entries read
+them. A cell's pins, arcs and leakage states are in `char/CELL.tcl`, the
+grid in `char/grid.tcl`. The sections below define each figure once.
+
+### 6.1 Grid and driver
+
+The tables are indexed by input transition and output load. The table
+gives the points of each axis.
+
+| Axis | Points | Unit |
+|---|---|---|
+| Input transition, 20 % to 80 % of the swing | 0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1.0, 1.6, 2.5 | ns |
+| Output load, a capacitor to ground | 0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1 | pF |
+
+The driver is a straight ramp from rail to rail that starts at 50 ps and
+takes the transition divided by 0.6, so that its 20 % to 80 % time is the
+index. The library declares the thresholds of section 6.2 and no driver
+waveform, since a straight ramp is what a reader takes when none is
+declared. Each point is a transient to 50 ps + ramp + 300 ps + 40 ps for
+each fF of load, in steps of (ramp + 20 ps for each fF) / 200, never under
+0.2 ps. The output must end within 1 % of VDD of its rail, or the run
+fails: a short run would cut the energy of section 6.5.
+
+### 6.2 Delay and transition
+
+Delay: from the switching input crossing 50 % of VDD to the output crossing
+50 % of VDD, each the first crossing in its direction. Transition: the time
+between the output's 20 % and 80 % crossings (80 % then 20 % when it
+falls). The header declares these thresholds, `input_threshold_pct` and
+`output_threshold_pct` 50, `slew_lower_threshold_pct` 20,
+`slew_upper_threshold_pct` 80 and `slew_derate_from_library` 1, so the
+table holds the 20 % to 80 % time itself, in ns. `cell_rise` and
+`rise_transition` come from the arc whose output rises.
+
+### 6.3 Pin capacitance
+
+The charge that the input's source gives over the whole run of the first
+grid point (18.6 ps, 1 fF), divided by VDD: C = -(integral of i) / VDD for a
+rising input, whose source current is negative while it delivers, and
++(integral of i) / VDD for a falling one. The run ends with the output
+settled, so the charge is that between the two static states of the gate,
+its overlaps (the Miller charge) and the wiring on the pin; it does not
+depend on the load or the transition. `rise_capacitance` comes from the
+rising input and `fall_capacitance` from the falling one; `capacitance`
+is the greater of the two, in pF.
+
+### 6.4 Leakage
+
+VDD times the current drawn from VDD at a DC operating point, in each input
+state that the cell's char file lists, with its `when`. `cell_leakage_power`
+is the mean over the states, each taken as equally likely, in pW. The same
+session checks every output against its function in each state, within
+10 % of VDD.
+
+### 6.5 Internal energy
+
+For each grid point: VDD times the charge drawn from VDD over the run, less
+the mean leakage power times the length of the run, less C_load x VDD^2
+where the output rises (the load's charge, half stored and half spent in
+the pull-up). `rise_power` is the figure of the arc whose output rises,
+`fall_power` that of the arc whose output falls, both related to the
+switching input, in pJ: the capacitive load unit (pF) times V^2.
+
+`fall_power` is negative at fast inputs: when A rises, the channel charge
+of the pMOS that turns off goes back to VDD, about -49 fJ at 18.6 ps and
+1 fF at the typical corner. The rise that follows draws it again, about
+95 fJ. The sum, 45.6 fJ, is the energy of a full cycle beyond C V^2.
+
+### 6.6 Between grid points
+
+A reader interpolates between grid points, bilinearly in transition and
+load. A second ngspice session of each arc simulates the centre of every
+grid cell (the mean of the neighbouring indices on both axes) and compares
+delay and transition with the interpolation of the table. A centre that is
+over both 5 % and 2 ps off, the bound of signoff's arcs check, fails the
+run and is named, so that points can be added there; the worst is printed.
+A first grid of eight transitions (0.0186 ns, then 0.05 ns doubling to
+1.6 ns, and 2.5 ns) left the centre at 1.2 ns and 4.5 fF 4.62 % and 2.31 ps
+off at the typical corner, within a tenth of the bound; the grid above
+splits the spans from 0.2 ns to 1.6 ns at 0.35, 0.6 and 1.0 ns. The table gives the worst centre of each corner.
+
+| Corner | Worst centre | Delay or transition | Off by |
+|---|---|---|---|
+| `typ_3p3V_25C` | 2.05 ns, 4.5 fF | delay | 6.20 %, 1.60 ps |
+| `slow_3p0V_125C` | 0.15 ns, 4.5 fF | transition | 3.39 %, 2.07 ps |
+
+(`bin/fulldiff char`, commit 70271dd.) The typical corner's worst centre is
+over 5 % but under 2 ps: the delay there is about 26 ps, as the slowest
+inputs cross 50 % late and leave the output little to do.
+
+### 6.7 Sessions, workers and time
+
+Each arc at each corner is one ngspice session for the grid and one for
+the centres, and the leakage states are one session a corner; each steps
+its points with `alterparam` and `reset`, on one thread, in a folder of its
+own under `build/run/char/CELL/CORNER/`. `inv_hv` has 2 arcs, so 10
+sessions in all, spread over as many workers as `nproc` gives (`-jobs N`
+sets it). Every figure of a session is held against the full list it
+must print (each kind, point and pin), and ngspice's `Error:` line of a
+failed measurement fails the run with that line (design review R8). On any
+failure the command ends with one line and removes the libraries of
+`build/lib/`, so that no stale file passes for this run's.
+
+The table gives the time of `bin/fulldiff char` for `inv_hv` at both
+corners, `signoff extract` included (commit 70271dd, this machine).
+
+| Workers | Time |
+|---|---|
+| 8 | 4.2 s |
+| 2 | 10.6 s |
+| 1 | 24.3 s |
+
+### 6.8 Verilog specify delays
+
+`make specify` writes the `specify` block of each characterised cell's
+Verilog model into `build/verilog/CELL.v` (`tcl/specify.tcl`), and `make
+verilog` copies it into `verilog/`. Each path delay is (`cell_rise`,
+`cell_fall`) of the typical library at 0.1 ns input transition and
+0.01 pF, interpolated; `inv_hv` has (A => Y) = (0.073, 0.061) ns. The
+block lies between two marker comments that name the generator.
+
+### 6.9 Checks against a second source
+
+signoff's arcs check simulates every kind of figure again: a delay and a
+transition table at one grid point each, the pin capacitance, each leakage
+state and the rise plus fall energy. Two figures were also checked by hand.
+
+**Input capacitance.** The gate area of `inv_hv` is 1.2 um2 of
+sg13_hv_nmos (two fingers of 1.0 x 0.6 um) and 2.0 um2 of sg13_hv_pmos (two
+of 2.0 x 0.5 um), the 3.2 um2 that its LEF gives as ANTENNAGATEAREA. The
+kit's model cards set the oxide thickness `toxo` to 7.43 nm for
+sg13_hv_nmos and 6.95 nm for sg13_hv_pmos, so Cox = 3.9 x 8.854e-12 F/m /
+toxo is 4.65 and 4.97 fF/um2, and the gates hold 5.58 + 9.94 = 15.5 fF. The
+extraction puts 1.21 fF of wiring on A (to VDD, VSS and Y). Each channel
+exists only above its threshold, at most 0.8 V (the upper end of |VTP|
+that the architecture, section 7, gives for sg13_hv_pmos), so over a swing
+of VDD the gate charge lies between 15.5 fF x (VDD - 0.8 V) / VDD and
+15.5 fF, plus the wiring; the depletion charge below threshold only adds
+to the lower bound.
+The table compares the bounds with the Liberty.
+
+| Corner | Lower bound | Upper bound | Liberty `capacitance` |
+|---|---|---|---|
+| `typ_3p3V_25C`, 3.3 V | 11.7 + 1.2 = 12.9 fF | 15.5 + 1.2 = 16.7 fF | 13.30 fF |
+| `slow_3p0V_125C`, 3.0 V | 11.4 + 1.2 = 12.6 fF | 16.7 fF | 12.73 fF |
+
+Half or twice the figure (6.6 fF or 26.6 fF at the typical corner) would
+lie far outside the bounds. The overlap capacitance (about 1.4 fF from the
+model's `lov`) is left out of the upper bound, which still holds.
+
+**Leakage.** In the state A = 1, Y is low and the pMOS pair is off with
+3.3 V across it; in A = 0, the nMOS pair is off. A deck with only the off
+pair of each state, their lines copied from the extracted netlist, gave
+the drain currents at a DC operating point (`op`, typical corner, kit's
+`cornerMOShv.lib mos_tt`, 25 C), and the Liberty's leakage is VDD times
+that current. The deck is below; it was run once by hand at commit
+70271dd and is not a test.
+
+    * inv_hv leakage by device: the off pair of each state alone
+    .lib cornerMOShv.lib mos_tt
+    .temp 25
+    X0 y1 g1 vdd vdd sg13_hv_pmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=0.5u pre_layout=0
+    X1 vdd g1 y1 vdd sg13_hv_pmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=2u l=0.5u pre_layout=0
+    vy1 y1 0 0
+    vg1 g1 0 3.3
+    X2 0 g0 y0 0 sg13_hv_nmos ad=0.34p pd=2.68u as=0.19p ps=1.38u w=1u l=0.6u pre_layout=0
+    X3 y0 g0 0 0 sg13_hv_nmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=0.6u pre_layout=0
+    vy0 y0 0 3.3
+    vg0 g0 0 0
+    vdd vdd 0 3.3
+    .control
+    op
+    print i(vy1) i(vy0)
+    .endc
+    .end
+
+| State | Off pair | Drain current | x 3.3 V | Liberty |
+|---|---|---|---|---|
+| A = 1 | pMOS | 378.13 fA | 1.2478 pW | 1.24785 pW |
+| A = 0 | nMOS | 41.936 fA | 0.13839 pW | 0.138389 pW |
+
+The states are not swapped (they differ ninefold) and the unit is right.
+Without `pre_layout=0`, as in a schematic netlist, the model takes its own
+junction sizes and the pMOS pair gives 837.3 fA (2.76 pW), 2.2 times the
+extracted figure: the reason that characterisation reads the extracted
+netlist.
+
+### 6.10 Tests of the characteriser
+
+`tests/char.test` tests `tcl/char.tcl`, `tcl/liberty.tcl`,
+`tcl/specify.tcl` and `tcl/libtable.tcl`, with inputs in
+`tests/cases/char/`. The table lists what its sections check.
+
+| Section | Checked |
+|---|---|
+| 1. Cell files | `inv_hv`'s pins, arcs, states and grid; the 5 fF to 30 fF workload inside the load axis; an arc from an unknown pin, an undriven input, an arc against its sense, a load axis that turns back, a file that is not Tcl and a missing file all fail |
+| 2. Corners | both corners of the locked limits with their model sections; a garbled line, a corner without `vdd` and no corner fail |
+| 3. Arc results | a full set read; a missing figure, a figure that is not a number and a figure of a point just past the grid's last point fail; an output 1.1 % of VDD short of its rail at the end fails and 0.9 % passes; the sign of the input charge of each edge |
+| 4. Worst of two | rise and fall capacitance, each the greater in turn, and the Liberty's `capacitance` in both orders; midpoints just past both bounds (5.01 %, 2.01 ps) miss, at either bound do not; a miss outranks a larger error within bounds in both orders; the nearer to its bounds of two within them, in both orders |
+| 5. Interpolation | grid points and a centre against hand values; a point just past the last transition, just past the last load and just before the first load is refused |
+| 6. ngspice on stand-ins | `switch_inv.spice` (ideal switches, 1 kohm, 10 fF on A, 1 Mohm leak): delay 6.93 ps, transition 13.86 ps and 27.73 ps, capacitance 10 fF, leakage 10.89 uW, internal energy within 5 fJ of zero against 109 fJ of C V^2; an output that never switches, a garbled stand-in and a deck whose last figures are never printed all fail |
+| 7. Liberty, specify and tables | a written cell group read back; an open string, an open group and a short row fail; specify puts rise and fall in their places, replaces its own block, refuses a point past the table and a library without the cell; table lookups at a grid point and a centre against hand values, a load past the table, a missing arc and other units fail |
+| 8. `fulldiff char` | an unknown cell, a cell without a char file and a bad `-jobs` end with one line; a run that fails removes the stale library from `build/lib/` |
+
+The delay of the switch stand-in is read 0.2 ps short of 0.693 RC (the
+switch turns at the step after the crossing), within the 0.5 ps the test
+allows; a swapped edge or a 10 % to 90 % transition (21.97 ps) would be
+far outside.
