@@ -53,13 +53,15 @@ proc char::fail {msg} {
 # ----------------------------------------------------------------------
 # Cell file: cell, pin, arc, state, transition_ns, load_pf
 # ----------------------------------------------------------------------
-# The grid file is read first, then the cell's file, in a safe
-# interpreter that knows only these commands.
+# The grid file is read first, then the cell's file, each in a safe
+# interpreter that knows only its own commands: the library's cells
+# share one grid, so that one pair of templates serves them all.
 proc char::read_cell {path grid_path} {
     variable read_state
     set read_state [dict create cell "" pins {} arcs {} states {} \
         transition_ns {} load_pf {}]
-    foreach file [list $grid_path $path] {
+    foreach file [list $grid_path $path] \
+            commands {{transition_ns load_pf} {cell pin arc state}} {
         if {![file isfile $file]} {
             fail "no file $file"
         }
@@ -67,7 +69,7 @@ proc char::read_cell {path grid_path} {
         set text [read $fh]
         close $fh
         set child [interp create -safe]
-        foreach command {cell pin arc state transition_ns load_pf} {
+        foreach command $commands {
             interp alias $child $command {} ::char::cell_file_$command
         }
         set failed [catch {$child eval $text} err]
@@ -844,23 +846,15 @@ proc char::liberty_library {corner library_name cells xs ys command} {
 # (negative while it delivers).
 proc char::energy_rows {results data corner arc leak_w} {
     set vdd [dict get $corner vdd]
-    set rows {}
-    set i 0
-    foreach tr [dict get $data transition_ns] {
-        set row {}
-        set j 0
-        foreach cl [dict get $data load_pf] {
-            set charge [dict get $results ${i}_$j charge]
-            lassign [point_times $tr $cl] stop_ps
-            set energy [expr {-$vdd * $charge - $leak_w * $stop_ps * 1e-12}]
-            if {[dict get $arc out_edge] eq "rise"} {
-                set energy [expr {$energy - $cl * 1e-12 * $vdd * $vdd}]
-            }
-            lappend row $energy
-            incr j
+    foreach point [grid_points $data] {
+        lassign $point tag tr cl
+        lassign [point_times $tr $cl] stop_ps
+        set energy [expr {-$vdd * [dict get $results $tag charge] \
+            - $leak_w * $stop_ps * 1e-12}]
+        if {[dict get $arc out_edge] eq "rise"} {
+            set energy [expr {$energy - $cl * 1e-12 * $vdd * $vdd}]
         }
-        lappend rows $row
-        incr i
+        dict set results $tag energy $energy
     }
-    return $rows
+    return [table $results $data energy]
 }

@@ -150,6 +150,10 @@ test char-1.8 {a missing cell file fails} -body {
     ct::error_of {char::read_cell [ct::case no_such_cell.tcl] [ct::case small_grid.tcl]}
 } -match glob -result {char: no file */no_such_cell.tcl}
 
+test char-1.9 {a cell file that sets its own grid fails} -body {
+    ct::error_of {char::read_cell [ct::case own_grid.tcl] [ct::case small_grid.tcl]}
+} -result {char: own_grid.tcl: invalid command name "load_pf"}
+
 # ----------------------------------------------------------------------
 # 2. Corners
 # ----------------------------------------------------------------------

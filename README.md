@@ -106,7 +106,7 @@ Each figure names the command and commit that made it.
 
 | Figure | Value | Command, commit |
 |---|---|---|
-| CI time, 8 cores | 55 s (install 4 s, views 1 s, block 2 s, tcltest 14 s, pytest 9 s, XOR 3 s, signoff 22 s) | `HOME=$(mktemp -d) bash .ci/run` in a fresh clone with shared/ beside it, commit 57daa16 |
+| CI time, 8 cores | 98 s (install 4 s, views 2 s, char 6 s, block 2 s, tcltest 16 s, pytest 9 s, XOR 3 s, signoff 56 s) | `HOME=$(mktemp -d) bash .ci/run` in a fresh clone with shared/ beside it, commit cf45b3a |
 | Site width | 1.44 um, 3 Metal2 tracks | `make site-probe`, commit 170ea5e (`doc/template.md`, section 3) |
 | Row height | 5.04 um, 12 Metal1 tracks, with DigiBnd; 5.46 um, 13 tracks, without | `make site-probe` and `make test`, commit 170ea5e (`doc/template.md`, section 4) |
 | `inv_hv` area | 14.515 um2 (2.88 x 5.04) | `signoff run signoff/fulldiff.toml`, figure `inv_hv.area_um2`, commit 0db6322 |

@@ -431,7 +431,7 @@ netlist.
 
 | Section | Checked |
 |---|---|
-| 1. Cell files | `inv_hv`'s pins, arcs, states and grid; the 5 fF to 30 fF workload inside the load axis; an arc from an unknown pin, an undriven input, an arc against its sense, a load axis that turns back, a file that is not Tcl and a missing file all fail |
+| 1. Cell files | `inv_hv`'s pins, arcs, states and grid; the 5 fF to 30 fF workload inside the load axis; an arc from an unknown pin, an undriven input, an arc against its sense, a load axis that turns back, a cell file that sets its own grid, a file that is not Tcl and a missing file all fail |
 | 2. Corners | both corners of the locked limits with their model sections; a garbled line, a corner without `vdd` and no corner fail |
 | 3. Arc results | a full set read; a missing figure, a figure that is not a number and a figure of a point just past the grid's last point fail; an output 1.1 % of VDD short of its rail at the end fails and 0.9 % passes; the sign of the input charge of each edge |
 | 4. Worst of two | rise and fall capacitance, each the greater in turn, and the Liberty's `capacitance` in both orders; midpoints just past both bounds (5.01 %, 2.01 ps) miss, at either bound do not; a miss outranks a larger error within bounds in both orders; the nearer to its bounds of two within them, in both orders |
