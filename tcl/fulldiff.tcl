@@ -383,8 +383,9 @@ proc fulldiff::cmd_lvs {args} {
 # limits: one ngspice session an arc for the grid, one for its
 # midpoints and one for the leakage states, spread over N workers.
 # Writes build/char/CORNER/CELL.lib, then build/lib/LIBRARY_CORNER.lib
-# from the fragments of every cell with a char file. On any failure no
-# library of build/lib is left in place.
+# from the fragments of every cell with a char file. When a run fails,
+# after its arguments and tools were found good, no library of
+# build/lib is left in place.
 proc fulldiff::cmd_char {args} {
     variable root; variable build; variable library
     set jobs ""
@@ -522,7 +523,6 @@ proc fulldiff::char_run {kit_dir cells char_cells corners jobs} {
     foreach corner $corners {
         set cname [dict get $corner name]
         set groups {}
-        set grid ""
         foreach cell $char_cells {
             set path [file join $build char $cname $cell.lib]
             if {![file isfile $path]} {
@@ -561,8 +561,8 @@ proc fulldiff::char_cell {data corner area figures} {
             set want [eval_function $function $levels]
             set level [dict get $static level_[char::node $name]_$k]
             if {abs($level - ($want ? $vdd : 0.0)) > 0.1 * $vdd} {
-                fail "$cell at $cname: $name is at $level V with inputs {$levels},\
-                    where $function gives $want"
+                fail "$cell at $cname: $name is at [format %.4g $level] V with inputs\
+                    {$levels}, where $function gives $want"
             }
         }
         incr k

@@ -22,6 +22,7 @@ source [file join $ct::root tcl char.tcl]
 source [file join $ct::root tcl liberty.tcl]
 source [file join $ct::root tcl specify.tcl]
 source [file join $ct::root tcl libtable.tcl]
+source [file join $ct::root tcl fulldiff.tcl]
 
 # ----------------------------------------------------------------------
 # Helpers
@@ -518,6 +519,19 @@ test char-8.4 {a failed run leaves no Liberty file in place} -body {
     list {*}[ct::fulldiff_in $copy [list FULLDIFF_BUILD $build] \
         char -jobs 1 inv_hv] [file exists $stale]
 } -result {1 {fulldiff: char: inv_hv.tcl: missing close-brace} 0}
+
+# the output check of the leakage states
+test char-8.5 {function values of the leakage states} -body {
+    list [fulldiff::eval_function "!A" {A 0}] [fulldiff::eval_function "!A" {A 1}] \
+         [fulldiff::eval_function "!(A&B)" {A 1 B 1}] \
+         [fulldiff::eval_function "!(A&B)" {A 0 B 1}] \
+         [fulldiff::eval_function "A^A_b" {A 1 A_b 0}] \
+         [fulldiff::eval_function "A|B" {A 0 B 0}]
+} -result {1 0 0 1 1 0}
+
+test char-8.6 {a function of a pin with no level fails} -body {
+    ct::error_of {fulldiff::eval_function "!(A&B)" {A 1}}
+} -result {fulldiff: function "!(A&B)" names a pin with no level in {A 1}}
 
 file delete -force $ct::scratch
 cleanupTests

@@ -438,7 +438,7 @@ netlist.
 | 5. Interpolation | grid points and a centre against hand values; a point just past the last transition, just past the last load and just before the first load is refused |
 | 6. ngspice on stand-ins | `switch_inv.spice` (ideal switches, 1 kohm, 10 fF on A, 1 Mohm leak): delay 6.93 ps, transition 13.86 ps and 27.73 ps, capacitance 10 fF, leakage 10.89 uW, internal energy within 5 fJ of zero against 109 fJ of C V^2; an output that never switches, a garbled stand-in and a deck whose last figures are never printed all fail |
 | 7. Liberty, specify and tables | a written cell group read back; an open string, an open group and a short row fail; specify puts rise and fall in their places, replaces its own block, refuses a point past the table and a library without the cell; table lookups at a grid point and a centre against hand values, a load past the table, a missing arc and other units fail |
-| 8. `fulldiff char` | an unknown cell, a cell without a char file and a bad `-jobs` end with one line; a run that fails removes the stale library from `build/lib/` |
+| 8. `fulldiff char` | an unknown cell, a cell without a char file and a bad `-jobs` end with one line; a run that fails removes the stale library from `build/lib/`; the function values that the leakage states' outputs are held to, and a function of a pin with no level, which fails |
 
 The delay of the switch stand-in is read 0.2 ps short of 0.693 RC (the
 switch turns at the step after the crossing), within the 0.5 ps the test
