@@ -29,6 +29,22 @@ namespace eval bx {
         energy_fj     energy_clk_fj
     }
     variable picks    {swing_pct_min swing_pct_max droop_pct_max delay_ps_max}
+    variable figures_mcml {
+        swing_pct_01  droop_pct_01  delay_ps_01
+        swing_pct_11  droop_pct_11  delay_ps_11
+        swing_pct_10  droop_pct_10  delay_ps_10
+        swing_pct_00  droop_pct_00  delay_ps_00
+        swing_pct_min swing_pct_max droop_pct_max delay_ps_max
+        delay_lh_ps_max delay_hl_ps_max energy_fj energy_bias_fj
+    }
+    variable picks_mcml {
+        swing_pct_min swing_pct_max droop_pct_max delay_ps_max
+        delay_lh_ps_max delay_hl_ps_max
+    }
+    variable figures_bias {
+        vce_q1_v vce_q2_v vbe_reverse_q1_v vbe_reverse_q2_v
+        i_mcml_ua i_hbt_ua vce_max_v vbe_reverse_max_v i_err_pct_max
+    }
     # tolerance by unit: a factor of 2 or a 25 ps edge shift is far out
     variable tolerance {
         pct  0.02
@@ -36,6 +52,8 @@ namespace eval bx {
         fj   0.1
         fc   0.05
         ff   0.02
+        v    0.001
+        ua   0.05
     }
 }
 source [file join $bx::root tcl bench.tcl]
@@ -61,6 +79,15 @@ proc bx::run_case {name} {
     set standin [bench::read_file [file join $cases $name]]
     set text [bench::substitute [bench::read_file $deck] $standin]
     return [bench::run_deck $text [temp] $figures_xor2]
+}
+
+# figures of another bench deck with a stand-in from its own case folder
+proc bx::run_bench_case {bench name figures} {
+    variable root
+    set deck [file join $root bench $bench.sp]
+    set standin [bench::read_file [file join $root tests cases $bench $name]]
+    set text [bench::substitute [bench::read_file $deck] $standin]
+    return [bench::run_deck $text [temp] $figures]
 }
 
 # bench/c1_charge.sp with its two MOS capacitor lines replaced by a
@@ -393,6 +420,122 @@ test bench-5.2 {c1_charge: garbled capacitor line fails} -body {
 test bench-5.3 {c1_charge: missing stand-in file fails} -body {
     regsub {/\S+/tests/} [bx::error_of {bx::run_c1_case no_such.sp}] {<root>/tests/}
 } -result {bench: no file <root>/tests/cases/c1_charge/no_such.sp}
+
+# ----------------------------------------------------------------------
+# 6. bench/mcml_xor2.sp with stand-ins
+# ----------------------------------------------------------------------
+test bench-6.1 {mcml nominal: every figure} -body {
+    bx::pick [bx::run_bench_case mcml_xor2 nominal.sp $bx::figures_mcml] $bx::figures_mcml
+} -match figures -result {
+    swing_pct_01  30   droop_pct_01  3   delay_ps_01  155.000
+    swing_pct_11  25   droop_pct_11  1   delay_ps_11  233.824
+    swing_pct_10  35   droop_pct_10  4   delay_ps_10  118.636
+    swing_pct_00  20   droop_pct_00  2   delay_ps_00  328.061
+    swing_pct_min 20   swing_pct_max 35  droop_pct_max 4  delay_ps_max 328.061
+    delay_lh_ps_max 155.000   delay_hl_ps_max 328.061
+    energy_fj     2475 energy_bias_fj 825
+}
+
+test bench-6.2 {mcml worst picks: least swing first, the others last} -body {
+    bx::pick [bx::run_bench_case mcml_xor2 ascending.sp $bx::figures_mcml] $bx::picks_mcml
+} -match figures -result {
+    swing_pct_min 22   swing_pct_max 25   droop_pct_max 3   delay_ps_max 275.000
+    delay_lh_ps_max 225.000   delay_hl_ps_max 275.000
+}
+
+test bench-6.3 {mcml worst picks: least swing last, the others first} -body {
+    bx::pick [bx::run_bench_case mcml_xor2 descending.sp $bx::figures_mcml] $bx::picks_mcml
+} -match figures -result {
+    swing_pct_min 22   swing_pct_max 25   droop_pct_max 3   delay_ps_max 283.696
+    delay_lh_ps_max 283.696   delay_hl_ps_max 225.000
+}
+
+test bench-6.4 {mcml swing of 14.9 % in pair 11: least swing under 15} -body {
+    set figures [bx::run_bench_case mcml_xor2 swing_14p9.sp $bx::figures_mcml]
+    set result [bx::pick $figures {swing_pct_11 swing_pct_min swing_pct_max}]
+    dict set result under_15 [expr {[dict get $figures swing_pct_min] < 15}]
+    return $result
+} -match figures -result {
+    swing_pct_11 14.9  swing_pct_min 14.9  swing_pct_max 35  under_15 1
+}
+
+test bench-6.5 {mcml droop keeps its sign when every high output is above VDD} -body {
+    bx::pick [bx::run_bench_case mcml_xor2 negative_droop.sp $bx::figures_mcml] \
+        {droop_pct_01 droop_pct_11 droop_pct_10 droop_pct_00 droop_pct_max}
+} -match figures -result {
+    droop_pct_01 -0.10  droop_pct_11 -1.00  droop_pct_10 -0.50  droop_pct_00 -0.15
+    droop_pct_max -0.10
+}
+
+test bench-6.6 {mcml energy: mean over the pairs, bias share apart} -body {
+    bx::pick [bx::run_bench_case mcml_xor2 energy.sp $bx::figures_mcml] {energy_fj energy_bias_fj}
+} -match figures -result {
+    energy_fj 2887.5  energy_bias_fj 825
+}
+
+test bench-6.7 {mcml outputs of the wrong sense: the crossing falls in a later pair} -body {
+    bx::error_of {bx::run_bench_case mcml_xor2 swapped.sp $bx::figures_mcml}
+} -result {bench: ngspice in <dir> printed "bench error: pair 0 (0 to 3: 01 11 10 00) crosses only after its pair" (exit status 1)}
+
+test bench-6.8 {mcml outputs stuck in pair 10: measurement fails} -body {
+    bx::error_of {bx::run_bench_case mcml_xor2 stuck.sp $bx::figures_mcml}
+} -result {bench: ngspice in <dir> printed "bench error: a measurement of pair 2 (0 to 3: 01 11 10 00) failed" (exit status 1)}
+
+test bench-6.9 {mcml output of pair 11 crossing after the pair} -body {
+    bx::error_of {bx::run_bench_case mcml_xor2 late.sp $bx::figures_mcml}
+} -result {bench: ngspice in <dir> printed "bench error: pair 1 (0 to 3: 01 11 10 00) crosses only after its pair" (exit status 1)}
+
+test bench-6.10 {mcml garbled stand-in, line dropped by ngspice} -body {
+    bx::error_of {bx::run_bench_case mcml_xor2 garbled_dropped.sp $bx::figures_mcml}
+} -result {bench: ngspice in <dir> reported an error: Warning: 'rleak y 0' is not a valid resistor instance line, ignored!}
+
+test bench-6.11 {mcml deck without its bias cell fails} -body {
+    bx::error_of {bx::run_bench_case mcml_xor2 no_bias.sp $bx::figures_mcml}
+} -match glob -result {bench: ngspice in <dir> *}
+
+test bench-6.12 {mcml missing stand-in file} -body {
+    regsub {/\S+/tests/} [bx::error_of {bx::run_bench_case mcml_xor2 no_such.sp {}}] {<root>/tests/}
+} -result {bench: no file <root>/tests/cases/mcml_xor2/no_such.sp}
+
+# ----------------------------------------------------------------------
+# 7. bench/bias.sp with stand-ins
+# ----------------------------------------------------------------------
+test bench-7.1 {bias nominal: worst Vce in Q1, worst reverse VBE and current in the second} -body {
+    bx::pick [bx::run_bench_case bias nominal.sp $bx::figures_bias] $bx::figures_bias
+} -match figures -result {
+    vce_q1_v 1.2   vce_q2_v 0.8   vbe_reverse_q1_v 0   vbe_reverse_q2_v 0.18
+    i_mcml_ua 130  i_hbt_ua 600
+    vce_max_v 1.2  vbe_reverse_max_v 0.18  i_err_pct_max 20
+}
+
+test bench-7.2 {bias reversed: worst Vce in Q2, worst reverse VBE and current in the first} -body {
+    bx::pick [bx::run_bench_case bias reversed.sp $bx::figures_bias] $bx::figures_bias
+} -match figures -result {
+    vce_q1_v 0.8   vce_q2_v 1.25  vbe_reverse_q1_v 0.25  vbe_reverse_q2_v 0
+    i_mcml_ua 161  i_hbt_ua 550
+    vce_max_v 1.25 vbe_reverse_max_v 0.25  i_err_pct_max 15
+}
+
+test bench-7.3 {bias Vce just past 1.4 V} -body {
+    set figures [bx::run_bench_case bias vce_1p41.sp $bx::figures_bias]
+    set result [bx::pick $figures {vce_max_v}]
+    dict set result over_1p4 [expr {[dict get $figures vce_max_v] > 1.4}]
+    return $result
+} -match figures -result {
+    vce_max_v 1.41  over_1p4 1
+}
+
+test bench-7.4 {bias that did not start: the bench stops} -body {
+    bx::error_of {bx::run_bench_case bias not_started.sp $bx::figures_bias}
+} -result {bench: ngspice in <dir> printed "bench error: a tail current is under half its design value; the bias did not start" (exit status 1)}
+
+test bench-7.5 {bias stand-in without the probed net e2 fails} -body {
+    bx::error_of {bx::run_bench_case bias no_e2.sp $bx::figures_bias}
+} -match glob -result {bench: ngspice in <dir> *}
+
+test bench-7.6 {bias missing stand-in file} -body {
+    regsub {/\S+/tests/} [bx::error_of {bx::run_bench_case bias no_such.sp {}}] {<root>/tests/}
+} -result {bench: no file <root>/tests/cases/bias/no_such.sp}
 
 # ----------------------------------------------------------------------
 # Cleanup

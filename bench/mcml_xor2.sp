@@ -1,0 +1,221 @@
+* mcml_xor2 -- MCML XOR2 bench: swing, droop, delay and energy per input pair
+* ----------------------------------------------------------------------
+* Drives mcml_xor2_hv, biased by bias_hbt, through the input pairs
+* (A B) = 01 11 10 00 after a settled warm-up at 00: one input moves at
+* each step, so Y toggles at each step and every edge of A and B occurs
+* once. Each pair is held for 2.5 ns. Figures (doc/measurements.md):
+*   swing_pct_min   VDD minus the output that must be low, 10 ps before
+*                   the pair ends (settled), least over the pairs
+*   swing_pct_max   the same, greatest over the pairs
+*   droop_pct_max   VDD minus the output that must be high, same instant,
+*                   greatest over the pairs
+*   delay_ps_max    crossing of the input pair that moved to the crossing
+*                   of Y - Y_b, greatest over the pairs; delay_lh_ps_max
+*                   (Y rising: into 01 and 10) and delay_hl_ps_max (Y
+*                   falling: into 11 and 00) apart
+*   energy_fj       energy from both supplies over each 2.5 ns pair, mean
+*                   over the pairs; energy_bias_fj is bias_hbt's share
+* A measurement that fails, or an output crossing in the wrong sense or
+* outside its pair, ends the run with exit status 1 and prints no figure
+* (ngspice itself exits 0 when a .meas fails).
+
+* ----------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------
+.param vdd    = 3.3
+.param cl     = 10f           $ load on each output
+.param in_hi  = 1.0           $ input high, share of VDD
+.param in_lo  = 0.85          $ input low, share of VDD
+.param iload  = 0             $ DC current drawn from each output
+.param t_ns   = 2.5           $ time each pair is held
+.param edge   = 50p           $ input edges
+.param v_hi   = {in_hi * vdd}
+.param v_lo   = {in_lo * vdd}
+
+* ----------------------------------------------------------------------
+* Supplies and inputs
+* ----------------------------------------------------------------------
+* Pair k (1 to 4: 01 11 10 00) runs from 2.5 k ns to 2.5 (k + 1) ns; its
+* input edge starts at 2.5 k ns. A: 0 0 1 1 0, B: 0 1 1 0 0.
+Vvdd   VDD  0 {vdd}
+Vvddb  VDDB 0 {vdd}
+Vvss   VSS  0 0
+Va     A    0 PWL(0 {v_lo}  5n {v_lo}  5.05n {v_hi} 10n {v_hi} 10.05n {v_lo})
+Va_b   A_b  0 PWL(0 {v_hi}  5n {v_hi}  5.05n {v_lo} 10n {v_lo} 10.05n {v_hi})
+Vb     B    0 PWL(0 {v_lo}  2.5n {v_lo}  2.55n {v_hi}  7.5n {v_hi}  7.55n {v_lo})
+Vb_b   B_b  0 PWL(0 {v_hi}  2.5n {v_hi}  2.55n {v_lo}  7.5n {v_lo}  7.55n {v_hi})
+
+* ----------------------------------------------------------------------
+* Bias, cell and loads
+* ----------------------------------------------------------------------
+Xbias  VBN VBQ VDDB VSS bias_hbt
+Xdut   A A_b B B_b VBN Y Y_b VDD VSS mcml_xor2_hv
+Cy     Y   0 {cl}
+Cy_b   Y_b 0 {cl}
+Iy     Y   0 {iload}
+Iy_b   Y_b 0 {iload}
+
+* steps of up to 5 ps, as the DyCML bench
+.tran 5p 12.5n
+
+* ----------------------------------------------------------------------
+* Measurements
+* ----------------------------------------------------------------------
+.control
+set num_threads = 1
+run
+let ok        = 1
+let vdd_v     = -1
+meas tran vdd_v find v(VDD) at=1n
+if vdd_v <= 0
+  echo "bench error: no supply voltage"
+  let ok = 0
+end
+let d_a       = v(A) - v(A_b)
+let d_b       = v(B) - v(B_b)
+let d_y       = v(Y) - v(Y_b)
+let p_cell    = -v(VDD) * i(Vvdd)
+let p_bias    = -v(VDDB) * i(Vvddb)
+* per pair: 1 where Y must be low (A = B); the input that moved (1: A,
+* 0: B) and whether it rose; whether Y rises
+let y_low     = vector(4)
+let by_a      = vector(4)
+let in_rise   = vector(4)
+let y_rise    = vector(4)
+let y_low[0]  = 0
+let y_low[1]  = 1
+let y_low[2]  = 0
+let y_low[3]  = 1
+let by_a[0]   = 0
+let by_a[1]   = 1
+let by_a[2]   = 0
+let by_a[3]   = 1
+let in_rise[0] = 1
+let in_rise[1] = 1
+let in_rise[2] = 0
+let in_rise[3] = 0
+let y_rise[0] = 1
+let y_rise[1] = 0
+let y_rise[2] = 1
+let y_rise[3] = 0
+let swing     = vector(4)
+let droop     = vector(4)
+let delay     = vector(4)
+let e_cell    = vector(4)
+let e_bias    = vector(4)
+let k         = 0
+while k < 4
+  let t_in    = 2.5e-9 * (k + 1)
+  let t_end   = t_in + 2.5e-9 - 10e-12
+  let t_next  = t_in + 2.5e-9
+  * a name of its own per pair (suffix k) keeps each printed name to
+  * one value
+  let y_v_$&k           = -1
+  let y_b_v_$&k         = -1
+  let t_in_s_$&k        = -1
+  let t_out_s_$&k       = -1
+  let energy_cell_j_$&k = -1e9
+  let energy_bias_j_$&k = -1e9
+  meas tran y_v_$&k   find v(Y)   at=$&t_end
+  meas tran y_b_v_$&k find v(Y_b) at=$&t_end
+  if by_a[k] = 1
+    if in_rise[k] = 1
+      meas tran t_in_s_$&k when d_a=0 rise=1 td=$&t_in
+    else
+      meas tran t_in_s_$&k when d_a=0 fall=1 td=$&t_in
+    end
+  else
+    if in_rise[k] = 1
+      meas tran t_in_s_$&k when d_b=0 rise=1 td=$&t_in
+    else
+      meas tran t_in_s_$&k when d_b=0 fall=1 td=$&t_in
+    end
+  end
+  if y_rise[k] = 1
+    meas tran t_out_s_$&k when d_y=0 rise=1 td=$&t_in
+  else
+    meas tran t_out_s_$&k when d_y=0 fall=1 td=$&t_in
+  end
+  meas tran energy_cell_j_$&k integ p_cell from=$&t_in to=$&t_next
+  meas tran energy_bias_j_$&k integ p_bias from=$&t_in to=$&t_next
+  let vy      = y_v_$&k
+  let vy_b    = y_b_v_$&k
+  let t_x_in  = t_in_s_$&k
+  let t_x_out = t_out_s_$&k
+  let eq_cell = energy_cell_j_$&k
+  let eq_bias = energy_bias_j_$&k
+  if vy < 0 | vy_b < 0 | t_x_in < 0 | t_x_out < 0 | eq_cell < -1e8 | eq_bias < -1e8
+    echo "bench error: a measurement of pair $&k (0 to 3: 01 11 10 00) failed"
+    let ok = 0
+  end
+  * a crossing after this pair belongs to a later edge: wrong sense
+  if t_x_out > t_end
+    echo "bench error: pair $&k (0 to 3: 01 11 10 00) crosses only after its pair"
+    let ok = 0
+  end
+  if y_low[k] = 1
+    let v_low  = vy
+    let v_high = vy_b
+  else
+    let v_low  = vy_b
+    let v_high = vy
+  end
+  let swing[k]  = 100 * (vdd_v - v_low) / vdd_v
+  let droop[k]  = 100 * (vdd_v - v_high) / vdd_v
+  let delay[k]  = (t_x_out - t_x_in) * 1e12
+  let e_cell[k] = eq_cell * 1e15
+  let e_bias[k] = eq_bias * 1e15
+  let k = k + 1
+end
+if ok = 0
+  quit 1
+end
+* per pair, then the worst
+let s_01 = swing[0]
+let s_11 = swing[1]
+let s_10 = swing[2]
+let s_00 = swing[3]
+let r_01 = droop[0]
+let r_11 = droop[1]
+let r_10 = droop[2]
+let r_00 = droop[3]
+let t_01 = delay[0]
+let t_11 = delay[1]
+let t_10 = delay[2]
+let t_00 = delay[3]
+echo "swing_pct_01 = $&s_01"
+echo "swing_pct_11 = $&s_11"
+echo "swing_pct_10 = $&s_10"
+echo "swing_pct_00 = $&s_00"
+echo "droop_pct_01 = $&r_01"
+echo "droop_pct_11 = $&r_11"
+echo "droop_pct_10 = $&r_10"
+echo "droop_pct_00 = $&r_00"
+echo "delay_ps_01 = $&t_01"
+echo "delay_ps_11 = $&t_11"
+echo "delay_ps_10 = $&t_10"
+echo "delay_ps_00 = $&t_00"
+let swing_pct_min   = vecmin(swing)
+let swing_pct_max   = vecmax(swing)
+let droop_pct_max   = vecmax(droop)
+let delay_ps_max    = vecmax(delay)
+let delay_lh_ps_max = t_01
+if t_10 > t_01
+  let delay_lh_ps_max = t_10
+end
+let delay_hl_ps_max = t_11
+if t_00 > t_11
+  let delay_hl_ps_max = t_00
+end
+let energy_fj       = mean(e_cell + e_bias)
+let energy_bias_fj  = mean(e_bias)
+echo "swing_pct_min = $&swing_pct_min"
+echo "swing_pct_max = $&swing_pct_max"
+echo "droop_pct_max = $&droop_pct_max"
+echo "delay_ps_max = $&delay_ps_max"
+echo "delay_lh_ps_max = $&delay_lh_ps_max"
+echo "delay_hl_ps_max = $&delay_hl_ps_max"
+echo "energy_fj = $&energy_fj"
+echo "energy_bias_fj = $&energy_bias_fj"
+.endc
+.end

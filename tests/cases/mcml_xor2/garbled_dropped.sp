@@ -1,0 +1,18 @@
+* ----------------------------------------------------------------------
+* garbled_dropped.sp -- resistor line without a value
+* ----------------------------------------------------------------------
+* nominal.sp plus "Rleak Y 0", which ngspice drops with "Warning: ...
+* is not a valid resistor instance line, ignored!" and then runs on. The
+* run must fail on that warning.
+
+Vy    Y   0 PWL(0 2.64   2.6n 2.64   2.8n 3.201   5.1n 3.201   5.4n 2.475
++              7.6n 2.475   7.7n 3.168   10.1n 3.168   10.5n 2.64)
+Vy_b  Y_b 0 PWL(0 3.234  2.6n 3.234  2.8n 2.31    5.1n 2.31    5.4n 3.267
++              7.6n 3.267   7.7n 2.145   10.1n 2.145   10.5n 3.234)
+Rleak Y 0
+Icell VDD VSS 200u
+.subckt bias_hbt VBN VBQ VDD VSS
+Ibias VDD VSS 100u
+Rbn   VBN VSS 1meg
+Rbq   VBQ VSS 1meg
+.ends
