@@ -1,0 +1,299 @@
+# ----------------------------------------------------------------------
+# mcml_xor2_hv.tcl -- MCML XOR2 block, two rows, 18 sites
+# ----------------------------------------------------------------------
+
+# ----------------------------------------------------------------------
+# Sizes (per finger; schematic widths are the totals)
+# ----------------------------------------------------------------------
+set sites         18
+set rows          2
+set l_n           0.60       ;# sg13_hv_nmos carrying current
+set l_bias        1.00       ;# tail and follower sinks
+set l_p           0.50       ;# sg13_hv_pmos
+set w_pair        2.50       ;# upper quad and lower pair, 4 fingers
+set w_tail        1.00       ;# tail, 6 fingers
+set w_sink        1.00       ;# follower sinks, 2 fingers
+set w_follow      2.00       ;# followers, 1 finger
+set w_load        1.25       ;# pMOS loads, 1 finger
+
+# ----------------------------------------------------------------------
+# Heights
+# ----------------------------------------------------------------------
+# Loads sit 0.15 above the row's pMOS band (2.40): their poly end caps
+# then keep Gat.b to the tail's gate bar below them
+set y_n1          0.60       ;# lower row nMOS Activ bottom
+set y_p1          2.55       ;# pMOS loads Activ bottom
+set y_n2          6.98       ;# upper row nMOS Activ bottom
+set y_bus_tail    1.10       ;# Metal2 buses, lower row
+set y_bus_n_low   2.60
+set y_bus_yb      7.35       ;# Metal2 buses, upper row; n1 and n2
+set y_bus_n_up    8.23       ;# between Y_b and Y to part them
+set y_bus_y       9.11
+set y_bs_up       7.50       ;# follower source via
+set y_ab_wire     6.00       ;# A_b link below the gate bars
+set y_vbn         [tpl::track_y 4]
+set w_bus         0.24
+set w_m1          0.26
+set w_m3          0.30
+
+# ----------------------------------------------------------------------
+# Columns (device centres)
+# ----------------------------------------------------------------------
+set x_mid        12.96       ;# cell centre line
+set x_m12         2.32       ;# sinks: drain column on bs
+set x_m7          6.26       ;# lower pair
+set x_m9         $x_mid      ;# tail
+set x_m2         12.02       ;# load on Y_b
+set x_m1         13.90       ;# load on Y
+set x_m10         2.81       ;# followers: source column over the sink's drain
+set x_m4          6.18       ;# upper quad: A_b on n1
+set x_m3         10.70       ;#             A   on n1
+set x_m5         15.22       ;#             A   on n2
+set x_m6         19.74       ;#             A_b on n2
+
+# right half mirrors the left
+proc mirror_x {x} { return [expr {2 * $::x_mid - $x}] }
+set x_m13 [mirror_x $x_m12]
+set x_m8  [mirror_x $x_m7]
+set x_m11 [mirror_x $x_m10]
+
+tpl::begin mcml_xor2_hv $sites 0 $rows
+# ThickGateOx hint 5 nm taller than the row cells': Magic writes 5 nm
+# steps of its own at some tap gaps of a two-row block (TGO.f)
+set tpl::tgo_ext_um 0.435
+tpl::block_rails
+
+# ----------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------
+set nopt "topc 0 botc 0 viasrc 0 viadrn 0 viagate 0"
+set popt "$nopt sub_surround $tpl::nw_encl_um"
+set yc_pair   [expr {$y_n1 + $w_pair / 2.0}]
+set yc_tail   [expr {$y_n1 + $w_tail / 2.0}]
+set yc_load   [expr {$y_p1 + $w_load / 2.0}]
+set yc_quad   [expr {$y_n2 + $w_pair / 2.0}]
+set yc_follow [expr {$y_n2 + $w_follow / 2.0}]
+
+# loads
+tpl::mos sg13_hv_pmos xm1  $x_m1  $yc_load   "w $w_load l $l_p nf 1 $popt"
+tpl::mos sg13_hv_pmos xm2  $x_m2  $yc_load   "w $w_load l $l_p nf 1 $popt"
+# upper quad
+tpl::mos sg13_hv_nmos xm3  $x_m3  $yc_quad   "w $w_pair l $l_n nf 4 $nopt"
+tpl::mos sg13_hv_nmos xm4  $x_m4  $yc_quad   "w $w_pair l $l_n nf 4 $nopt"
+tpl::mos sg13_hv_nmos xm5  $x_m5  $yc_quad   "w $w_pair l $l_n nf 4 $nopt"
+tpl::mos sg13_hv_nmos xm6  $x_m6  $yc_quad   "w $w_pair l $l_n nf 4 $nopt"
+# lower pair and tail
+tpl::mos sg13_hv_nmos xm7  $x_m7  $yc_pair   "w $w_pair l $l_n nf 4 $nopt"
+tpl::mos sg13_hv_nmos xm8  $x_m8  $yc_pair   "w $w_pair l $l_n nf 4 $nopt"
+tpl::mos sg13_hv_nmos xm9  $x_m9  $yc_tail   "w $w_tail l $l_bias nf 6 $nopt"
+# followers and sinks
+tpl::mos sg13_hv_nmos xm10 $x_m10 $yc_follow "w $w_follow l $l_n nf 1 $nopt"
+tpl::mos sg13_hv_nmos xm11 $x_m11 $yc_follow "w $w_follow l $l_n nf 1 $nopt"
+tpl::mos sg13_hv_nmos xm12 $x_m12 $yc_tail   "w $w_sink l $l_bias nf 2 $nopt"
+tpl::mos sg13_hv_nmos xm13 $x_m13 $yc_tail   "w $w_sink l $l_bias nf 2 $nopt"
+
+# ----------------------------------------------------------------------
+# Wells
+# ----------------------------------------------------------------------
+# one NWell over both loads, up into the VDD rail's strip
+set nw_x0 [expr {$x_m2 - 0.59 - $tpl::nw_encl_um}]
+set nw_x1 [expr {$x_m1 + 0.59 + $tpl::nw_encl_um}]
+tpl::rect nwell $nw_x0 [expr {$y_p1 - $tpl::nw_encl_um}] $nw_x1 [expr {[tpl::row_h] - $tpl::nw_top_ext_um}]
+
+# ----------------------------------------------------------------------
+# Column nets
+# ----------------------------------------------------------------------
+set c_m7   [tpl::columns $x_m7  $l_n 4]
+set c_m8   [tpl::columns $x_m8  $l_n 4]
+set c_m9   [tpl::columns $x_m9  $l_bias 6]
+set c_m12  [tpl::columns $x_m12 $l_bias 2]
+set c_m13  [tpl::columns $x_m13 $l_bias 2]
+set c_m10  [tpl::columns $x_m10 $l_n 1]
+set c_m11  [tpl::columns $x_m11 $l_n 1]
+set c_m1   [tpl::columns $x_m1  $l_p 1]
+set c_m2   [tpl::columns $x_m2  $l_p 1]
+set c_m3   [tpl::columns $x_m3  $l_n 4]
+set c_m4   [tpl::columns $x_m4  $l_n 4]
+set c_m5   [tpl::columns $x_m5  $l_n 4]
+set c_m6   [tpl::columns $x_m6  $l_n 4]
+
+# sinks' and tail's sources to the VSS rail
+set y_top_bias [expr {$y_n1 + $w_tail - 0.07}]
+foreach x [concat [lmap i {0 2} {lindex $c_m12 $i}] [lmap i {0 2} {lindex $c_m13 $i}] \
+                  [lmap i {1 3 5} {lindex $c_m9 $i}]] {
+    tpl::to_rail $x $y_top_bias 0
+}
+# loads' sources to the VDD rail
+set vdd_y [tpl::row_h]
+foreach x [list [lindex $c_m2 0] [lindex $c_m1 1]] {
+    tpl::to_rail $x [expr {$y_p1 + $w_load - 0.07}] $vdd_y
+}
+# followers' drains to the VDD rail
+foreach x [list [lindex $c_m10 1] [lindex $c_m11 0]] {
+    tpl::to_rail $x [expr {$y_n2 + 0.07}] $vdd_y
+}
+
+# ----------------------------------------------------------------------
+# Lower row buses: tail, n1, n2
+# ----------------------------------------------------------------------
+set tail_cols [concat [lmap i {0 2 4} {lindex $c_m7 $i}] [lmap i {0 2 4 6} {lindex $c_m9 $i}] \
+                      [lmap i {0 2 4} {lindex $c_m8 $i}]]
+foreach x $tail_cols { tpl::via via1 $x $y_bus_tail }
+tpl::route m2 $w_bus [lindex $tail_cols 0] $y_bus_tail [lindex $tail_cols end] $y_bus_tail
+
+set n1_low [lmap i {1 3} {lindex $c_m7 $i}]
+set n2_low [lmap i {1 3} {lindex $c_m8 $i}]
+foreach x [concat $n1_low $n2_low] { tpl::via via1 $x $y_bus_n_low }
+tpl::route m2 $w_bus [lindex $n1_low 0] $y_bus_n_low [lindex $n1_low end] $y_bus_n_low
+tpl::route m2 $w_bus [lindex $n2_low 0] $y_bus_n_low [lindex $n2_low end] $y_bus_n_low
+
+# ----------------------------------------------------------------------
+# Upper row buses: Y_b, n1, n2, Y
+# ----------------------------------------------------------------------
+set n1_up  [concat [lmap i {0 2 4} {lindex $c_m4 $i}] [lmap i {0 2 4} {lindex $c_m3 $i}]]
+set n2_up  [concat [lmap i {0 2 4} {lindex $c_m5 $i}] [lmap i {0 2 4} {lindex $c_m6 $i}]]
+set yb_up  [concat [lmap i {1 3} {lindex $c_m4 $i}] [lmap i {1 3} {lindex $c_m5 $i}]]
+set y_up   [concat [lmap i {1 3} {lindex $c_m3 $i}] [lmap i {1 3} {lindex $c_m6 $i}]]
+foreach x [concat $n1_up $n2_up] { tpl::via via1 $x $y_bus_n_up }
+foreach x $yb_up { tpl::via via1 $x $y_bus_yb }
+foreach x $y_up  { tpl::via via1 $x $y_bus_y }
+tpl::route m2 $w_bus [lindex $n1_up 0] $y_bus_n_up [lindex $n1_up end] $y_bus_n_up
+tpl::route m2 $w_bus [lindex $n2_up 0] $y_bus_n_up [lindex $n2_up end] $y_bus_n_up
+tpl::route m2 $w_bus [lindex $yb_up 0] $y_bus_yb [lindex $yb_up end] $y_bus_yb
+tpl::route m2 $w_bus [lindex $y_up 0]  $y_bus_y  [lindex $y_up end]  $y_bus_y
+
+# n1 and n2 between the rows on Metal3, over the Y_b bus
+foreach x [list [lindex $n1_low end] [lindex $n2_low 0]] {
+    tpl::via_stack $x $y_bus_n_low
+    tpl::via via2 $x $y_bus_n_up h
+    tpl::route m3 $w_m3 $x $y_bus_n_low $x $y_bus_n_up
+}
+
+# ----------------------------------------------------------------------
+# Y and Y_b: load drains up to the buses
+# ----------------------------------------------------------------------
+# Y_b on Metal2 to the lowest bus; Y on Metal3 over Y_b and n2
+set x_yb_rise [lindex $c_m2 1]
+set x_y_rise  [lindex $c_m1 0]
+tpl::via via1 $x_yb_rise $yc_load
+tpl::route m2 $w_bus $x_yb_rise $yc_load $x_yb_rise $y_bus_yb
+tpl::via_stack $x_y_rise $yc_load
+tpl::via via2 $x_y_rise $y_bus_y h
+tpl::route m3 $w_m3 $x_y_rise $yc_load $x_y_rise $y_bus_y
+
+# ----------------------------------------------------------------------
+# bs and bs_b: follower source, sink drain, lower pair gate
+# ----------------------------------------------------------------------
+set y_bar_pair [expr {$y_n1 + $w_pair + 0.25}]
+set y_gc_pair  [expr {$y_bar_pair + 0.15}]
+set x_bs       [lindex $c_m12 1]
+set x_bs_b     [lindex $c_m13 1]
+# lower pair bars run out over the sinks to the bs contacts
+tpl::gate_bar $x_m7 $l_n 4 [expr {$y_n1 + $w_pair}] $y_bar_pair [expr {$y_bar_pair + 0.30}] \
+    [expr {$x_bs - 0.15}] [expr {$x_m7 + 1.77}]
+tpl::gate_bar $x_m8 $l_n 4 [expr {$y_n1 + $w_pair}] $y_bar_pair [expr {$y_bar_pair + 0.30}] \
+    [expr {$x_m8 - 1.77}] [expr {$x_bs_b + 0.15}]
+# one Metal2 line: sink drain, pair gate, follower source
+foreach x [list $x_bs $x_bs_b] {
+    tpl::polycontact $x $y_gc_pair
+    tpl::via via1 $x $y_gc_pair
+    tpl::via via1 $x $y_bus_tail
+    tpl::via via1 $x $y_bs_up
+    tpl::route m2 $w_bus $x $y_bus_tail $x $y_bs_up
+}
+
+# ----------------------------------------------------------------------
+# VBN: tail and sink gates, Metal3 track
+# ----------------------------------------------------------------------
+set y_bar_bias [expr {$y_n1 + $w_tail + 0.25}]
+set y_gc_bias  [expr {$y_bar_bias + 0.15}]
+tpl::gate_bar $x_m9 $l_bias 6 [expr {$y_n1 + $w_tail}] $y_bar_bias [expr {$y_bar_bias + 0.30}] \
+    [expr {$x_m9 - 3.95}] [expr {$x_m9 + 3.95}]
+foreach xc [list $x_m12 $x_m13] {
+    tpl::gate_bar $xc $l_bias 2 [expr {$y_n1 + $w_sink}] $y_bar_bias [expr {$y_bar_bias + 0.30}] \
+        [expr {$xc - 1.19}] [expr {$xc + 1.19}]
+}
+# contacts on the outer fingers, clear of the bs and VSS strips
+set f_m9 [tpl::fingers $x_m9 $l_bias 6]
+set vbn_gc [list [expr {$x_m12 - 0.69}] \
+                 [expr {([lindex $f_m9 0 0] + [lindex $f_m9 0 1]) / 2.0}] \
+                 [expr {([lindex $f_m9 end 0] + [lindex $f_m9 end 1]) / 2.0}] \
+                 [expr {$x_m13 + 0.69}]]
+foreach x $vbn_gc {
+    tpl::polycontact $x $y_gc_bias
+    tpl::via_stack $x $y_gc_bias
+}
+tpl::route m3 $w_m3 [lindex $vbn_gc 0] $y_vbn [lindex $vbn_gc end] $y_vbn
+
+# ----------------------------------------------------------------------
+# Load gates on VSS
+# ----------------------------------------------------------------------
+# one bar over both loads; the tail's middle source column rises to it
+set y_bar_load [expr {$y_p1 + $w_load + 0.25}]
+set y_gc_load  [expr {$y_bar_load + 0.15}]
+set x_vss_up   [lindex $c_m9 3]
+foreach xc [list $x_m2 $x_m1] {
+    tpl::gate_bar $xc $l_p 1 [expr {$y_p1 + $w_load}] $y_bar_load [expr {$y_bar_load + 0.30}] \
+        [expr {$xc - 0.25}] [expr {$xc + 0.25}]
+}
+tpl::rect poly [expr {$x_m2 - 0.25}] $y_bar_load [expr {$x_m1 + 0.25}] [expr {$y_bar_load + 0.30}]
+tpl::polycontact $x_vss_up $y_gc_load
+tpl::wire m1 $w_m1 $x_vss_up $y_top_bias $x_vss_up [expr {$y_gc_load + 0.13}]
+
+# ----------------------------------------------------------------------
+# Follower gates: B and B_b
+# ----------------------------------------------------------------------
+set y_bar_quad [expr {$y_n2 - 0.25 - 0.30}]
+set y_gc_quad  [expr {$y_bar_quad + 0.15}]
+foreach xc [list $x_m10 $x_m11] {
+    tpl::gate_bar $xc $l_n 1 $y_n2 $y_bar_quad [expr {$y_bar_quad + 0.30}] \
+        [expr {$xc - 0.30}] [expr {$xc + 0.30}]
+    tpl::polycontact $xc $y_gc_quad
+}
+set b_box  [list [expr {$x_m10 - 0.35}] [expr {$y_gc_quad - 0.18}] [expr {$x_m10 + 0.15}] [expr {$y_gc_quad + 0.18}]]
+set bb_box [list [expr {$x_m11 - 0.15}] [expr {$y_gc_quad - 0.18}] [expr {$x_m11 + 0.35}] [expr {$y_gc_quad + 0.18}]]
+tpl::rect m1 {*}$b_box
+tpl::rect m1 {*}$bb_box
+
+# ----------------------------------------------------------------------
+# Upper quad gates: A and A_b
+# ----------------------------------------------------------------------
+# A: one bar over M3 and M5, contact on the centre line
+tpl::gate_bar $x_m3 $l_n 4 $y_n2 $y_bar_quad [expr {$y_bar_quad + 0.30}] [expr {$x_m3 - 1.77}] [expr {$x_m5 + 1.77}]
+tpl::gate_bar $x_m5 $l_n 4 $y_n2 $y_bar_quad [expr {$y_bar_quad + 0.30}] [expr {$x_m5 - 1.77}] [expr {$x_m5 + 1.77}]
+tpl::polycontact $x_mid $y_gc_quad
+set a_box [list [expr {$x_mid - 0.30}] [expr {$y_gc_quad - 0.18}] [expr {$x_mid + 0.30}] [expr {$y_gc_quad + 0.18}]]
+tpl::rect m1 {*}$a_box
+# A_b: bars over M4 and M6, joined on Metal1 below
+set f_m4 [tpl::fingers $x_m4 $l_n 4]
+set x_gc_ab1 [expr {([lindex $f_m4 1 0] + [lindex $f_m4 1 1]) / 2.0}]
+set x_gc_ab2 [mirror_x $x_gc_ab1]
+foreach xc [list $x_m4 $x_m6] {
+    tpl::gate_bar $xc $l_n 4 $y_n2 $y_bar_quad [expr {$y_bar_quad + 0.30}] [expr {$xc - 1.77}] [expr {$xc + 1.77}]
+}
+foreach x [list $x_gc_ab1 $x_gc_ab2] {
+    tpl::polycontact $x $y_gc_quad
+    tpl::route m1 $w_m1 $x $y_ab_wire $x $y_gc_quad
+}
+tpl::route m1 $w_m1 $x_gc_ab1 $y_ab_wire $x_gc_ab2 $y_ab_wire
+set ab_box [list 8.50 [expr {$y_ab_wire - 0.13}] 9.50 [expr {$y_ab_wire + 0.13}]]
+
+# ----------------------------------------------------------------------
+# VSS rails joined inside the block
+# ----------------------------------------------------------------------
+set x_strap 0.30
+tpl::via via1 $x_strap 0
+tpl::via via1 $x_strap [tpl::height]
+tpl::route m2 0.30 $x_strap 0 $x_strap [tpl::height]
+
+# ----------------------------------------------------------------------
+# Pins
+# ----------------------------------------------------------------------
+tpl::pin A    metal1 {*}$a_box  input signal
+tpl::pin A_b  metal1 {*}$ab_box input signal
+tpl::pin B    metal1 {*}$b_box  input signal
+tpl::pin B_b  metal1 {*}$bb_box input signal
+tpl::pin VBN  metal3 5.00 [expr {$y_vbn - 0.15}] 6.00 [expr {$y_vbn + 0.15}] input signal
+tpl::pin Y    metal2 17.00 [expr {$y_bus_y - 0.12}]  17.50 [expr {$y_bus_y + 0.12}]  output signal
+tpl::pin Y_b  metal2 8.40  [expr {$y_bus_yb - 0.12}] 8.90  [expr {$y_bus_yb + 0.12}] output signal
+tpl::block_rail_pins
