@@ -55,6 +55,8 @@ namespace eval tpl {
     variable cell   ""
     variable width  0.0
     variable is_row 1
+    variable tgo_box ""       ;# ThickGateOx region; empty: the whole cell
+    variable kit_read 0       ;# sg13g2_pr.gds read into Magic
 }
 
 # ----------------------------------------------------------------------
@@ -130,6 +132,55 @@ proc tpl::mos {type inst xc yc params} {
     identify $inst
     select clear
     return $gname
+}
+
+# Place a resistor from sg13g2::{rsil,rppd} with the centre of its body
+# at (xc, yc); orient 90 lays the body along x. Returns the gencell name.
+proc tpl::resistor {type inst xc yc params {orient 0}} {
+    variable cell
+    set gname [magic::gencell_makecell sg13g2::$type {*}$params]
+    load $cell
+    box values 0 0 0 0
+    getcell $gname $orient child 0 0 parent [ongrid $xc]um [ongrid $yc]um
+    identify $inst
+    select clear
+    return $gname
+}
+
+# Place a fixed cell of the kit's sg13g2_pr.gds with its origin at
+# (xc, yc). The file is read once, after `gds readonly true`, so the GDS
+# keeps the kit's layers; cells of the file that are not used are
+# dropped again, so that no view of them is written: one kit cell (and
+# its subcells) per layout.
+proc tpl::kit_cell {name inst xc yc {orient 0}} {
+    variable cell; variable kit_read
+    if {!$kit_read} {
+        set before [cellname list allcells]
+        gds readonly true
+        gds rescale false
+        gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+        gds readonly false
+        set kit_read 1
+        # keep the cell and its subcells; delete the rest, parents first
+        set keep [list $name]
+        for {set i 0} {$i < [llength $keep]} {incr i} {
+            lappend keep {*}[cellname list children [lindex $keep $i]]
+        }
+        for {set pass 0} {$pass < 8} {incr pass} {
+            set extra {}
+            foreach c [cellname list allcells] {
+                if {$c ni $before && $c ni $keep} { lappend extra $c }
+            }
+            if {$extra eq {}} break
+            foreach c $extra { cellname delete $c }
+        }
+    }
+    load $cell
+    box values 0 0 0 0
+    getcell $name $orient child 0 0 parent [ongrid $xc]um [ongrid $yc]um
+    identify $inst
+    select clear
+    return $name
 }
 
 # Source and drain columns (their x centres) of a device of nf fingers
@@ -226,41 +277,52 @@ proc tpl::rails {} {
 # Block rails: one rail on every row boundary, VSS on even boundaries
 # and VDD on odd ones, each with the row cells' tap segments and, on
 # VDD, an NWell strip as wide as a row cell's above its VDD rail.
-proc tpl::block_rails {} {
+# Optional: rails over the first `sites` sites and `rows` rows only.
+proc tpl::block_rails {{sites ""} {rows ""}} {
     variable width; variable rail_w_um; variable tap_h_um; variable tap_inset_um
     variable cont_encl_um; variable nw_top_ext_um; variable rows_high
     set rw [expr {$rail_w_um / 2.0}]
     set th [expr {$tap_h_um / 2.0}]
     set ci [expr {$th - $cont_encl_um}]
     set sw [site_w]
-    set n  [expr {int(round($width / $sw))}]
-    for {set r 0} {$r <= $rows_high} {incr r} {
+    if {$sites eq ""} {
+        set n  [expr {int(round($width / $sw))}]
+        set x1 $width
+    } else {
+        set n  $sites
+        set x1 [expr {$sites * $sw}]
+    }
+    if {$rows eq ""} { set rows $rows_high }
+    for {set r 0} {$r <= $rows} {incr r} {
         set y [expr {$r * [row_h]}]
-        rect m1 0 [expr {$y - $rw}] $width [expr {$y + $rw}]
+        rect m1 0 [expr {$y - $rw}] $x1 [expr {$y + $rw}]
         if {$r % 2} {
             set tap hvntap
-            rect nwell 0 [expr {$y - $nw_top_ext_um}] $width [expr {$y + $nw_top_ext_um}]
+            rect nwell 0 [expr {$y - $nw_top_ext_um}] $x1 [expr {$y + $nw_top_ext_um}]
         } else {
             set tap hvptap
         }
         for {set i 0} {$i < $n} {incr i} {
             set x0 [expr {$i * $sw + $tap_inset_um}]
-            set x1 [expr {($i + 1) * $sw - $tap_inset_um}]
-            rect $tap $x0 [expr {$y - $th}] $x1 [expr {$y + $th}]
+            set x1t [expr {($i + 1) * $sw - $tap_inset_um}]
+            rect $tap $x0 [expr {$y - $th}] $x1t [expr {$y + $th}]
             rect ${tap}c [expr {$x0 + $cont_encl_um}] [expr {$y - $ci}] \
-                         [expr {$x1 - $cont_encl_um}] [expr {$y + $ci}]
+                         [expr {$x1t - $cont_encl_um}] [expr {$y + $ci}]
         }
     }
 }
 
 # Block rail pins: the lowest VSS rail and the lowest VDD rail; the
-# block joins its other rails of each net inside
-proc tpl::block_rail_pins {} {
+# block joins its other rails of each net inside. Optional: each pin
+# from x = 0 to vdd_x1_um and vss_x1_um instead of the cell width.
+proc tpl::block_rail_pins {{vdd_x1_um ""} {vss_x1_um ""}} {
     variable width; variable rail_w_um
     set rw [expr {$rail_w_um / 2.0}]
     set y  [row_h]
-    pin VDD metal1 0 [expr {$y - $rw}] $width [expr {$y + $rw}] inout power
-    pin VSS metal1 0 -$rw $width $rw inout ground
+    if {$vdd_x1_um eq ""} { set vdd_x1_um $width }
+    if {$vss_x1_um eq ""} { set vss_x1_um $width }
+    pin VDD metal1 0 [expr {$y - $rw}] $vdd_x1_um [expr {$y + $rw}] inout power
+    pin VSS metal1 0 -$rw $vss_x1_um $rw inout ground
 }
 
 # ----------------------------------------------------------------------
@@ -302,16 +364,29 @@ proc tpl::rail_pins {} {
     pin VSS metal1 0 -$rw $width $rw inout ground
 }
 
-# Finish: abutment box, ThickGateOx over the whole cell, DigiBnd, views
-proc tpl::end {outdir} {
+# ThickGateOx over a region of the cell only (a block holding devices
+# that must stay thin, such as the npn13G2), instead of the whole cell
+proc tpl::thick_ox {x0 y0 x1 y1} {
+    variable tgo_box
+    set tgo_box [list [ongrid $x0] [ongrid $y0] [ongrid $x1] [ongrid $y1]]
+}
+
+# Finish: abutment box, ThickGateOx over the whole cell (or over
+# tgo_region, else the region given to tpl::thick_ox), DigiBnd, views
+proc tpl::end {outdir {tgo_region ""}} {
     variable cell; variable width; variable tgo_ext_um; variable digibnd
-    variable is_row; variable site_name
+    variable is_row; variable site_name; variable tgo_box
     set h [height]
     load $cell
     # abutment box (prBoundary, LEF SIZE)
     property FIXED_BBOX "0 0 $width $h"
-    # ThickGateOx covers the cell whole, past both rail centres
-    property MASKHINTS_THKOX 0 -$tgo_ext_um $width [expr {$h + $tgo_ext_um}]
+    if {$tgo_region eq ""} { set tgo_region $tgo_box }
+    if {$tgo_region eq ""} {
+        # ThickGateOx covers the cell whole, past both rail centres
+        property MASKHINTS_THKOX 0 -$tgo_ext_um $width [expr {$h + $tgo_ext_um}]
+    } else {
+        property MASKHINTS_THKOX {*}$tgo_region
+    }
     if {$digibnd} {
         rect digisub 0 0 $width $h
     }

@@ -13,7 +13,7 @@ T {VBQ: Q2 over R5 to R8} 760 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -440 0 0 {name=M1
 l=2.0u
 w=4.0u
-ng=1
+ng=2
 model=sg13_hv_pmos
 m=1
 spiceprefix=X
@@ -21,7 +21,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 -440 0 0 {name=M2
 l=2.0u
 w=4.0u
-ng=1
+ng=2
 model=sg13_hv_pmos
 m=1
 spiceprefix=X
@@ -29,7 +29,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 -440 0 0 {name=M3
 l=2.0u
 w=4.0u
-ng=1
+ng=2
 model=sg13_hv_pmos
 m=1
 spiceprefix=X
@@ -37,7 +37,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 -440 0 0 {name=M4
 l=2.0u
 w=4.0u
-ng=1
+ng=2
 model=sg13_hv_pmos
 m=1
 spiceprefix=X
@@ -45,7 +45,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 -240 0 0 {name=M5
 l=2.0u
 w=4.0u
-ng=1
+ng=2
 model=sg13_hv_nmos
 m=1
 spiceprefix=X
@@ -53,7 +53,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -240 0 0 {name=M6
 l=2.0u
 w=4.0u
-ng=1
+ng=2
 model=sg13_hv_nmos
 m=1
 spiceprefix=X
