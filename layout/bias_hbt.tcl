@@ -307,6 +307,18 @@ foreach r {R4 R8} {
 tpl::thick_ox 0 -$tpl::tgo_ext_um $x_mos [expr {$vss_y + $tpl::tgo_ext_um}]
 
 # ----------------------------------------------------------------------
+# EXTBlock over the rppd stack
+# ----------------------------------------------------------------------
+# Give EXTBlock (111/0) as a mask hint over the whole stack: this Magic
+# writes none for rppd from the kit's cifout rule, and an rppd without it
+# is no device to lvs. One rectangle for both strings: two broke EXTB.b.
+set y_extb_top [expr {[dict get $y_r R1] + 0.43}]
+set y_extb_bot [expr {[dict get $y_r R8] - 0.43}]
+set x_extb_0   [expr {$x_res_poly - 0.18}]
+set x_extb_1   [expr {$x_res_poly + $l_r_vbq + 2 * $res_end_um + 0.18}]
+property MASKHINTS_EXTBLOCK "$x_extb_0 $y_extb_bot $x_extb_1 $y_extb_top"
+
+# ----------------------------------------------------------------------
 # Pins
 # ----------------------------------------------------------------------
 tpl::pin VBN metal3 0 [expr {$y_vbn - 0.15}] [expr {$x_m3 + 0.15}] [expr {$y_vbn + 0.15}] output signal

@@ -26,14 +26,15 @@ section that defines it.
 | Swing | % of VDD | `swing_pct_min`, per pair `swing_pct_00` ... | 2.1 |
 | Largest swing | % of VDD | `swing_pct_max` | 2.2 |
 | Droop | % of VDD | `droop_pct_max`, per pair `droop_pct_00` ... | 2.3 |
-| Delay | ps | `delay_ps_max`, per pair `delay_ps_00` ... | 2.4 |
-| Energy | fJ | `energy_fj`, clock share `energy_clk_fj` | 2.5 |
+| Delay | ps | `delay_ps_max`, per pair `delay_ps_00` ...; static rivals also `delay_lh_ps_max`, `delay_hl_ps_max` | 2.4 |
+| Energy | fJ | `energy_fj`, clock share `energy_clk_fj`, bias share `energy_bias_fj` | 2.5 |
 | Vce | V | `vce_max_v` | 2.6 |
 | Reverse VBE | V | `vbe_reverse_max_v` | 2.7 |
 | Input current | uA | `iin_max_ua` | 2.8 |
 | Duty-cycle distortion | ps | `dcd_ps` | 2.9 |
+| Bias current error | % | `i_err_pct_max` | 2.10 |
 
-The names of sections 2.6 to 2.9 are those of the specification's rows;
+The names of sections 2.8 and 2.9 are those of the specification's rows;
 their benches do not exist yet (section 3).
 
 ### 2.1 Swing
@@ -64,7 +65,11 @@ output |Y - Y_b| reaching half of its value at the instant of 2.1. Each
 pair is one evaluation edge; `delay_ps_max` is the greatest over the four
 pairs. For the static rivals, from the crossing of the input differential
 to the crossing of the output differential, with tpHL and tpLH reported
-apart and `delay_ps_max` the greatest of both over the pairs.
+apart and `delay_ps_max` the greatest of both over the pairs. The static
+bench steps through the pairs so that one input moves at a time (section
+3.1); the delay of a pair is that of the edge into it, from the input pair
+that moved. tpLH is an edge where Y - Y_b rises (`delay_lh_ps_max`), tpHL
+one where it falls (`delay_hl_ps_max`).
 
 ### 2.5 Energy
 
@@ -73,7 +78,10 @@ voltage, mean over the four input pairs, in fJ. The bias cell's share is
 shown apart; for DyCML, which has no bias cell, the clock's share is shown
 apart as `energy_clk_fj`. For a DyCML cell the period runs from the start of
 an evaluation to the start of the next, so that it holds the precharge that
-restores the outputs.
+restores the outputs. For a static rival the period is the 2.5 ns for which
+a pair is held, from its input edge to the next; `energy_fj` counts the
+bias cell in the deck, and `energy_bias_fj` is its share, from the bias
+cell's own VDD source.
 
 ### 2.6 Vce
 
@@ -85,6 +93,10 @@ cell, at each corner, in V. The row takes the greatest over the devices.
 The largest V(e) - V(b) over the whole transient, for each npn13G2 of the
 cell, at each corner, in V.
 
+A diode-connected npn13G2 has V(e) - V(b) = -VBE while it conducts, so
+the figure is negative or zero for a bias cell whose devices all conduct:
+signoff's bench entry lists it in `as_printed`, as the droop's (review R20).
+
 ### 2.8 Input current
 
 The largest DC current through any input source over the four input pairs,
@@ -95,10 +107,18 @@ into or out of the pin, in uA.
 For the converters: the difference between the output's high and low times
 minus the same difference at the input, over one 400 MHz period, in ps.
 
+### 2.10 Bias current error
+
+For each replica tail that the bias bench hangs on the bias cell's
+outputs, its settled current against the design value that the bench
+names, 100 (I - I_design) / I_design; `i_err_pct_max` is the greatest
+magnitude over the tails, in %.
+
 ## 3. Benches
 
-The table lists the benches that exist now: `bench/dycml_xor2.sp`, which
-signoff runs for the rows of `dycml_xor2_hv`, and `bench/c1_charge.sp`,
+The table lists the benches that exist now: `bench/dycml_xor2.sp`,
+`bench/mcml_xor2.sp` and `bench/bias.sp`, which signoff runs for the rows
+of `dycml_xor2_hv`, `mcml_xor2_hv` and `bias_hbt`, and `bench/c1_charge.sp`,
 which instantiates no cell and is run by `make c1-charge`. The benches of
 the other cells come with their cells, and their rows stand in
 `signoff/pending` until then.
@@ -106,6 +126,8 @@ the other cells come with their cells, and their rows stand in
 | Bench file | Cell | Figures it prints |
 |---|---|---|
 | `bench/dycml_xor2.sp` | `dycml_xor2_hv` | `swing_pct_00` `_01` `_10` `_11`, `droop_pct_00` ... `_11`, `delay_ps_00` ... `_11`, `swing_pct_min`, `swing_pct_max`, `droop_pct_max`, `delay_ps_max`, `energy_fj`, `energy_clk_fj` |
+| `bench/mcml_xor2.sp` | `mcml_xor2_hv` with `bias_hbt` | `swing_pct_01` `_11` `_10` `_00`, `droop_pct_01` ... `_00`, `delay_ps_01` ... `_00`, `swing_pct_min`, `swing_pct_max`, `droop_pct_max`, `delay_ps_max`, `delay_lh_ps_max`, `delay_hl_ps_max`, `energy_fj`, `energy_bias_fj` |
+| `bench/bias.sp` | `bias_hbt` with two replica tails | `vce_q1_v`, `vce_q2_v`, `vbe_reverse_q1_v`, `vbe_reverse_q2_v`, `vbn_v`, `vbq_v`, `i_mcml_ua`, `i_hbt_ua`, `vce_max_v`, `vbe_reverse_max_v`, `i_err_pct_max` |
 | `bench/c1_charge.sp` | C1 of `dycml_xor2_hv` alone, both orientations | `q_gate_fc_1p6` ... `_2p4`, `c_gate_ff_*`, `q_chan_fc_*`, `c_chan_ff_*`, and the 10 fF reference `q_ref_fc_*`, `c_ref_ff_*` |
 
 Every bench of a cell takes the common parameters of the table below,
@@ -137,6 +159,37 @@ delay's end point is half of a value measured in the same run, which a
 steps of up to 5 ps; against 1 ps steps that moved swing and delay by
 under 0.1 % and the clock's energy by 1 %, at 3.0 s a run on one thread
 instead of 10 s (one-off timing on the typical corner, 10 fF).
+
+### 3.1 The static bench
+
+`bench/mcml_xor2.sp` holds each input pair for 2.5 ns, the DyCML period,
+and steps through (A B) = 01, 11, 10, 00 after a warm-up at 00, which
+ngspice's operating point settles. One input moves at each step, so Y
+toggles at every step and each edge of A and of B occurs once: B rises
+into 01, A rises into 11, B falls into 10 and A falls into 00. Swing and
+droop are read 10 ps before the pair ends, so the levels are settled. The
+deck takes the output crossing in the sense that the pair's function asks
+(rising into 01 and 10, falling into 11 and 00); a crossing that comes
+only after the pair has ended, or none, stops the run, so an output of the
+wrong sense is an error rather than a fast delay. `bias_hbt` sits in the
+deck on a VDD source of its own, `Vvddb`, from which `energy_bias_fj` is
+taken. The pairs are printed in the order of the run.
+
+### 3.2 The bias bench
+
+`bench/bias.sp` ramps VDD from 0 to its value over 1 us and holds it to
+3 us, so a bias cell with a zero-current state must leave it through its
+start-up path. `VBN` drives a replica of `mcml_xor2_hv`'s tail (an
+sg13_hv_nmos of 6 um by 1 um in 6 fingers, drain held at 0.8 V), and `VBQ`
+a replica of the HBT tail that the architecture's section 3 describes (an
+npn13G2 over 1.6 kohm of rsil, 1 um by 228 um, with about 0.8 V across it
+at 500 uA, collector held at 2.0 V). Their design values are 140 uA and
+500 uA. Vce and reverse VBE are taken from the nets of `bias_hbt` by their
+schematic names over the whole transient, for Q1 (collector and base on
+`a`, emitter on VSS) and Q2 (collector and base on `VBQ`, emitter on
+`e2`). A replica current under half its design value at 2.9 us means that
+the cell did not start: the run ends with a bench error, so a dead bias
+cannot pass the Vce rows with zero volts.
 
 ## 4. Checks against a second source
 
@@ -209,6 +262,9 @@ small decks of its own (figures read, a figure missing or not a number, a
 limit). Section 4 runs `bench/dycml_xor2.sp` with its `Xdut` line replaced
 by a stand-in from `tests/cases/dycml_xor2/`, in which PWL sources drive Y
 and Y_b and no kit model is loaded; each case file holds its hand values.
+Sections 6 and 7 do the same for `bench/mcml_xor2.sp` and `bench/bias.sp`
+with the stand-ins of `tests/cases/mcml_xor2/` and `tests/cases/bias/`
+(tables below).
 
 The table lists the stand-ins and what their tests compare.
 
@@ -228,6 +284,40 @@ The table lists the stand-ins and what their tests compare.
 A stand-in file that does not exist fails its test too. The tolerances are
 0.02 % of VDD, 0.5 ps and 0.1 fJ: a factor of 2, a swapped sense or a
 delay taken from another point of the CLK edge (25 ps away) is far outside.
+
+The stand-ins of `bench/mcml_xor2.sp` replace `Xdut` with PWL sources on Y
+and Y_b and a current sink on VDD, and define a stand-in `bias_hbt` that
+draws 100 uA from its supply. The table lists them.
+
+| Case file | Stand-in | Checked |
+|---|---|---|
+| `nominal.sp` | four pairs with distinct swing, droop and ramp | all 20 figures against hand values; `energy_fj` 2475, `energy_bias_fj` 825 |
+| `ascending.sp` | least swing in the first pair; droop and delay greatest in the last; the later edge slower in each sense | every pick |
+| `descending.sp` | the reverse order | every pick |
+| `swing_14p9.sp` | swing of 14.9 % in pair 11 | `swing_pct_min` = 14.9, under 15 |
+| `negative_droop.sp` | every high output above VDD | `droop_pct_max` = -0.10, sign kept |
+| `energy.sp` | a cell current stepping from 100 to 400 uA | `energy_fj` 2887.5, `energy_bias_fj` 825 |
+| `swapped.sp` | Y and Y_b exchanged | the bench error of pair 01: its crossing comes after the pair |
+| `stuck.sp` | no output edge into pair 10 | the bench error of pair 10 |
+| `late.sp` | the edge into pair 11 crosses after the pair's read instant | the bench error of pair 11 |
+| `garbled_dropped.sp` | a resistor line without a value | ngspice's warning fails the run |
+| `no_bias.sp` | no `bias_hbt` defined | ngspice's error fails the run |
+
+The stand-ins of `bench/bias.sp` replace `Xdut` with a subcircuit whose
+sources drive `VBN`, `VBQ` and the inner nets `a` and `e2`, and define the
+replica devices as ideal elements: the nMOS passes 100 uA/V times VGS, the
+npn13G2 1 mA/V times its base voltage, the rsil is 1 kohm. The table lists
+them.
+
+| Case file | Stand-in | Checked |
+|---|---|---|
+| `nominal.sp` | worst Vce in Q1, worst reverse VBE in Q2, worst current error in the HBT tail | every figure: 1.2 V, 0.18 V, 20 % |
+| `reversed.sp` | the same in the other device and tail | every figure: 1.25 V, 0.25 V, 15 % |
+| `vce_1p41.sp` | Q1's Vce peaks at 1.41 V | `vce_max_v` = 1.41, over the 1.4 V rows |
+| `not_started.sp` | the HBT tail at 240 uA, under half its design value | the start-up bench error |
+| `no_e2.sp` | no net `e2` to probe | the run fails |
+
+The tolerances are 1 mV and 0.05 uA besides those above.
 
 ## 6. Liberty characterisation
 
