@@ -1,22 +1,24 @@
 * mcml_xor2 -- MCML XOR2 bench: swing, droop, delay and energy per input pair
 * ----------------------------------------------------------------------
 * Drives mcml_xor2_hv, biased by bias_hbt, through the input pairs
-* (A B) = 01 11 10 00 after a settled warm-up at 00: one input moves at
-* each step, so Y toggles at each step and every edge of A and B occurs
-* once. Each pair is held for 2.5 ns. Figures (doc/measurements.md):
+* (A B) = 01 11 10 00 10 11 01 00 after a settled warm-up at 00: one
+* input moves at each step, and the eight steps hold every edge of A and
+* of B once with Y rising and once with Y falling. Each step is held for
+* 2.5 ns. Figures (doc/measurements.md):
 *   swing_pct_min   VDD minus the output that must be low, 10 ps before
-*                   the pair ends (settled), least over the pairs
-*   swing_pct_max   the same, greatest over the pairs
+*                   the step ends (settled), least over the steps; per
+*                   pair (swing_pct_01 ...) the least of its two steps
+*   swing_pct_max   the same, greatest over the steps
 *   droop_pct_max   VDD minus the output that must be high, same instant,
-*                   greatest over the pairs
+*                   greatest over the steps; per pair the greater of two
 *   delay_ps_max    crossing of the input pair that moved to the crossing
-*                   of Y - Y_b, greatest over the pairs; delay_lh_ps_max
-*                   (Y rising: into 01 and 10) and delay_hl_ps_max (Y
-*                   falling: into 11 and 00) apart
-*   energy_fj       energy from both supplies over each 2.5 ns pair, mean
-*                   over the pairs; energy_bias_fj is bias_hbt's share
+*                   of Y - Y_b, greatest over the steps; per edge
+*                   (delay_ps_a_rise_y_fall ...), and delay_lh_ps_max (Y
+*                   rising) and delay_hl_ps_max (Y falling) apart
+*   energy_fj       energy from both supplies over each 2.5 ns step, mean
+*                   over the steps; energy_bias_fj is bias_hbt's share
 * A measurement that fails, or an output crossing in the wrong sense or
-* outside its pair, ends the run with exit status 1 and prints no figure
+* outside its step, ends the run with exit status 1 and prints no figure
 * (ngspice itself exits 0 when a .meas fails).
 
 * ----------------------------------------------------------------------
@@ -27,7 +29,7 @@
 .param in_hi  = 1.0           $ input high, share of VDD
 .param in_lo  = 0.85          $ input low, share of VDD
 .param iload  = 0             $ DC current drawn from each output
-.param t_ns   = 2.5           $ time each pair is held
+.param t_ns   = 2.5           $ time each step is held
 .param edge   = 50p           $ input edges
 .param v_hi   = {in_hi * vdd}
 .param v_lo   = {in_lo * vdd}
@@ -35,15 +37,19 @@
 * ----------------------------------------------------------------------
 * Supplies and inputs
 * ----------------------------------------------------------------------
-* Pair k (1 to 4: 01 11 10 00) runs from 2.5 k ns to 2.5 (k + 1) ns; its
-* input edge starts at 2.5 k ns. A: 0 0 1 1 0, B: 0 1 1 0 0.
+* Step k (1 to 8) runs from 2.5 k ns to 2.5 (k + 1) ns; its input edge
+* starts at 2.5 k ns. A: 0 0 1 1 0 1 1 0 0, B: 0 1 1 0 0 0 1 1 0.
 Vvdd   VDD  0 {vdd}
 Vvddb  VDDB 0 {vdd}
 Vvss   VSS  0 0
-Va     A    0 PWL(0 {v_lo}  5n {v_lo}  5.05n {v_hi} 10n {v_hi} 10.05n {v_lo})
-Va_b   A_b  0 PWL(0 {v_hi}  5n {v_hi}  5.05n {v_lo} 10n {v_lo} 10.05n {v_hi})
-Vb     B    0 PWL(0 {v_lo}  2.5n {v_lo}  2.55n {v_hi}  7.5n {v_hi}  7.55n {v_lo})
-Vb_b   B_b  0 PWL(0 {v_hi}  2.5n {v_hi}  2.55n {v_lo}  7.5n {v_lo}  7.55n {v_hi})
+Va     A    0 PWL(0 {v_lo}  5n {v_lo}  5.05n {v_hi}  10n {v_hi}  10.05n {v_lo}
++                12.5n {v_lo}  12.55n {v_hi}  17.5n {v_hi}  17.55n {v_lo})
+Va_b   A_b  0 PWL(0 {v_hi}  5n {v_hi}  5.05n {v_lo}  10n {v_lo}  10.05n {v_hi}
++                12.5n {v_hi}  12.55n {v_lo}  17.5n {v_lo}  17.55n {v_hi})
+Vb     B    0 PWL(0 {v_lo}  2.5n {v_lo}  2.55n {v_hi}  7.5n {v_hi}  7.55n {v_lo}
++                15n {v_lo}  15.05n {v_hi}  20n {v_hi}  20.05n {v_lo})
+Vb_b   B_b  0 PWL(0 {v_hi}  2.5n {v_hi}  2.55n {v_lo}  7.5n {v_lo}  7.55n {v_hi}
++                15n {v_hi}  15.05n {v_lo}  20n {v_lo}  20.05n {v_hi})
 
 * ----------------------------------------------------------------------
 * Bias, cell and loads
@@ -56,7 +62,7 @@ Iy     Y   0 {iload}
 Iy_b   Y_b 0 {iload}
 
 * steps of up to 5 ps, as the DyCML bench
-.tran 5p 12.5n
+.tran 5p 22.5n
 
 * ----------------------------------------------------------------------
 * Measurements
@@ -76,39 +82,46 @@ let d_b       = v(B) - v(B_b)
 let d_y       = v(Y) - v(Y_b)
 let p_cell    = -v(VDD) * i(Vvdd)
 let p_bias    = -v(VDDB) * i(Vvddb)
-* per pair: 1 where Y must be low (A = B); the input that moved (1: A,
-* 0: B) and whether it rose; whether Y rises
-let y_low     = vector(4)
-let by_a      = vector(4)
-let in_rise   = vector(4)
-let y_rise    = vector(4)
-let y_low[0]  = 0
-let y_low[1]  = 1
-let y_low[2]  = 0
-let y_low[3]  = 1
+* per step (0 to 7: 01 11 10 00 10 11 01 00): the input that moved (1:
+* A, 0: B) and whether it rose; whether Y rises, and so must be high
+let by_a      = vector(8)
+let in_rise   = vector(8)
+let y_rise    = vector(8)
 let by_a[0]   = 0
 let by_a[1]   = 1
 let by_a[2]   = 0
 let by_a[3]   = 1
+let by_a[4]   = 1
+let by_a[5]   = 0
+let by_a[6]   = 1
+let by_a[7]   = 0
 let in_rise[0] = 1
 let in_rise[1] = 1
 let in_rise[2] = 0
 let in_rise[3] = 0
+let in_rise[4] = 1
+let in_rise[5] = 1
+let in_rise[6] = 0
+let in_rise[7] = 0
 let y_rise[0] = 1
 let y_rise[1] = 0
 let y_rise[2] = 1
 let y_rise[3] = 0
-let swing     = vector(4)
-let droop     = vector(4)
-let delay     = vector(4)
-let e_cell    = vector(4)
-let e_bias    = vector(4)
+let y_rise[4] = 1
+let y_rise[5] = 0
+let y_rise[6] = 1
+let y_rise[7] = 0
+let swing     = vector(8)
+let droop     = vector(8)
+let delay     = vector(8)
+let e_cell    = vector(8)
+let e_bias    = vector(8)
 let k         = 0
-while k < 4
+while k < 8
   let t_in    = 2.5e-9 * (k + 1)
   let t_end   = t_in + 2.5e-9 - 10e-12
   let t_next  = t_in + 2.5e-9
-  * a name of its own per pair (suffix k) keeps each printed name to
+  * a name of its own per step (suffix k) keeps each printed name to
   * one value
   let y_v_$&k           = -1
   let y_b_v_$&k         = -1
@@ -145,20 +158,20 @@ while k < 4
   let eq_cell = energy_cell_j_$&k
   let eq_bias = energy_bias_j_$&k
   if vy < 0 | vy_b < 0 | t_x_in < 0 | t_x_out < 0 | eq_cell < -1e8 | eq_bias < -1e8
-    echo "bench error: a measurement of pair $&k (0 to 3: 01 11 10 00) failed"
+    echo "bench error: a measurement of step $&k (0 to 7: 01 11 10 00 10 11 01 00) failed"
     let ok = 0
   end
-  * a crossing after this pair belongs to a later edge: wrong sense
+  * a crossing after this step belongs to a later edge: wrong sense
   if t_x_out > t_end
-    echo "bench error: pair $&k (0 to 3: 01 11 10 00) crosses only after its pair"
+    echo "bench error: step $&k (0 to 7: 01 11 10 00 10 11 01 00) crosses only after its step"
     let ok = 0
   end
-  if y_low[k] = 1
-    let v_low  = vy
-    let v_high = vy_b
-  else
+  if y_rise[k] = 1
     let v_low  = vy_b
     let v_high = vy
+  else
+    let v_low  = vy
+    let v_high = vy_b
   end
   let swing[k]  = 100 * (vdd_v - v_low) / vdd_v
   let droop[k]  = 100 * (vdd_v - v_high) / vdd_v
@@ -170,19 +183,39 @@ end
 if ok = 0
   quit 1
 end
-* per pair, then the worst
+* per pair: the worse of its two steps
 let s_01 = swing[0]
+if swing[6] < s_01
+  let s_01 = swing[6]
+end
 let s_11 = swing[1]
+if swing[5] < s_11
+  let s_11 = swing[5]
+end
 let s_10 = swing[2]
+if swing[4] < s_10
+  let s_10 = swing[4]
+end
 let s_00 = swing[3]
+if swing[7] < s_00
+  let s_00 = swing[7]
+end
 let r_01 = droop[0]
+if droop[6] > r_01
+  let r_01 = droop[6]
+end
 let r_11 = droop[1]
+if droop[5] > r_11
+  let r_11 = droop[5]
+end
 let r_10 = droop[2]
+if droop[4] > r_10
+  let r_10 = droop[4]
+end
 let r_00 = droop[3]
-let t_01 = delay[0]
-let t_11 = delay[1]
-let t_10 = delay[2]
-let t_00 = delay[3]
+if droop[7] > r_00
+  let r_00 = droop[7]
+end
 echo "swing_pct_01 = $&s_01"
 echo "swing_pct_11 = $&s_11"
 echo "swing_pct_10 = $&s_10"
@@ -191,22 +224,43 @@ echo "droop_pct_01 = $&r_01"
 echo "droop_pct_11 = $&r_11"
 echo "droop_pct_10 = $&r_10"
 echo "droop_pct_00 = $&r_00"
-echo "delay_ps_01 = $&t_01"
-echo "delay_ps_11 = $&t_11"
-echo "delay_ps_10 = $&t_10"
-echo "delay_ps_00 = $&t_00"
+* per edge, by the input that moved and the sense of Y
+let t_b_rise_y_rise = delay[0]
+let t_a_rise_y_fall = delay[1]
+let t_b_fall_y_rise = delay[2]
+let t_a_fall_y_fall = delay[3]
+let t_a_rise_y_rise = delay[4]
+let t_b_rise_y_fall = delay[5]
+let t_a_fall_y_rise = delay[6]
+let t_b_fall_y_fall = delay[7]
+echo "delay_ps_b_rise_y_rise = $&t_b_rise_y_rise"
+echo "delay_ps_a_rise_y_fall = $&t_a_rise_y_fall"
+echo "delay_ps_b_fall_y_rise = $&t_b_fall_y_rise"
+echo "delay_ps_a_fall_y_fall = $&t_a_fall_y_fall"
+echo "delay_ps_a_rise_y_rise = $&t_a_rise_y_rise"
+echo "delay_ps_b_rise_y_fall = $&t_b_rise_y_fall"
+echo "delay_ps_a_fall_y_rise = $&t_a_fall_y_rise"
+echo "delay_ps_b_fall_y_fall = $&t_b_fall_y_fall"
+let delay_lh_ps_max = -1
+let delay_hl_ps_max = -1
+let k = 0
+while k < 8
+  let t_k = delay[k]
+  if y_rise[k] = 1
+    if t_k > delay_lh_ps_max
+      let delay_lh_ps_max = t_k
+    end
+  else
+    if t_k > delay_hl_ps_max
+      let delay_hl_ps_max = t_k
+    end
+  end
+  let k = k + 1
+end
 let swing_pct_min   = vecmin(swing)
 let swing_pct_max   = vecmax(swing)
 let droop_pct_max   = vecmax(droop)
 let delay_ps_max    = vecmax(delay)
-let delay_lh_ps_max = t_01
-if t_10 > t_01
-  let delay_lh_ps_max = t_10
-end
-let delay_hl_ps_max = t_11
-if t_00 > t_11
-  let delay_hl_ps_max = t_00
-end
 let energy_fj       = mean(e_cell + e_bias)
 let energy_bias_fj  = mean(e_bias)
 echo "swing_pct_min = $&swing_pct_min"

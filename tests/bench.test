@@ -30,14 +30,18 @@ namespace eval bx {
     }
     variable picks    {swing_pct_min swing_pct_max droop_pct_max delay_ps_max}
     variable figures_mcml {
-        swing_pct_01  droop_pct_01  delay_ps_01
-        swing_pct_11  droop_pct_11  delay_ps_11
-        swing_pct_10  droop_pct_10  delay_ps_10
-        swing_pct_00  droop_pct_00  delay_ps_00
+        swing_pct_01  swing_pct_11  swing_pct_10  swing_pct_00
+        droop_pct_01  droop_pct_11  droop_pct_10  droop_pct_00
+        delay_ps_b_rise_y_rise  delay_ps_a_rise_y_fall
+        delay_ps_b_fall_y_rise  delay_ps_a_fall_y_fall
+        delay_ps_a_rise_y_rise  delay_ps_b_rise_y_fall
+        delay_ps_a_fall_y_rise  delay_ps_b_fall_y_fall
         swing_pct_min swing_pct_max droop_pct_max delay_ps_max
         delay_lh_ps_max delay_hl_ps_max energy_fj energy_bias_fj
     }
     variable picks_mcml {
+        swing_pct_01  swing_pct_11  swing_pct_10  swing_pct_00
+        droop_pct_01  droop_pct_11  droop_pct_10  droop_pct_00
         swing_pct_min swing_pct_max droop_pct_max delay_ps_max
         delay_lh_ps_max delay_hl_ps_max
     }
@@ -427,27 +431,33 @@ test bench-5.3 {c1_charge: missing stand-in file fails} -body {
 test bench-6.1 {mcml nominal: every figure} -body {
     bx::pick [bx::run_bench_case mcml_xor2 nominal.sp $bx::figures_mcml] $bx::figures_mcml
 } -match figures -result {
-    swing_pct_01  30   droop_pct_01  3   delay_ps_01  155.000
-    swing_pct_11  25   droop_pct_11  1   delay_ps_11  233.824
-    swing_pct_10  35   droop_pct_10  4   delay_ps_10  118.636
-    swing_pct_00  20   droop_pct_00  2   delay_ps_00  328.061
-    swing_pct_min 20   swing_pct_max 35  droop_pct_max 4  delay_ps_max 328.061
-    delay_lh_ps_max 155.000   delay_hl_ps_max 328.061
-    energy_fj     2475 energy_bias_fj 825
+    swing_pct_01 30  swing_pct_11 24  swing_pct_10 33  swing_pct_00 20
+    droop_pct_01  3  droop_pct_11  2  droop_pct_10  4  droop_pct_00  2
+    delay_ps_b_rise_y_rise 155.000  delay_ps_a_rise_y_fall 233.824
+    delay_ps_b_fall_y_rise 118.636  delay_ps_a_fall_y_fall 328.061
+    delay_ps_a_rise_y_rise 168.750  delay_ps_b_rise_y_fall 161.538
+    delay_ps_a_fall_y_rise 225.980  delay_ps_b_fall_y_fall 104.592
+    swing_pct_min 20  swing_pct_max 35  droop_pct_max 4  delay_ps_max 328.061
+    delay_lh_ps_max 225.980  delay_hl_ps_max 328.061
+    energy_fj 2475  energy_bias_fj 825
 }
 
 test bench-6.2 {mcml worst picks: least swing first, the others last} -body {
     bx::pick [bx::run_bench_case mcml_xor2 ascending.sp $bx::figures_mcml] $bx::picks_mcml
 } -match figures -result {
-    swing_pct_min 22   swing_pct_max 25   droop_pct_max 3   delay_ps_max 275.000
-    delay_lh_ps_max 225.000   delay_hl_ps_max 275.000
+    swing_pct_01 22  swing_pct_11 23   swing_pct_10 24  swing_pct_00 25
+    droop_pct_01 3   droop_pct_11 2.5  droop_pct_10 2   droop_pct_00 3.5
+    swing_pct_min 22  swing_pct_max 29  droop_pct_max 3.5  delay_ps_max 273.020
+    delay_lh_ps_max 248.232  delay_hl_ps_max 273.020
 }
 
 test bench-6.3 {mcml worst picks: least swing last, the others first} -body {
     bx::pick [bx::run_bench_case mcml_xor2 descending.sp $bx::figures_mcml] $bx::picks_mcml
 } -match figures -result {
-    swing_pct_min 22   swing_pct_max 25   droop_pct_max 3   delay_ps_max 283.696
-    delay_lh_ps_max 283.696   delay_hl_ps_max 225.000
+    swing_pct_01 23   swing_pct_11 24  swing_pct_10 25   swing_pct_00 22
+    droop_pct_01 3.5  droop_pct_11 3   droop_pct_10 2.5  droop_pct_00 2
+    swing_pct_min 22  swing_pct_max 29  droop_pct_max 3.5  delay_ps_max 291.216
+    delay_lh_ps_max 291.216  delay_hl_ps_max 251.733
 }
 
 test bench-6.4 {mcml swing of 14.9 % in pair 11: least swing under 15} -body {
@@ -463,27 +473,27 @@ test bench-6.5 {mcml droop keeps its sign when every high output is above VDD} -
     bx::pick [bx::run_bench_case mcml_xor2 negative_droop.sp $bx::figures_mcml] \
         {droop_pct_01 droop_pct_11 droop_pct_10 droop_pct_00 droop_pct_max}
 } -match figures -result {
-    droop_pct_01 -0.10  droop_pct_11 -1.00  droop_pct_10 -0.50  droop_pct_00 -0.15
+    droop_pct_01 -0.10  droop_pct_11 -0.60  droop_pct_10 -0.20  droop_pct_00 -0.15
     droop_pct_max -0.10
 }
 
-test bench-6.6 {mcml energy: mean over the pairs, bias share apart} -body {
+test bench-6.6 {mcml energy: mean over the steps, bias share apart} -body {
     bx::pick [bx::run_bench_case mcml_xor2 energy.sp $bx::figures_mcml] {energy_fj energy_bias_fj}
 } -match figures -result {
-    energy_fj 2887.5  energy_bias_fj 825
+    energy_fj 4537.5  energy_bias_fj 825
 }
 
-test bench-6.7 {mcml outputs of the wrong sense: the crossing falls in a later pair} -body {
+test bench-6.7 {mcml outputs of the wrong sense: the crossing falls in a later step} -body {
     bx::error_of {bx::run_bench_case mcml_xor2 swapped.sp $bx::figures_mcml}
-} -result {bench: ngspice in <dir> printed "bench error: pair 0 (0 to 3: 01 11 10 00) crosses only after its pair" (exit status 1)}
+} -result {bench: ngspice in <dir> printed "bench error: step 0 (0 to 7: 01 11 10 00 10 11 01 00) crosses only after its step" (exit status 1)}
 
-test bench-6.8 {mcml outputs stuck in pair 10: measurement fails} -body {
+test bench-6.8 {mcml outputs stuck after step 6: measurement fails} -body {
     bx::error_of {bx::run_bench_case mcml_xor2 stuck.sp $bx::figures_mcml}
-} -result {bench: ngspice in <dir> printed "bench error: a measurement of pair 2 (0 to 3: 01 11 10 00) failed" (exit status 1)}
+} -result {bench: ngspice in <dir> printed "bench error: a measurement of step 6 (0 to 7: 01 11 10 00 10 11 01 00) failed" (exit status 1)}
 
-test bench-6.9 {mcml output of pair 11 crossing after the pair} -body {
+test bench-6.9 {mcml output of step 2 crossing after the step} -body {
     bx::error_of {bx::run_bench_case mcml_xor2 late.sp $bx::figures_mcml}
-} -result {bench: ngspice in <dir> printed "bench error: pair 1 (0 to 3: 01 11 10 00) crosses only after its pair" (exit status 1)}
+} -result {bench: ngspice in <dir> printed "bench error: step 1 (0 to 7: 01 11 10 00 10 11 01 00) crosses only after its step" (exit status 1)}
 
 test bench-6.10 {mcml garbled stand-in, line dropped by ngspice} -body {
     bx::error_of {bx::run_bench_case mcml_xor2 garbled_dropped.sp $bx::figures_mcml}

@@ -2,14 +2,18 @@
 * swapped.sp -- nominal stand-in with Y and Y_b exchanged
 * ----------------------------------------------------------------------
 * nominal.sp with the waveforms of Y and Y_b exchanged: every output
-* edge has the wrong sense. Into pair 01 Y - Y_b must rise; here it
-* falls at 2.7 ns and next rises into pair 11, after pair 01 has ended.
-* The deck must stop with the bench error of pair 0.
+* edge has the wrong sense. In step 1 Y - Y_b must rise; here it falls
+* at 2.7 ns and next rises in step 2, after step 1 has ended. The deck
+* must stop with the bench error of step 1 (index 0).
 
 Vy    Y   0 PWL(0 3.234  2.6n 3.234  2.8n 2.31    5.1n 2.31    5.4n 3.267
-+              7.6n 3.267   7.7n 2.145   10.1n 2.145   10.5n 3.234)
++              7.6n 3.267   7.7n 2.145   10.1n 2.145   10.5n 3.234  12.6n 3.234
++              12.85n 2.211  15.1n 2.211  15.25n 3.234  17.6n 3.234  17.95n 2.277
++              20.1n 2.277  20.15n 3.267)
 Vy_b  Y_b 0 PWL(0 2.64   2.6n 2.64   2.8n 3.201   5.1n 3.201   5.4n 2.475
-+              7.6n 2.475   7.7n 3.168   10.1n 3.168   10.5n 2.64)
++              7.6n 2.475   7.7n 3.168   10.1n 3.168   10.5n 2.64   12.6n 2.64
++              12.85n 3.201  15.1n 3.201  15.25n 2.508  17.6n 2.508  17.95n 3.234
++              20.1n 3.234  20.15n 2.607)
 Icell VDD VSS 200u
 .subckt bias_hbt VBN VBQ VDD VSS
 Ibias VDD VSS 100u
