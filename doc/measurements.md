@@ -162,18 +162,33 @@ instead of 10 s (one-off timing on the typical corner, 10 fF).
 
 ### 3.1 The static bench
 
-`bench/mcml_xor2.sp` holds each input pair for 2.5 ns, the DyCML period,
-and steps through (A B) = 01, 11, 10, 00 after a warm-up at 00, which
-ngspice's operating point settles. One input moves at each step, so Y
-toggles at every step and each edge of A and of B occurs once: B rises
-into 01, A rises into 11, B falls into 10 and A falls into 00. Swing and
-droop are read 10 ps before the pair ends, so the levels are settled. The
-deck takes the output crossing in the sense that the pair's function asks
-(rising into 01 and 10, falling into 11 and 00); a crossing that comes
-only after the pair has ended, or none, stops the run, so an output of the
-wrong sense is an error rather than a fast delay. `bias_hbt` sits in the
-deck on a VDD source of its own, `Vvddb`, from which `energy_bias_fj` is
-taken. The pairs are printed in the order of the run.
+`bench/mcml_xor2.sp` holds each step for 2.5 ns, the DyCML period, and
+steps through (A B) = 01, 11, 10, 00, 10, 11, 01, 00 after a warm-up at
+00, which ngspice's operating point settles. One input moves at each step,
+so Y toggles at every step, and the eight steps hold each edge of A and of
+B once with Y rising and once with Y falling; in a Gilbert XOR these are
+eight paths through different devices. The table lists the steps.
+
+| Step | Pair (A B) | Input edge | Y | Printed as |
+|---|---|---|---|---|
+| 1 | 01 | B rises | rises | `delay_ps_b_rise_y_rise` |
+| 2 | 11 | A rises | falls | `delay_ps_a_rise_y_fall` |
+| 3 | 10 | B falls | rises | `delay_ps_b_fall_y_rise` |
+| 4 | 00 | A falls | falls | `delay_ps_a_fall_y_fall` |
+| 5 | 10 | A rises | rises | `delay_ps_a_rise_y_rise` |
+| 6 | 11 | B rises | falls | `delay_ps_b_rise_y_fall` |
+| 7 | 01 | A falls | rises | `delay_ps_a_fall_y_rise` |
+| 8 | 00 | B falls | falls | `delay_ps_b_fall_y_fall` |
+
+Swing and droop are read 10 ps before the step ends, so the levels are
+settled; each pair is held twice, and its printed swing is the lesser and
+its droop the greater of its two steps. The deck takes the output
+crossing in the sense that the step's function asks; a crossing that
+comes only after the step has ended, or none, stops the run, so an output
+of the wrong sense is an error rather than a fast delay. `bias_hbt` sits in
+the deck on a VDD source of its own, `Vvddb`, from which `energy_bias_fj`
+is taken; energy is the mean over the eight steps, in which each pair
+counts twice.
 
 ### 3.2 The bias bench
 
@@ -251,6 +266,54 @@ the thesis is 14 % of the VDD share here, because C1 (25 fF) is larger
 than the load and the virtual ground ends near 2 V (the fulldiff
 architecture, section 7; design review finding R2).
 
+### 4.3 MCML and bias against hand values
+
+The figures of `bench/mcml_xor2.sp` and `bench/bias.sp` that the tests of
+section 5 do not hold to a hand value on the real cells were compared once
+with a hand calculation from a DC operating point of the extracted cells
+(`signoff extract signoff/fulldiff.toml mcml_xor2_hv bias_hbt`, layouts of
+commit a76ed8c; one-off ngspice decks of the typical corner, with the kit's
+models, pair 01 at full inputs, not kept as tests). The bench figures are
+signoff's, `signoff sim signoff/fulldiff.toml mcml_xor2` and `... bias`,
+commit f2e2c98.
+
+The operating point gave the values of the first table.
+
+| Quantity | Value |
+|---|---|
+| V(b), across R1 to R4 | 0.7503 V |
+| V(a), collector and base of Q1 | 0.7525 V |
+| V(VBQ), V(e2) | 1.6247 V, 0.8729 V |
+| tail current, the six fingers of M9 | 139.50 uA |
+| follower sinks, M12 and M13 | 49.90 uA, 49.05 uA |
+| current from the cell's VDD | 238.44 uA |
+| current from the bias cell's VDD | 101.41 uA |
+| low output Y_b | 2.5449 V |
+
+The second table sets each hand value beside the bench's figure.
+
+| Figure | Hand value | Bench |
+|---|---|---|
+| Reference current: VBE of Q1 over R1 to R4, 4 x (260 ohm x 15 / 0.506 + 2 x 70 ohm) = 31.39 kohm | 0.7503 V / 31.39 kohm = 23.90 uA | |
+| Tail, 6 times the reference (M9 against M7, both 1 um long) | 143.4 uA | 139.5 uA (operating point; the tail's drain sits 0.48 V below the diode's) |
+| MCML energy, cell share at 10 fF: VDD x (I_tail + 2 I_sink) x T = 3.3 V x 238.44 uA x 2.5 ns | 1967.1 fJ | 2803.33 - 836.6 = 1966.7 fJ |
+| the same from the reference alone: 3.3 V x (6 + 2 x 2) x 23.90 uA x 2.5 ns | 1971.8 fJ | 1966.7 fJ |
+| bias share: 3.3 V x 101.41 uA x 2.5 ns (four branches of 23.9 uA and 5.8 uA of start-up pull-up) | 836.7 fJ | 836.6 fJ |
+| MCML swing, typical, full inputs: I_tail x R_load | 139.5 uA x 5.435 kohm = 0.758 V, 22.98 % | 22.86 % (30 fF), 22.88 % (10 fF) |
+| Vce of Q1: V(a) - 0 | 0.7525 V | `vce_q1_v` 0.75257 V |
+| Vce of Q2: V(VBQ) - V(e2) | 0.7518 V | `vce_q2_v` 0.75186 V |
+
+R_load is that of one load pMOS alone (its extracted instance, source at
+3.3 V, gate at 0 V) at the drain voltage where it passes the tail current,
+from a DC sweep of that device: 5.435 kohm at 2.542 V, against 4.43 kohm
+for a 0.1 V drop, since the triode resistance grows with the drop. The
+swings agree within 0.5 %, the energies within 0.3 % and the Vce within
+0.1 mV; a factor of 2 in a current, a load or an energy, or the wrong
+output taken as the low one, would be far outside. The output edges add
+nothing over a step: the charge that the rising output takes from VDD
+(10 fF x 0.755 V at 10 fF) is what the falling output gives to the tail,
+which draws the same current throughout.
+
 ## 5. Tests of the measuring code
 
 `tests/bench.test` tests the measuring and worst-case picking of the
@@ -291,15 +354,15 @@ draws 100 uA from its supply. The table lists them.
 
 | Case file | Stand-in | Checked |
 |---|---|---|
-| `nominal.sp` | four pairs with distinct swing, droop and ramp | all 20 figures against hand values; `energy_fj` 2475, `energy_bias_fj` 825 |
-| `ascending.sp` | least swing in the first pair; droop and delay greatest in the last; the later edge slower in each sense | every pick |
+| `nominal.sp` | eight steps with distinct swing, droop and ramp; per pair the worse step first for some pairs, second for others | all 24 figures against hand values; `energy_fj` 2475, `energy_bias_fj` 825 |
+| `ascending.sp` | least swing in the first step; droop and delay greatest in the last; each pair's lesser swing in its first step and greater droop in its second; the last edge of each sense of Y the slowest | every pick |
 | `descending.sp` | the reverse order | every pick |
-| `swing_14p9.sp` | swing of 14.9 % in pair 11 | `swing_pct_min` = 14.9, under 15 |
-| `negative_droop.sp` | every high output above VDD | `droop_pct_max` = -0.10, sign kept |
-| `energy.sp` | a cell current stepping from 100 to 400 uA | `energy_fj` 2887.5, `energy_bias_fj` 825 |
-| `swapped.sp` | Y and Y_b exchanged | the bench error of pair 01: its crossing comes after the pair |
-| `stuck.sp` | no output edge into pair 10 | the bench error of pair 10 |
-| `late.sp` | the edge into pair 11 crosses after the pair's read instant | the bench error of pair 11 |
+| `swing_14p9.sp` | swing of 14.9 % in step 6 (pair 11) | `swing_pct_11` and `swing_pct_min` = 14.9, under 15 |
+| `negative_droop.sp` | every high output above VDD | per-pair droops and `droop_pct_max` = -0.10, sign kept |
+| `energy.sp` | a cell current stepping from 100 to 800 uA | `energy_fj` 4537.5, `energy_bias_fj` 825 |
+| `swapped.sp` | Y and Y_b exchanged | the bench error of step 1: its crossing comes after the step |
+| `stuck.sp` | no output edge after step 6 | the bench error of step 7, whose crossing is not found |
+| `late.sp` | the edge of step 2 crosses after the step's read instant | the bench error of step 2 |
 | `garbled_dropped.sp` | a resistor line without a value | ngspice's warning fails the run |
 | `no_bias.sp` | no `bias_hbt` defined | ngspice's error fails the run |
 

@@ -129,14 +129,17 @@ Blocks (LEF CLASS BLOCK) are a whole number of rows high and sites wide,
 with their rails at the row rails' heights; a block of n rows has VSS at
 y = 0 and rails every 5.04.
 
-The template's procedures for blocks are listed below; `dycml_xor2_hv`
-(two rows) is drawn with them.
+The template's procedures for blocks are listed below; `dycml_xor2_hv`,
+`mcml_xor2_hv` and `bias_hbt` (two rows each) are drawn with them.
 
 | Procedure | Draws |
 |---|---|
 | `tpl::begin NAME SITES 0 ROWS` | a block of ROWS row heights |
-| `tpl::block_rails` | a Metal1 rail on every row boundary, VSS on even ones and VDD on odd ones, each with one tap segment per site as in the row cells, and an NWell strip 0.77 each side of every VDD rail |
-| `tpl::block_rail_pins` | the VDD pin on the first VDD rail and the VSS pin on the lowest rail; the block joins its other rails inside |
+| `tpl::block_rails ?SITES? ?ROWS?` | a Metal1 rail on every row boundary, VSS on even ones and VDD on odd ones, each with one tap segment per site as in the row cells, and an NWell strip 0.77 each side of every VDD rail; with SITES, over the first SITES sites only, with ROWS, over the first ROWS rows only |
+| `tpl::block_rail_pins ?VDD_X1? ?VSS_X1?` | the VDD pin on the first VDD rail and the VSS pin on the lowest rail, from x = 0 to the cell width or to the given x; the block joins its other rails inside |
+| `tpl::resistor rsil\|rppd INST XC YC PARAMS ?ORIENT?` | a resistor from the kit's generator with its body centred at (XC, YC); ORIENT 90 lays the body along x |
+| `tpl::kit_cell NAME INST X Y ?ORIENT?` | a fixed cell of the kit's `sg13g2_pr.gds` (the npn13G2), read once after `gds readonly true` so its GDS keeps the kit's layers; the file's other cells are dropped again |
+| `tpl::thick_ox X0 Y0 X1 Y1` | ThickGateOx over this region only, in place of the whole cell, for a block whose npn13G2 must stay thin (design review R17); the edge goes on a site boundary between tap segments (TGO.b) |
 | `tpl::via via1\|via2 X Y ?h?` | a via with landing pads of 0.3 by 0.5 on both metals, upright or across (h), which meet the least area of Metal2 and Metal3 (M2.d, M3.d) |
 | `tpl::via_stack X Y` | Via1 and Via2 at one point, Metal1 to Metal3 |
 
