@@ -87,3 +87,95 @@ the table.
 
 A_b carries 1.45 fF more than A, from the Metal1 link between the gate
 bars of M4 and M6, 1.06 fF of it to VDD.
+
+## 4. Sizing
+
+The sizes come from schematic probes with the kit's models and
+`bias_hbt` in the loop, at 30 fF (one-off ngspice runs, not kept). Two
+rows bind: the delay at the slow corner and the droop at the slow corner
+with weak inputs; the swing with weak inputs at the typical corner bounds
+both from below.
+
+- The path through B is about twice as slow as the path through A (table
+  of section 5). When B moves, the tail current moves from n1 to n2, and
+  the n node that takes it must first fall by the overdrive of its upper
+  device, charging its source capacitance with the tail current, before
+  its output can move; an A edge only steers a current that already
+  flows. The followers add about 100 ps at the slow corner.
+- The delay is close to R_load x C at each corner, and the pMOS loads are
+  about 1.7 times as resistive at the slow corner (ss, 3.0 V, 125 C) as at
+  the typical one, while the tail current falls by a quarter. In an early
+  probe a tail of about 90 uA with loads of 0.8 um gave 684 ps at the slow
+  corner;
+  the cell's tail of 6 um (140 uA at the typical corner) with 1.25 um
+  loads gives 501 ps on the schematic and 537 ps extracted.
+- Weak inputs (high at 95 % of VDD) leave 0.30 V of differential at the
+  slow corner, and 0.24 V at the lower pair after the followers, whose
+  gain is under 1 (body effect). The off branch then carries about a fifth
+  of the on branch's current, and its output droops. Pairs of 8 um gave
+  4.8 % of droop at the slow corner with weak inputs, 10 um pairs 3.7 %;
+  wider pairs slow the B path (more capacitance on n1 and n2).
+- The followers' sinks carry about 49 uA each: sinks of half that width
+  (1 um) added 40 ps to 80 ps to the B path at the slow corner in the
+  probes, as their current slews the lower pair's gates.
+
+The energy per 2.5 ns is VDD times the static current and does not depend
+on the load: the cell draws 238 uA (the tail and both sinks), the bias
+cell 101 uA.
+
+## 5. Figures
+
+The figures below were printed by signoff on the netlists that `signoff
+extract` writes for `mcml_xor2_hv` and `bias_hbt`, at both corners of the
+specification (`signoff sim signoff/fulldiff.toml mcml_xor2`, commit
+f2e2c98). Swing and droop are in % of VDD, the worst of the eight steps;
+delay in ps, the worst edge. Weak inputs have their high at 95 % of VDD.
+
+| Corner | Load | Inputs | Least swing | Droop | Delay |
+|---|---|---|---|---|---|
+| typical | 5 fF | full | 22.88 | 0.07 | 234 |
+| typical | 5 fF | weak | 19.96 | 1.48 | 235 |
+| typical | 30 fF | full | 22.86 | 0.08 | 331 |
+| typical | 30 fF | weak | 19.95 | 1.48 | 336 |
+| slow | 5 fF | full | 28.58 | 0.76 | 368 |
+| slow | 5 fF | weak | 21.21 | 3.62 | 361 |
+| slow | 30 fF | full | 28.00 | 0.81 | 537 |
+| slow | 30 fF | weak | 21.07 | 3.65 | 526 |
+
+The limits are those of the locked specification: least swing at least
+15, droop at most 5, delay at most 600 at 30 fF. The next table gives the
+delay of each edge at 30 fF with full inputs; the A edges and the B edges
+each agree within 2 % across the senses of Y.
+
+| Corner | A edges (4) | B edges (4) |
+|---|---|---|
+| typical | 162 to 164 | 327 to 331 |
+| slow | 276 to 281 | 530 to 537 |
+
+The table gives the printed figures, which gate nothing.
+
+| Figure | Typical | Slow |
+|---|---|---|
+| Largest swing, 5 fF, input low at 85 % of VDD | 22.88 % | 28.59 % |
+| Largest swing, 5 fF, input low at 70 % of VDD | 22.97 % | 30.06 % |
+| Least swing at 30 fF against the 20 % target | 22.86 % | 28.00 % |
+| Delay at 10 fF, full inputs, A edges / B edges | 88 ps / 254 ps | 154 ps / 404 ps |
+| Energy per 2.5 ns at 10 fF, cell and bias | 2803 fJ | 1831 fJ |
+| of which the bias cell's | 837 fJ | 567 fJ |
+| Standard deviation of the least swing, 20 mismatch samples, 30 fF, weak inputs | 0.49 % | |
+| Area (signoff's figure, ThickGateOx included) | 283.82 um2 | |
+| Area of the LEF's size | 261.3 um2 | |
+
+The energy and the swing were compared with a hand calculation once
+(`doc/measurements.md`, section 4.3). A `bias_hbt` serves many cells; its
+share is the whole bias cell's here.
+
+## 6. Sign-off
+
+signoff's drc, lvs, pex, lef, original and logic checks pass for the cell,
+and its rows `mcml_xor2_swing`, `mcml_xor2_droop` and `mcml_xor2_delay`
+hold at both corners with full and weak inputs. The logic check runs
+with `bias_hbt` as the fixture that drives `VBN` (`signoff/fulldiff.toml`),
+so the bias that is signed off with the cell is the one that the
+comparison uses. The cell has no Liberty: it is a block, and its rows
+are judged by the bench.
