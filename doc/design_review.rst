@@ -25,7 +25,12 @@ plan's placement, so it had a fresh review by a helper that saw only the
 work order and the plan; the helper read the block's files at commit
 1b3f716, before ``block/finish.tcl`` existed, and ran its own placement
 cases. Findings B2 to B7 are that review's B-R1 to B-R6. Findings L1 to
-L5 come from the work on ``fulldiff char`` (issue 9). That work keeps the
+L5 come from the work on ``fulldiff char`` (issue 9). Findings R16 and
+R17 come from the review of the first work orders (the design review,
+section 4) and have their rows now, with ``bias_hbt``; findings M1 to M7
+come from the work on ``mcml_xor2_hv`` and ``bias_hbt`` (issue 10), which
+keeps the plan's data flow and commands and changes no part of the
+architecture. That work keeps the
 plan's data flow and departs from the plan's wording in two details, both
 stated in the README: the command writes ``build/lib/`` and ``make lib``
 copies it into the committed ``lib/``, as for LEF, so that signoff's
@@ -36,21 +41,27 @@ session for the centres of its grid (L1).
 =====================
 
 The table below gives each finding and case in the order of the reviews: R1
-to R10, C1 to C4, R11 to R15, then D1 to D3, B1 to B7 and L1 to L5. The severities of
+to R10, C1 to C4, R11 to R17, then D1 to D3, B1 to B7, L1 to L5 and M1
+to M7. The severities of
 the R and C rows are those of the design review. Those of D1 to D3 are set
 here: medium where a binding row failed or a printed figure was wrong, low
 where the bench could take a figure from the wrong pair. B1 is high, as R15
 is, because the block fails drc; B2 to B7 keep the fresh review's. L1, L2,
 L4 and L5 are medium because a table or a leakage figure would be wrong
 without a failing check, L3 low because only a reader's handling is at
-stake. Plan
+stake. M1 to M5 are medium where a binding row could pass a wrong cell or
+fail a right one, M6 and M7 low where only a printed figure or a probe is
+at stake. Plan
 steps are those of the fulldiff architecture, section 11. A "covered by"
 entry names only what exists in the work tree now, and says "not yet" for
 the rest, with its key in ``signoff/pending`` where it has one. The figures of ``dycml_xor2_hv`` are
 those that signoff's spec check printed on the extracted netlist
 (``signoff sim signoff/fulldiff.toml dycml_xor2 --corner CORNER``, commit
 ab7bc7b), as in the dycml_xor2_hv datasheet, section 5, unless an entry
-names a one-off run.
+names a one-off run; those of ``mcml_xor2_hv`` and ``bias_hbt`` are
+signoff's at commit f2e2c98 (``signoff sim signoff/fulldiff.toml
+mcml_xor2``) and a76ed8c (``... bias``), as in their datasheets, section
+5.
 
 .. list-table:: Findings, fixes and coverage
    :header-rows: 1
@@ -247,12 +258,14 @@ names a one-off run.
        ``bias_vbe_reverse_hot`` run at 3.6 V and 125 C, held to 1.4 V of Vce
        and 1.0 V of reverse VBE. The tail's degeneration is set from this
        case (R13).
-     - Not yet: the rows, with ``cml_xor2_hbt`` (plan step 6) and
-       ``bias_hbt`` (plan step 5). Listed as
-       ``fulldiff:spec:cml_xor2_hbt_vce_hot``,
-       ``fulldiff:spec:cml_xor2_hbt_vbe_reverse_hot``,
-       ``fulldiff:spec:bias_vce_hot`` and
-       ``fulldiff:spec:bias_vbe_reverse_hot``.
+     - Now, for ``bias_hbt``: ``bias_vce_hot`` (0.637 V at most) and
+       ``bias_vbe_reverse_hot`` pass at 3.6 V and 125 C with both
+       corners' processes, as do ``bias_vce_cold`` (0.829 V) and
+       ``bias_vbe_reverse_cold`` at 3.6 V and -40 C, on the extracted
+       cell, through the start-up ramp of ``bench/bias.sp``. Not yet: the
+       rows of ``cml_xor2_hbt`` (plan step 6), listed as
+       ``fulldiff:spec:cml_xor2_hbt_vce_hot`` and
+       ``fulldiff:spec:cml_xor2_hbt_vbe_reverse_hot``.
    * - C2
      - No largest swing was set, so a legal driver could break down the HBT
        XOR. The levels bound a low only from above. At the 20 % target
@@ -264,11 +277,12 @@ names a one-off run.
        ``cmos2diff_swing_max`` hold the largest swing to 20 % of VDD, and
        the HBT breakdown rows run with ``in_lo = [0.85, 0.80]``. The largest
        swing of DyCML and MCML is printed only (R12).
-     - Now: ``dycml_xor2_swing_max`` is printed (R12). Not yet:
+     - Now: ``dycml_xor2_swing_max`` and ``mcml_xor2_swing_max`` are
+       printed (R12); the MCML's largest swing is 30.06 % at the slow
+       corner with the input low at 70 % of VDD. Not yet:
        ``cml_xor2_hbt_swing_max`` and the breakdown rows, with
        ``cml_xor2_hbt`` (plan step 6); ``cmos2diff_swing_max``, with
-       ``cmos2diff_hv`` (plan step 11); ``mcml_xor2_swing_max``, with
-       ``mcml_xor2_hv`` (plan step 5), a printed row with no key. Listed as
+       ``cmos2diff_hv`` (plan step 11). Listed as
        ``fulldiff:spec:cml_xor2_hbt_swing_max``,
        ``fulldiff:spec:cml_xor2_hbt_vce``,
        ``fulldiff:spec:cml_xor2_hbt_vce_cold``,
@@ -291,11 +305,12 @@ names a one-off run.
        ``dycml_xor2_delay`` pass at both corners with full and weak inputs.
        At 30 fF with weak inputs the least swing is 27.1 % typical and
        20.3 % slow, the droop 2.33 % and 2.92 %, the delay 298 ps and
-       412 ps. Not yet: the rows of ``mcml_xor2_hv`` (plan step 5),
-       ``cml_xor2_hbt`` (plan step 6) and ``diff2cmos_hv`` (plan step 7).
-       Listed as ``fulldiff:spec:mcml_xor2_swing``,
-       ``fulldiff:spec:mcml_xor2_droop``,
-       ``fulldiff:spec:mcml_xor2_delay``,
+       412 ps. ``mcml_xor2_swing``, ``mcml_xor2_droop`` and
+       ``mcml_xor2_delay`` pass at both corners with full and weak inputs:
+       the least swing is 19.95 % (typical, weak), the droop 3.65 % (slow,
+       30 fF, weak), the delay 537 ps (slow, 30 fF, full; 526 ps weak).
+       Not yet: the rows of ``cml_xor2_hbt`` (plan step 6) and
+       ``diff2cmos_hv`` (plan step 7). Listed as
        ``fulldiff:spec:cml_xor2_hbt_swing``,
        ``fulldiff:spec:cml_xor2_hbt_droop``,
        ``fulldiff:spec:cml_xor2_hbt_delay`` and
@@ -414,6 +429,32 @@ names a one-off run.
        (legal, test 3.5); signoff's routed drc on the block. Not yet:
        ``fill_hv`` (plan step 11), listed as ``fulldiff:routed:fill_hv``
        and the other ``fill_hv`` keys.
+   * - R16
+     - The bias cell was to be signed off before its load existed. Nothing
+       loaded ``VBQ``, and the HBT tail needs about 0.8 V of degeneration
+       (R13), so a VBQ of one VBE would starve it and ``bias_hbt`` would be
+       reopened.
+     - medium
+     - ``bench/bias.sp`` loads ``VBQ`` with a replica of the HBT tail (an
+       npn13G2 over 1.6 kohm of rsil, about 0.8 V at 500 uA) and ``VBN``
+       with a replica of ``mcml_xor2_hv``'s tail, and prints both currents
+       against their design values; ``bias_hbt`` sets VBQ as VBE plus a
+       string of rppd in the ratio that gives the tail its drop. The
+       reverse VBE rows ``bias_vbe_reverse*`` are in the locked
+       specification.
+     - Now: the bench on the extracted cell: the HBT replica carries
+       498 uA and the MCML replica 140 uA at the typical corner; the
+       printed row ``bias_current`` (47.8 % at the slow corner, M7).
+   * - R17
+     - ThickGateOx over an npn13G2 hides it from lvs. The template
+       covered every cell with ThickGateOx, and lvs found no npn13G2 in a
+       trial block.
+     - high
+     - A block that holds an npn13G2 draws ThickGateOx only over its hv
+       MOS, with the edge on a site boundary between tap segments
+       (TGO.b): ``tpl::thick_ox`` gives the region to ``tpl::end``.
+     - Now: ``bias_hbt`` (ThickGateOx to x = 23.04, its two npn13G2
+       outside) passes signoff's drc and lvs (20 devices match).
    * - D1
      - In the first layout of ``dycml_xor2_hv`` the Y and Y_b Metal2 buses
        ran side by side, coupled by 2.45 fF. At the slow corner, 30 fF,
@@ -580,6 +621,82 @@ names a one-off run.
        ``arcs:inv_hv/typ_3p3V_25C/delay/A-Y/fall``; ``tests/char.test``
        case 6.1 (a 10/90 transition would read 21.97 ps, not 13.86 ps).
 
+   * - M1
+     - The static bench stepped through the four pairs once (00, 01, 11,
+       10, 00), so every B edge had Y rising and every A edge Y falling:
+       four of the eight paths of a Gilbert XOR were never timed, and a
+       binding delay row could miss its slowest edge.
+     - medium
+     - ``bench/mcml_xor2.sp`` runs eight steps, 01 11 10 00 10 11 01 00,
+       which time each edge of A and of B once with Y rising and once with
+       Y falling, and prints every edge's delay.
+     - Now: ``tests/bench.test`` cases 6.1 to 6.3 (every per-edge delay
+       and the LH and HL picks in both orders); the extracted cell's eight
+       edges (datasheet, section 5).
+   * - M2
+     - In the MCML XOR the path through the lower pair (B) is twice as
+       slow as the path through the upper quad (A): the n node that takes
+       the tail current must first fall by its upper device's overdrive.
+       With a tail of about 90 uA a probe gave 684 ps at the slow corner
+       and 30 fF, over the 600 ps of ``mcml_xor2_delay``.
+     - medium
+     - A tail of 140 uA (typical) with 1.25 um loads, 10 um pairs and
+       followers' sinks of 49 uA; the delay is R_load x C at each corner
+       and the loads are 1.7 times as resistive at the slow corner.
+     - Now: ``mcml_xor2_delay``, 537 ps at the slow corner (10 % short of
+       the limit); the datasheet's section 4.
+   * - M3
+     - In a first probe of the VBE-referenced loop the diode-connected
+       nMOS sat on the resistor's side. The loop gain at the wanted point
+       is then 1 + gm (R - r_e), over 1, and the probe settled at 2.5 uA
+       with 0.43 V on the npn13G2 and 0.08 V on the resistor.
+     - medium
+     - The diode-connected M5 sits on Q1's side and M6 on the resistors'
+       side, where the gain is 1 + gm (r_e - R), under 1.
+     - Now: ``bench/bias.sp`` starts the cell from VDD = 0 at every
+       corner and 3.6 V, with the node voltages of section 4.3 of
+       ``doc/measurements.md``; case 7.4 of ``tests/bench.test``.
+   * - M4
+     - A bias cell that stays in its zero-current state has Vce and reverse
+       VBE of 0 V, so it passes every breakdown row.
+     - medium
+     - ``bench/bias.sp`` stops with a bench error when a replica tail's
+       settled current is under half its design value.
+     - Now: case 7.4 of ``tests/bench.test``
+       (``tests/cases/bias/not_started.sp``).
+   * - M5
+     - This Magic writes no EXTBlock (111/0) for an rppd from the kit's
+       cifout rule; an rppd without it is no device, and lvs of
+       ``bias_hbt`` failed with 0 rppd in the layout against 2 in the
+       schematic.
+     - medium
+     - The layout gives EXTBlock as a Magic mask hint
+       (``MASKHINTS_EXTBLOCK``) over the whole rppd stack, as the template
+       gives ThickGateOx; two rectangles, one a string, broke EXTB.b.
+     - Now: signoff's drc and lvs of ``bias_hbt``.
+   * - M6
+     - In an ngspice ``.control`` section, ``v(NAME)`` reads a vector of
+       that name when one exists: a probe that measured a figure named like
+       the node ``vbq`` printed a Vce of 1.48 V where the device had
+       0.75 V.
+     - low
+     - No figure or vector of the benches takes the name of a node.
+     - Now: cases 7.1 and 7.2 of ``tests/bench.test`` hold both devices'
+       Vce to hand values while ``VBQ`` moves.
+   * - M7
+     - The HBT replica's current falls to 261 uA at the slow corner, 48 %
+       under its 500 uA: the rsil of its degeneration is 14 % more
+       resistive there and hotter, and VBE, which sets VBQ's drop, falls.
+       A 20 % band on the current is printed as missed.
+     - low
+     - None in the bias cell: the row is printed only, and an HBT rival
+       with rsil loads, as the plan draws it, swings by its current times
+       those loads, so the rsil's share cancels and the swing rows bind
+       the product (R4).
+     - Now: the printed row ``bias_current``. Not yet: the swing rows of
+       ``cml_xor2_hbt`` (plan step 6), listed as
+       ``fulldiff:spec:cml_xor2_hbt_swing``.
+
 3. Notes
 ========
 
@@ -596,6 +713,5 @@ The notes below list what the table leaves open beyond its rows.
 * The C1 study, the toggle-loop study, ``dycml2cmos_hv`` and the commands
   that carry the measurement-list checks of R8 stand in ``signoff/pending``
   under project keys (``plan:...``), which signoff does not judge.
-* Findings R16 and R17 (the design review, section 4) have no rows in this
-  table yet. They come with ``bias_hbt`` and ``cml_xor2_hbt`` (plan steps 5
-  and 6, issues 10 and 11).
+* R17 holds for ``cml_xor2_hbt`` as well, which is not drawn yet (plan
+  step 6); its row names ``bias_hbt`` only.
