@@ -16,6 +16,8 @@ This table lists what is built so far.
 | Row template (`layout/template.tcl`, `doc/template.md`) | drawn: site 1.44 um (3 Metal2 tracks), row 5.04 um (12 Metal1 tracks), DigiBnd over every cell |
 | `inv_hv` | schematic, symbol, layout, LEF, Liberty at both corners, Verilog with specify delays; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass in signoff; datasheet `doc/inv_hv.md` |
 | `dycml_xor2_hv` | schematic, symbol, layout (block of two rows), LEF, Verilog, bench `bench/dycml_xor2.sp`; drc, lvs, pex, lef, original and logic pass, and its swing, droop and delay rows hold at both corners; datasheet `doc/dycml_xor2_hv.md` |
+| `mcml_xor2_hv` | schematic, symbol, layout (block of two rows), LEF, Verilog, bench `bench/mcml_xor2.sp` with `bias_hbt` in the deck; drc, lvs, pex, lef, original and logic (with `bias_hbt` as fixture) pass, and its swing, droop and delay rows hold at both corners; datasheet `doc/mcml_xor2_hv.md` |
+| `bias_hbt` | schematic, symbol, layout (block of two rows, ThickGateOx over its MOS only, the kit's npn13G2), LEF, Verilog ports, bench `bench/bias.sp`; drc, lvs, pex, lef and original pass, and its Vce and reverse VBE rows hold at both corners and at 3.6 V cold and hot; datasheet `doc/bias_hbt.md` |
 | Characteriser (`fulldiff char`, `char/`) | Liberty of the row cells with a char file, `lib/fulldiff_hv_typ_3p3V_25C.lib` and `lib/fulldiff_hv_slow_3p0V_125C.lib`, from the extracted netlists (`doc/measurements.md`, section 6) |
 | Faults | A and A_b swapped, and C1's only contact removed, in `dycml_xor2_hv`: both caught by signoff's lvs; load and transition axes swapped in a Liberty table: caught by signoff's arcs |
 | Routed block (`block/`, `doc/block.md`) | 34 `inv_hv` placed and routed by OpenROAD and streamed by Magic; signoff's routed drc, lvs and use of `inv_hv` pass; the six row cells not drawn yet stand in `signoff/pending` |
@@ -67,7 +69,8 @@ MOS capacitor C1 against its voltage at both corners (`bench/c1_charge.sp`).
 The benches under `bench/` are plain ngspice decks that signoff runs on the
 extracted cells for the rows of the specification; to print one while
 designing, `signoff sim signoff/fulldiff.toml dycml_xor2 --corner
-typ_3p3V_25C`. Their figures are defined once in `doc/measurements.md`.
+typ_3p3V_25C` (likewise `mcml_xor2` and `bias`). Their figures are defined
+once in `doc/measurements.md`.
 
 ## 3. Tools
 
@@ -88,7 +91,7 @@ No release is cut while that list holds a row.
 budget of 300 s) and the routed block, then runs the
 tcltest suites in `tests/` (`tclsh tests/all.tcl`): `tests/fulldiff.test`
 for the command, `tests/bench.test` for the benches' measuring code with
-its stand-ins in `tests/cases/`, `tests/char.test` for the characteriser,
+its stand-ins in `tests/cases/` (`dycml_xor2/`, `mcml_xor2/`, `bias/`), `tests/char.test` for the characteriser,
 the Liberty reader and the specify generator with their cases in
 `tests/cases/char/`, and `tests/block.test` for the block's
 scripts with their cases in `tests/cases/block/`. It then runs pytest
@@ -112,6 +115,11 @@ Each figure names the command and commit that made it.
 | `inv_hv` area | 14.515 um2 (2.88 x 5.04) | `signoff run signoff/fulldiff.toml`, figure `inv_hv.area_um2`, commit 0db6322 |
 | `dycml_xor2_hv` area | 299.59 um2 as signoff's figure (its ThickGateOx 0.435 past the outer rails counted); LEF size 27.36 x 10.08 (275.8 um2) | `signoff run signoff/fulldiff.toml`, figure `dycml_xor2_hv.area_um2`, commit 0584f8c |
 | `dycml_xor2_hv`, 30 fF, weak inputs | least swing 27.1 % typical, 20.3 % slow; droop 2.33 %, 2.92 %; delay 298 ps, 412 ps | `signoff sim signoff/fulldiff.toml dycml_xor2 --corner CORNER`, commit ab7bc7b (`doc/dycml_xor2_hv.md`, section 5) |
+| `mcml_xor2_hv` area | 283.82 um2 as signoff's figure (ThickGateOx counted); LEF size 25.92 x 10.08 (261.3 um2) | `signoff run signoff/fulldiff.toml`, figure `mcml_xor2_hv.area_um2`, commit 19fc46f |
+| `mcml_xor2_hv` with `bias_hbt`, 30 fF | least swing 19.95 % typical, 21.07 % slow (weak inputs); droop 1.48 %, 3.65 % (weak); delay 336 ps, 537 ps (the B edges) | `signoff sim signoff/fulldiff.toml mcml_xor2`, commit f2e2c98 (`doc/mcml_xor2_hv.md`, section 5) |
+| `mcml_xor2_hv`, 10 fF, full inputs | delay 254 ps typical, 404 ps slow; energy 2803 fJ, 1831 fJ per 2.5 ns, of which `bias_hbt` 837 fJ, 567 fJ | the same |
+| `bias_hbt` area | 646.49 um2 as signoff's figure; LEF size 59.04 x 10.08 (595.1 um2) | `signoff run signoff/fulldiff.toml`, figure `bias_hbt.area_um2`, commit a76ed8c |
+| `bias_hbt` | Vce at most 0.829 V (3.6 V, -40 C), reverse VBE at most 0 V; replica tails 140 uA (MCML) and 498 uA (HBT) typical, 105 uA and 261 uA slow | `signoff sim signoff/fulldiff.toml bias`, commit a76ed8c (`doc/bias_hbt.md`, section 5) |
 | `dycml_xor2_hv`, 10 fF, full inputs | delay 169 ps typical, 324 ps slow; energy 631 fJ, 496 fJ (clock 331 fJ, 262 fJ) | the same |
 | One run of `bench/dycml_xor2.sp` on the extracted cell | 3.0 s on one thread | one-off timing of signoff's deck of the typical corner, 10 fF, commit ab7bc7b |
 | Routed block | 34 `inv_hv`, die 43.20 x 40.32 um, core utilisation 47.2 %, signal wire 448.1 um on Metal2 and Metal3; signoff's routed drc, lvs and use of `inv_hv` pass | `make block` and `signoff run signoff/fulldiff.toml --only routed`, commit 9d09044 (`doc/block.md`, sections 5 and 6) |
