@@ -67,9 +67,6 @@ set x_vss_strap  38.90       ;# Metal1 VSS strap, both rails
 set x_res_poly   39.48       ;# left end of every rppd body's poly
 
 tpl::begin bias_hbt $sites 0 $rows
-# ThickGateOx hint 5 nm taller than the row cells': Magic writes 5 nm
-# steps of its own at some tap gaps of a two-row block (TGO.f)
-set tpl::tgo_ext_um 0.435
 set x_mos [expr {$mos_sites * [tpl::site_w]}]
 tpl::block_rails $mos_sites
 

@@ -58,9 +58,6 @@ set x_m7         16.75       ;#             A   on n2
 set x_m8         21.27       ;#             A_b on n2
 
 tpl::begin dycml_xor2_hv $sites 0 $rows
-# ThickGateOx hint 5 nm taller than the row cells': Magic writes 5 nm
-# steps of its own at some tap gaps of a two-row block (TGO.f)
-set tpl::tgo_ext_um 0.435
 tpl::block_rails
 
 # ----------------------------------------------------------------------

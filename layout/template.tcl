@@ -47,6 +47,7 @@ namespace eval tpl {
     # ThickGateOx and Metal3 tracks
     # ------------------------------------------------------------------
     variable tgo_ext_um        0.43   ;# ThickGateOx past each rail centre (grow-min 0.86 of the tap)
+    variable tgo_ext_block_um  0.435  ;# the same in a block of two rows or more
     variable m3_bias_tracks    {4 6 8} ;# Metal3 bias/clock tracks (Metal1 track index)
 
     # ------------------------------------------------------------------
@@ -137,14 +138,19 @@ proc tpl::mos {type inst xc yc params} {
 # Place a resistor from sg13g2::{rsil,rppd} with the centre of its body
 # at (xc, yc); orient 90 lays the body along x. Returns the gencell name.
 proc tpl::resistor {type inst xc yc params {orient 0}} {
-    variable cell
     set gname [magic::gencell_makecell sg13g2::$type {*}$params]
+    return [place $gname $inst $xc $yc $orient]
+}
+
+# Place cell NAME with its origin at (xc, yc) as instance INST
+proc tpl::place {name inst xc yc orient} {
+    variable cell
     load $cell
     box values 0 0 0 0
-    getcell $gname $orient child 0 0 parent [ongrid $xc]um [ongrid $yc]um
+    getcell $name $orient child 0 0 parent [ongrid $xc]um [ongrid $yc]um
     identify $inst
     select clear
-    return $gname
+    return $name
 }
 
 # Place a fixed cell of the kit's sg13g2_pr.gds with its origin at
@@ -153,7 +159,7 @@ proc tpl::resistor {type inst xc yc params {orient 0}} {
 # dropped again, so that no view of them is written: one kit cell (and
 # its subcells) per layout.
 proc tpl::kit_cell {name inst xc yc {orient 0}} {
-    variable cell; variable kit_read
+    variable kit_read
     if {!$kit_read} {
         set before [cellname list allcells]
         gds readonly true
@@ -175,12 +181,7 @@ proc tpl::kit_cell {name inst xc yc {orient 0}} {
             foreach c $extra { cellname delete $c }
         }
     }
-    load $cell
-    box values 0 0 0 0
-    getcell $name $orient child 0 0 parent [ongrid $xc]um [ongrid $yc]um
-    identify $inst
-    select clear
-    return $name
+    return [place $name $inst $xc $yc $orient]
 }
 
 # Source and drain columns (their x centres) of a device of nf fingers
@@ -232,10 +233,14 @@ proc tpl::to_rail {x y_from y_rail} {
 # whose height is `rows` row heights.
 proc tpl::begin {name sites {row 1} {rows 1}} {
     variable cell; variable width; variable is_row; variable rows_high
+    variable tgo_ext_um; variable tgo_ext_block_um
     set cell   $name
     set width  [expr {$sites * [site_w]}]
     set is_row $row
     set rows_high $rows
+    # ThickGateOx hint 5 nm taller in a block of two rows or more: Magic
+    # writes 5 nm steps of its own at some tap gaps of such a block (TGO.f)
+    if {$rows > 1} { set tgo_ext_um $tgo_ext_block_um }
     cellname create $name
     load $name
     units microns

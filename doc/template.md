@@ -127,7 +127,10 @@ The table lists every value of the template.
 
 Blocks (LEF CLASS BLOCK) are a whole number of rows high and sites wide,
 with their rails at the row rails' heights; a block of n rows has VSS at
-y = 0 and rails every 5.04.
+y = 0 and rails every 5.04. In a block of two rows or more ThickGateOx
+reaches 0.435 past the outer rails (`tgo_ext_block_um`), set by
+`tpl::begin`: at 0.43 Magic wrote 5 nm steps of its own at some tap gaps
+of a two-row block, which broke TGO.f.
 
 The template's procedures for blocks are listed below; `dycml_xor2_hv`,
 `mcml_xor2_hv` and `bias_hbt` (two rows each) are drawn with them.
