@@ -38,7 +38,7 @@ Vvdd   VDD  0 PWL(0 0 {ramp} {vdd})
 Vvss   VSS  0 0
 Xdut   VBN VBQ VDD VSS bias_hbt
 * MCML tail: M9 of mcml_xor2_hv
-XMtail tail_n VBN VSS VSS sg13_hv_nmos w=6.0u l=1.0u ng=6 m=1
+XMtail tail_n VBN VSS VSS sg13_hv_nmos w=24.0u l=1.0u ng=12 m=1
 Vtail  tail_n 0 {v_tail_mcml}
 * HBT tail: npn13G2 over 1.6 kohm of rsil
 XQtail col_q VBQ emit_q VSS npn13G2 Nx=1

@@ -60,8 +60,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 -240 0 0 {name=M7
 l=1.0u
-w=1.0u
-ng=1
+w=4.0u
+ng=2
 model=sg13_hv_nmos
 m=1
 spiceprefix=X

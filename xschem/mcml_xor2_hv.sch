@@ -12,7 +12,7 @@ T {tail} 400 40 0 0 0.3 0.3 {}
 T {level shift: followers and sinks} 920 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -440 0 0 {name=M1
 l=0.5u
-w=1.25u
+w=1.4u
 ng=1
 model=sg13_hv_pmos
 m=1
@@ -20,7 +20,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 -440 0 0 {name=M2
 l=0.5u
-w=1.25u
+w=1.4u
 ng=1
 model=sg13_hv_pmos
 m=1
@@ -76,8 +76,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 120 0 0 {name=M9
 l=1.0u
-w=6.0u
-ng=6
+w=24.0u
+ng=12
 model=sg13_hv_nmos
 m=1
 spiceprefix=X
@@ -100,16 +100,16 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 -60 0 0 {name=M12
 l=1.0u
-w=2.0u
-ng=2
+w=8.0u
+ng=4
 model=sg13_hv_nmos
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -60 0 0 {name=M13
 l=1.0u
-w=2.0u
-ng=2
+w=8.0u
+ng=4
 model=sg13_hv_nmos
 m=1
 spiceprefix=X
