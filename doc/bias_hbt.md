@@ -22,8 +22,10 @@ then pulls the mirror's gate down; once current flows, M9 pulls s down
 and M10 is off. M8 draws about 6 uA while the cell runs.
 
 M3 copies the reference into the diode-connected nMOS M7, whose gate is
-`VBN`: an nMOS tail of the same length mirrors it (`mcml_xor2_hv`'s tail is
-6 such fingers, its follower sinks 2 each). M4 copies it into the
+`VBN`: an nMOS tail of the same length and finger width mirrors it
+(`mcml_xor2_hv`'s tail is 12 fingers of 2 um, 6 times M7, its follower
+sinks 4 fingers each). M7's W/L of 4 keeps the tail's saturation voltage
+near 0.3 V at the slow corner. M4 copies it into the
 diode-connected npn13G2 Q2 over the rppd string R5 to R8, whose top is
 `VBQ`: VBQ = VBE(Q2) + VBE(Q1) x R5-8 / R1-4, so an npn13G2 tail with
 about 0.8 V of emitter degeneration at 500 uA hangs on it
@@ -36,7 +38,7 @@ The table lists the devices, as in the schematic; widths are totals.
 | M1, M2, M3, M4 | sg13_hv_pmos | 4.0 | 2.0 | 2 | mirror: vp (diode), vn, VBN, VBQ; vp; VDD |
 | M5 | sg13_hv_nmos | 4.0 | 2.0 | 2 | vn; vn; a |
 | M6 | sg13_hv_nmos | 4.0 | 2.0 | 2 | vp; vn; b |
-| M7 | sg13_hv_nmos | 1.0 | 1.0 | 1 | VBN; VBN; VSS |
+| M7 | sg13_hv_nmos | 4.0 | 1.0 | 2 | VBN; VBN; VSS |
 | M8 | sg13_hv_pmos | 0.5 | 10.0 | 1 | start-up: s; VSS; VDD |
 | M9 | sg13_hv_nmos | 1.0 | 0.6 | 1 | start-up: s; vn; VSS |
 | M10 | sg13_hv_nmos | 0.5 | 0.6 | 1 | start-up: vp; s; VSS |

@@ -23,18 +23,20 @@ The table lists the devices, as in the schematic; widths are totals.
 
 | Device | Type | W | L | Fingers | Drain, gate, source |
 |---|---|---|---|---|---|
-| M1, M2 | sg13_hv_pmos | 1.25 | 0.5 | 1 | loads: Y, Y_b; VSS; VDD |
+| M1, M2 | sg13_hv_pmos | 1.4 | 0.5 | 1 | loads: Y, Y_b; VSS; VDD |
 | M3, M6 | sg13_hv_nmos | 10.0 | 0.6 | 4 | upper quad: Y; A, A_b; n1, n2 |
 | M4, M5 | sg13_hv_nmos | 10.0 | 0.6 | 4 | upper quad: Y_b; A_b, A; n1, n2 |
 | M7, M8 | sg13_hv_nmos | 10.0 | 0.6 | 4 | lower pair: n1, n2; bs, bs_b; tail |
-| M9 | sg13_hv_nmos | 6.0 | 1.0 | 6 | tail: tail; VBN; VSS |
+| M9 | sg13_hv_nmos | 24.0 | 1.0 | 12 | tail: tail; VBN; VSS |
 | M10, M11 | sg13_hv_nmos | 2.0 | 0.6 | 1 | followers: VDD; B, B_b; bs, bs_b |
-| M12, M13 | sg13_hv_nmos | 2.0 | 1.0 | 2 | follower sinks: bs, bs_b; VBN; VSS |
+| M12, M13 | sg13_hv_nmos | 8.0 | 1.0 | 4 | follower sinks: bs, bs_b; VBN; VSS |
 
 Every device has at least the length that the kit's process specification
 rates for 3.3 V (sections 2.4 and 2.5); the tail and the sinks are 1.0 um
-long, like the diode of `bias_hbt` that they mirror. With that diode at
-1 um by 1 um, the tail is a mirror of 6 and each sink one of 2.
+long in fingers of 2.0 um, like the diode of `bias_hbt` that they mirror
+(4 um in two fingers), so the tail is a mirror of 6 and each sink one of
+2. Their W/L of 2 a finger keeps the tail in saturation at the slow corner
+(section 4).
 
 ## 2. Pins
 

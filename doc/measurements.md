@@ -195,7 +195,7 @@ counts twice.
 `bench/bias.sp` ramps VDD from 0 to its value over 1 us and holds it to
 3 us, so a bias cell with a zero-current state must leave it through its
 start-up path. `VBN` drives a replica of `mcml_xor2_hv`'s tail (an
-sg13_hv_nmos of 6 um by 1 um in 6 fingers, drain held at 0.8 V), and `VBQ`
+sg13_hv_nmos of 24 um by 1 um in 12 fingers, drain held at 0.8 V), and `VBQ`
 a replica of the HBT tail that the architecture's section 3 describes (an
 npn13G2 over 1.6 kohm of rsil, 1 um by 228 um, with about 0.8 V across it
 at 500 uA, collector held at 2.0 V). Their design values are 140 uA and
