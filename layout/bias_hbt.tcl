@@ -10,7 +10,7 @@ set rows          2
 set mos_sites     16         ;# rails, taps and ThickGateOx
 set w_mirror      2.00       ;# M1-M6, 2 fingers
 set l_mirror      2.00
-set w_m7          1.00
+set w_m7          2.00       ;# 2 fingers
 set l_m7          1.00
 set w_m8          0.50
 set l_m8         10.00
@@ -33,7 +33,8 @@ set y_n2_top      9.48       ;# upper row nMOS Activ top
 set y_nw_top      6.49       ;# NWell top, 0.31 over M8
 set y_bar_vp      1.85       ;# vp gate bar, lower row
 set y_bar_vn      6.93       ;# vn gate bar, upper row
-set y_gc_small    8.10       ;# gate contacts of M7 and M10
+set y_bar_vbn     6.93       ;# M7 gate bar, upper row
+set y_gc_small    8.10       ;# gate contact of M10
 set y_gc_m8       6.50       ;# M8 gate contact
 set y_vp_m3       6.30       ;# vp on Metal3
 set y_bus_a       8.40       ;# Metal2 buses to the thin part
@@ -56,7 +57,7 @@ set x_m1          8.96
 set x_m2         14.48
 set x_m4         20.00
 set x_m8          6.31       ;# start-up pMOS, upper row
-set x_m7          2.75       ;# upper row nMOS
+set x_m7          3.44       ;# upper row nMOS, drain over M3's
 set x_m10         9.45
 set x_m9         11.01
 set x_m5         14.48
@@ -92,7 +93,7 @@ tpl::mos sg13_hv_nmos xm5 $x_m5 $yc_n2 "w $w_mirror l $l_mirror nf 2 $nopt"
 tpl::mos sg13_hv_nmos xm6 $x_m6 $yc_n2 "w $w_mirror l $l_mirror nf 2 $nopt"
 # VBN diode and start-up nMOS, tops on one line
 tpl::mos sg13_hv_nmos xm7  $x_m7  [expr {$y_n2_top - $w_m7 / 2.0}] \
-    "w $w_m7 l $l_m7 nf 1 $nopt"
+    "w $w_m7 l $l_m7 nf 2 $nopt"
 tpl::mos sg13_hv_nmos xm10 $x_m10 [expr {$y_n2_top - $w_m10 / 2.0}] \
     "w $w_m10 l $l_startup nf 1 $nopt"
 tpl::mos sg13_hv_nmos xm9  $x_m9  [expr {$y_n2_top - $w_m9 / 2.0}] \
@@ -132,7 +133,7 @@ set c_m4   [tpl::columns $x_m4  $l_mirror 2]
 set c_m5   [tpl::columns $x_m5  $l_mirror 2]
 set c_m6   [tpl::columns $x_m6  $l_mirror 2]
 set c_m8   [tpl::columns $x_m8  $l_m8 1]
-set c_m7   [tpl::columns $x_m7  $l_m7 1]
+set c_m7   [tpl::columns $x_m7  $l_m7 2]
 set c_m10  [tpl::columns $x_m10 $l_startup 1]
 set c_m9   [tpl::columns $x_m9  $l_startup 1]
 set vdd_y  [tpl::row_h]
@@ -147,6 +148,7 @@ foreach c [list $c_m3 $c_m1 $c_m2 $c_m4] {
 # M8 source to VDD
 tpl::to_rail [lindex $c_m8 0] [expr {$y_p2 + 0.07}] $vdd_y
 # start-up and VBN nMOS sources to VSS
+tpl::to_rail [lindex $c_m7 2]  [expr {$y_n2_top - 0.07}] $vss_y
 tpl::to_rail [lindex $c_m10 1] [expr {$y_n2_top - $w_m10 + 0.07}] $vss_y
 tpl::to_rail [lindex $c_m9 0]  [expr {$y_n2_top - $w_m9 + 0.07}] $vss_y
 
@@ -185,13 +187,12 @@ tpl::rect poly [expr {$x_gc_m8 - 0.15}] [expr {$y_p2 + $w_m8}] \
 tpl::polycontact $x_gc_m8 $y_gc_m8
 tpl::wire m1 $w_m1 $x_gc_m8 [expr {$y_gc_m8 - 0.13}] $x_gc_m8 $vss_y
 
-# M7 diode: gate contact below, over to the drain
-set x_m7_d [lindex $c_m7 1]
-tpl::rect poly [expr {$x_m7 - $l_m7 / 2.0}] [expr {$y_gc_small - 0.15}] \
-               [expr {$x_m7 + $l_m7 / 2.0}] [expr {$y_n2_top - $w_m7}]
-tpl::polycontact $x_m7 $y_gc_small
-tpl::route m1 $w_m1 $x_m7 $y_gc_small $x_m7_d $y_gc_small
-tpl::wire m1 $w_m1 $x_m7_d [expr {$y_gc_small - 0.13}] $x_m7_d [expr {$y_n2_top - $w_m7 + 0.07}]
+# M7 diode: own gate bar below, contact under the drain
+set y_gc_vbn [expr {$y_bar_vbn + 0.15}]
+tpl::gate_bar $x_m7 $l_m7 2 [expr {$y_n2_top - $w_m7}] $y_bar_vbn [expr {$y_bar_vbn + 0.30}] \
+    [expr {$x_m7 - $l_m7 - 0.19}] [expr {$x_m7 + $l_m7 + 0.19}]
+tpl::polycontact $x_m7 $y_gc_vbn
+tpl::wire m1 $w_m1 $x_m7 [expr {$y_gc_vbn - 0.13}] $x_m7 [expr {$y_n2_top - $w_m7 + 0.07}]
 
 # M10 gate on s: contact below, over to the s column
 set x_s [lindex $c_m9 1]
