@@ -27,7 +27,7 @@ work order and the plan; the helper read the block's files at commit
 cases. Findings B2 to B7 are that review's B-R1 to B-R6. Findings L1 to
 L5 come from the work on ``fulldiff char`` (issue 9). Findings R16 and
 R17 come from the review of the first work orders (the design review,
-section 4) and have their rows now, with ``bias_hbt``; findings M1 to M7
+section 4) and have their rows now, with ``bias_hbt``; findings M1 to M8
 come from the work on ``mcml_xor2_hv`` and ``bias_hbt`` (issue 10), which
 keeps the plan's data flow and commands and changes no part of the
 architecture. That work keeps the
@@ -42,16 +42,16 @@ session for the centres of its grid (L1).
 
 The table below gives each finding and case in the order of the reviews: R1
 to R10, C1 to C4, R11 to R17, then D1 to D3, B1 to B7, L1 to L5 and M1
-to M7. The severities of
+to M8. The severities of
 the R and C rows are those of the design review. Those of D1 to D3 are set
 here: medium where a binding row failed or a printed figure was wrong, low
 where the bench could take a figure from the wrong pair. B1 is high, as R15
 is, because the block fails drc; B2 to B7 keep the fresh review's. L1, L2,
 L4 and L5 are medium because a table or a leakage figure would be wrong
 without a failing check, L3 low because only a reader's handling is at
-stake. M1 to M5 are medium where a binding row could pass a wrong cell or
-fail a right one, M6 and M7 low where only a printed figure or a probe is
-at stake. Plan
+stake. M1 to M5 and M8 are medium where a binding row could pass a wrong
+cell or fail a right one, M6 and M7 low where only a printed figure or a
+probe is at stake. Plan
 steps are those of the fulldiff architecture, section 11. A "covered by"
 entry names only what exists in the work tree now, and says "not yet" for
 the rest, with its key in ``signoff/pending`` where it has one. The figures of ``dycml_xor2_hv`` are
@@ -59,9 +59,8 @@ those that signoff's spec check printed on the extracted netlist
 (``signoff sim signoff/fulldiff.toml dycml_xor2 --corner CORNER``, commit
 ab7bc7b), as in the dycml_xor2_hv datasheet, section 5, unless an entry
 names a one-off run; those of ``mcml_xor2_hv`` and ``bias_hbt`` are
-signoff's at commit f2e2c98 (``signoff sim signoff/fulldiff.toml
-mcml_xor2``) and a76ed8c (``... bias``), as in their datasheets, section
-5.
+signoff's at commit 189cf6b (``signoff run signoff/fulldiff.toml``), as in
+their datasheets, section 5.
 
 .. list-table:: Findings, fixes and coverage
    :header-rows: 1
@@ -278,7 +277,7 @@ mcml_xor2``) and a76ed8c (``... bias``), as in their datasheets, section
        the HBT breakdown rows run with ``in_lo = [0.85, 0.80]``. The largest
        swing of DyCML and MCML is printed only (R12).
      - Now: ``dycml_xor2_swing_max`` and ``mcml_xor2_swing_max`` are
-       printed (R12); the MCML's largest swing is 30.06 % at the slow
+       printed (R12); the MCML's largest swing is 29.05 % at the slow
        corner with the input low at 70 % of VDD. Not yet:
        ``cml_xor2_hbt_swing_max`` and the breakdown rows, with
        ``cml_xor2_hbt`` (plan step 6); ``cmos2diff_swing_max``, with
@@ -307,8 +306,8 @@ mcml_xor2``) and a76ed8c (``... bias``), as in their datasheets, section
        20.3 % slow, the droop 2.33 % and 2.92 %, the delay 298 ps and
        412 ps. ``mcml_xor2_swing``, ``mcml_xor2_droop`` and
        ``mcml_xor2_delay`` pass at both corners with full and weak inputs:
-       the least swing is 19.95 % (typical, weak), the droop 3.65 % (slow,
-       30 fF, weak), the delay 537 ps (slow, 30 fF, full; 526 ps weak).
+       the least swing is 17.97 % (typical, weak), the droop 4.20 % (slow,
+       30 fF, weak), the delay 518 ps (slow, 30 fF, full; 511 ps weak).
        Not yet: the rows of ``cml_xor2_hbt`` (plan step 6) and
        ``diff2cmos_hv`` (plan step 7). Listed as
        ``fulldiff:spec:cml_xor2_hbt_swing``,
@@ -443,7 +442,7 @@ mcml_xor2``) and a76ed8c (``... bias``), as in their datasheets, section
        reverse VBE rows ``bias_vbe_reverse*`` are in the locked
        specification.
      - Now: the bench on the extracted cell: the HBT replica carries
-       498 uA and the MCML replica 140 uA at the typical corner; the
+       498 uA and the MCML replica 144 uA at the typical corner; the
        printed row ``bias_current`` (47.8 % at the slow corner, M7).
    * - R17
      - ThickGateOx over an npn13G2 hides it from lvs. The template
@@ -640,10 +639,10 @@ mcml_xor2``) and a76ed8c (``... bias``), as in their datasheets, section
        With a tail of about 90 uA a probe gave 684 ps at the slow corner
        and 30 fF, over the 600 ps of ``mcml_xor2_delay``.
      - medium
-     - A tail of 140 uA (typical) with 1.25 um loads, 10 um pairs and
-       followers' sinks of 49 uA; the delay is R_load x C at each corner
+     - A tail of 143 uA (typical) with 1.4 um loads, 10 um pairs and
+       followers' sinks of 50 uA; the delay is R_load x C at each corner
        and the loads are 1.7 times as resistive at the slow corner.
-     - Now: ``mcml_xor2_delay``, 537 ps at the slow corner (10 % short of
+     - Now: ``mcml_xor2_delay``, 518 ps at the slow corner (14 % short of
        the limit); the datasheet's section 4.
    * - M3
      - In a first probe of the VBE-referenced loop the diode-connected
@@ -696,6 +695,24 @@ mcml_xor2``) and a76ed8c (``... bias``), as in their datasheets, section
      - Now: the printed row ``bias_current``. Not yet: the swing rows of
        ``cml_xor2_hbt`` (plan step 6), listed as
        ``fulldiff:spec:cml_xor2_hbt_swing``.
+   * - M8
+     - The first tail of ``mcml_xor2_hv`` (6 um by 1 um, from a 1 um by
+       1 um diode in ``bias_hbt``) sat at 0.47 V at the slow corner with
+       full inputs, under its saturation voltage of 0.51 V, against the
+       plan's rule that the shifted lower pair keeps the tail in
+       saturation there; it lost a tenth of its current, which hid part
+       of the slow corner's droop.
+     - medium
+     - The tail, the followers' sinks and the diode have four times the
+       W/L, in 2 um fingers, so the saturation voltage is 0.30 V; the loads
+       went from 1.25 um to 1.4 um to hold the droop with the tail's whole
+       current.
+     - Now: one-off operating points of the extracted cells at the slow
+       corner (the datasheet's section 4): 0.459 V and 0.454 V with the
+       input low at 85 % and 70 % of VDD, 0.379 V and 0.357 V with weak
+       inputs, against 0.30 V. No test holds it; the bench does not print
+       the tail's voltage. The rows ``mcml_xor2_droop`` (4.20 %) and
+       ``mcml_xor2_delay`` (518 ps) on the new sizes.
 
 3. Notes
 ========

@@ -115,11 +115,11 @@ Each figure names the command and commit that made it.
 | `inv_hv` area | 14.515 um2 (2.88 x 5.04) | `signoff run signoff/fulldiff.toml`, figure `inv_hv.area_um2`, commit 0db6322 |
 | `dycml_xor2_hv` area | 299.59 um2 as signoff's figure (its ThickGateOx 0.435 past the outer rails counted); LEF size 27.36 x 10.08 (275.8 um2) | `signoff run signoff/fulldiff.toml`, figure `dycml_xor2_hv.area_um2`, commit 0584f8c |
 | `dycml_xor2_hv`, 30 fF, weak inputs | least swing 27.1 % typical, 20.3 % slow; droop 2.33 %, 2.92 %; delay 298 ps, 412 ps | `signoff sim signoff/fulldiff.toml dycml_xor2 --corner CORNER`, commit ab7bc7b (`doc/dycml_xor2_hv.md`, section 5) |
-| `mcml_xor2_hv` area | 283.82 um2 as signoff's figure (ThickGateOx counted); LEF size 25.92 x 10.08 (261.3 um2) | `signoff run signoff/fulldiff.toml`, figure `mcml_xor2_hv.area_um2`, commit 19fc46f |
-| `mcml_xor2_hv` with `bias_hbt`, 30 fF | least swing 19.95 % typical, 21.07 % slow (weak inputs); droop 1.48 %, 3.65 % (weak); delay 336 ps, 537 ps (the B edges) | `signoff sim signoff/fulldiff.toml mcml_xor2`, commit f2e2c98 (`doc/mcml_xor2_hv.md`, section 5) |
-| `mcml_xor2_hv`, 10 fF, full inputs | delay 254 ps typical, 404 ps slow; energy 2803 fJ, 1831 fJ per 2.5 ns, of which `bias_hbt` 837 fJ, 567 fJ | the same |
-| `bias_hbt` area | 646.49 um2 as signoff's figure; LEF size 59.04 x 10.08 (595.1 um2) | `signoff run signoff/fulldiff.toml`, figure `bias_hbt.area_um2`, commit a76ed8c |
-| `bias_hbt` | Vce at most 0.829 V (3.6 V, -40 C), reverse VBE at most 0 V; replica tails 140 uA (MCML) and 498 uA (HBT) typical, 105 uA and 261 uA slow | `signoff sim signoff/fulldiff.toml bias`, commit a76ed8c (`doc/bias_hbt.md`, section 5) |
+| `mcml_xor2_hv` area | 346.9 um2 as signoff's figure (ThickGateOx counted); LEF size 31.68 x 10.08 (319.3 um2) | `signoff run signoff/fulldiff.toml`, figure `mcml_xor2_hv.area_um2`, commit 189cf6b |
+| `mcml_xor2_hv` with `bias_hbt`, 30 fF | least swing 17.97 % typical, 20.73 % slow (weak inputs); droop 1.46 %, 4.20 % (weak); delay 326 ps, 518 ps (the B edges) | `signoff run signoff/fulldiff.toml`, commit 189cf6b (`doc/mcml_xor2_hv.md`, section 5) |
+| `mcml_xor2_hv`, 10 fF, full inputs | delay 253 ps typical, 397 ps slow; energy 2855 fJ, 1910 fJ per 2.5 ns, of which `bias_hbt` 837 fJ, 567 fJ | the same |
+| `bias_hbt` area | 646.49 um2 as signoff's figure; LEF size 59.04 x 10.08 (595.1 um2) | `signoff run signoff/fulldiff.toml`, figure `bias_hbt.area_um2`, commit 189cf6b |
+| `bias_hbt` | Vce at most 0.829 V (3.6 V, -40 C), reverse VBE at most 0 V; replica tails 144 uA (MCML) and 498 uA (HBT) typical, 109 uA and 261 uA slow | the same (`doc/bias_hbt.md`, section 5) |
 | `dycml_xor2_hv`, 10 fF, full inputs | delay 169 ps typical, 324 ps slow; energy 631 fJ, 496 fJ (clock 331 fJ, 262 fJ) | the same |
 | One run of `bench/dycml_xor2.sp` on the extracted cell | 3.0 s on one thread | one-off timing of signoff's deck of the typical corner, 10 fF, commit ab7bc7b |
 | Routed block | 34 `inv_hv`, die 43.20 x 40.32 um, core utilisation 47.2 %, signal wire 448.1 um on Metal2 and Metal3; signoff's routed drc, lvs and use of `inv_hv` pass | `make block` and `signoff run signoff/fulldiff.toml --only routed`, commit 9d09044 (`doc/block.md`, sections 5 and 6) |

@@ -52,10 +52,10 @@ reverse VBE is negative while it conducts: the cell keeps every npn13G2
 far inside the kit's BVCEO (1.4 V) and BVEBO (1.0 V) at every corner of
 the specification (section 5). The loop's devices are 2 um long, so the
 current moves little with the supply: at the typical corner and 25 C the
-MCML replica tail carries 139.6, 140.4 and 140.9 uA at 3.0, 3.3 and
+MCML replica tail carries 143.1, 143.8 and 144.4 uA at 3.0, 3.3 and
 3.6 V, 0.9 % over the I/O supply's range (`signoff sim
 signoff/fulldiff.toml bias --corner typ_3p3V_25C --at vdd=3.0,3.3,3.6`,
-commit a76ed8c).
+commit 189cf6b).
 
 ## 2. Pins
 
@@ -82,7 +82,8 @@ npn13G2 under ThickGateOx (design review R17). The lower row holds the
 mirror pMOS in the order M3, M1, M2, M4 on one gate bar, the matched M1
 and M2 in the middle; the upper row holds M8 under the VDD rail and M7,
 M10, M9, M5 and M6 under the upper VSS rail, M9, M5 and M6 on one gate
-bar. One NWell covers both pMOS rows: Magic puts nBuLay under every NWell,
+bar; M7's two fingers have a gate bar of their own, and its drain column
+sits over M3's. One NWell covers both pMOS rows: Magic puts nBuLay under every NWell,
 and two nBuLay regions need 1.5 um between them (NBL.b).
 
 The right part holds Q1 and Q2, the kit's npn13G2 from `sg13g2_pr.gds`
@@ -114,17 +115,17 @@ value stops the run, so a cell that does not start fails its rows.
 The figures below were printed by signoff on the netlist that `signoff
 extract` writes, at both corners of the specification and at the I/O fast
 corner's 3.6 V, cold and hot, with each corner's process
-(`signoff sim signoff/fulldiff.toml bias`, commit a76ed8c; the bench and
-cell have not changed since).
+(`signoff run signoff/fulldiff.toml`, commit 189cf6b; the same runs as
+`signoff sim signoff/fulldiff.toml bias`).
 
 | Corner, supply, temperature | Vce, largest | Reverse VBE, largest | VBN | VBQ | MCML tail | HBT tail |
 |---|---|---|---|---|---|---|
-| typical, 3.3 V, 25 C | 0.753 V | 0.000 V | 1.231 V | 1.625 V | 140.4 uA | 498.2 uA |
-| slow, 3.0 V, 125 C | 0.637 V | 0.000 V | 1.285 V | 1.353 V | 105.1 uA | 261.0 uA |
-| typical process, 3.6 V, -40 C | 0.825 V | 0.000 V | 1.178 V | 1.790 V | 156.2 uA | 703.9 uA |
-| slow process, 3.6 V, -40 C | 0.829 V | 0.000 V | 1.213 V | 1.786 V | 142.7 uA | 610.6 uA |
-| typical process, 3.6 V, 125 C | 0.630 V | 0.000 V | 1.258 V | 1.362 V | 115.3 uA | 305.2 uA |
-| slow process, 3.6 V, 125 C | 0.637 V | 0.000 V | 1.289 V | 1.361 V | 106.1 uA | 264.0 uA |
+| typical, 3.3 V, 25 C | 0.753 V | 0.000 V | 0.942 V | 1.625 V | 143.8 uA | 498.2 uA |
+| slow, 3.0 V, 125 C | 0.637 V | 0.000 V | 0.929 V | 1.353 V | 108.6 uA | 261.0 uA |
+| typical process, 3.6 V, -40 C | 0.825 V | 0.000 V | 0.958 V | 1.790 V | 159.0 uA | 703.9 uA |
+| slow process, 3.6 V, -40 C | 0.829 V | 0.000 V | 0.997 V | 1.786 V | 144.9 uA | 610.6 uA |
+| typical process, 3.6 V, 125 C | 0.630 V | 0.000 V | 0.895 V | 1.362 V | 119.4 uA | 305.1 uA |
+| slow process, 3.6 V, 125 C | 0.637 V | 0.000 V | 0.931 V | 1.361 V | 109.6 uA | 264.0 uA |
 
 The rows `bias_vce`, `bias_vce_cold` and `bias_vce_hot` hold Vce to 1.4 V,
 and `bias_vbe_reverse`, `_cold` and `_hot` reverse VBE to 1.0 V: every one
@@ -141,8 +142,8 @@ HBT rival with rsil loads, as the plan draws it, the swing is that current
 times the loads, so the rsil's share cancels and the swing follows the
 drop alone (design review R4: the swing rows bind the product); the MCML
 tail moves
-by -25 % to +12 %. The cell draws 101.4 uA from VDD at the typical corner
-(836.6 fJ per 2.5 ns), 4 branches of the reference and M8's pull-up.
+by -22 % to +14 % from its 140 uA. The cell draws 101.4 uA from VDD at the typical corner
+(836.8 fJ per 2.5 ns), 4 branches of the reference and M8's pull-up.
 
 The Vce of both devices was compared with the node voltages of a DC
 operating point once (`doc/measurements.md`, section 4.3).

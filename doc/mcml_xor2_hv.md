@@ -58,45 +58,49 @@ must come from `bias_hbt`, whose diode the tail and sinks mirror.
 
 ## 3. Layout
 
-The cell is a block (LEF CLASS BLOCK) of two rows and 18 sites, 25.92 by
+The cell is a block (LEF CLASS BLOCK) of two rows and 22 sites, 31.68 by
 10.08, with the row template's rails and tap segments on every row
 boundary (`tpl::block_rails`) and ThickGateOx over the whole cell, 0.435
-past each outer rail as in `dycml_xor2_hv`. The cell is mirrored about its
-centre line. The lower row holds, from the left, the sink on bs, the lower
-pair device on n1, the tail with the two pMOS loads above it in an NWell
-joined to the VDD rail's strip, the lower pair device on n2 and the sink on
-bs_b. The upper row holds the follower of B, the upper quad in the order
-M4, M3, M5, M6, and the follower of B_b. n1 and n2 rise from the lower
-pair's drains on Metal3 to their bus in the upper row, which runs between
-the Y_b bus and the Y bus, so the two outputs are parted by it; the quad's
-order makes the two output buses equally long. bs and bs_b are each one
-straight Metal2 line from the sink's drain over the lower pair's gate
-contact to the follower's source. The loads' Activ starts at y = 2.55
-rather than the template's 2.40: at 2.40 their poly would come within
-0.07 of the tail's gate bar, where Gat.b asks 0.18.
+past each outer rail, as `tpl::begin` sets it for blocks. The cell is
+mirrored about its centre line, but for the Metal2 strap that joins the
+VSS rails at x = 0.30. The lower row holds, from the left, the lower pair
+device on n1, the load on Y_b, the tail (12 fingers), the load on Y and
+the lower pair device on n2; each load has an NWell of its own, joined to
+the VDD rail's strip, and its gate bar below it, from which its contact
+runs down to VSS. The upper row holds the follower of B and its sink, the
+upper quad in the order M4, M3, M5, M6, and the sink and follower of B_b.
+M4 and M3 share their n1 column and M5 and M6 their n2 column, and each
+follower's source is its sink's outer drain column: without these shared
+diffusions the upper row does not fit in 22 sites. n1 and n2 rise from the
+lower pair's drains on Metal3 to their bus in the upper row, which runs
+between the Y_b bus and the Y bus, so the two outputs are parted by it; Y
+and Y_b rise at opposite ends of the cell. A Metal1 comb under each sink
+joins its drain columns, and a short Metal2 line drops to the lower
+pair's gate. `VBN` runs on the Metal3 track at y = 1.68 to the tail's
+outer contacts and up to the sinks' gates.
 
 The extracted wiring capacitance of the speed-setting nets (`signoff
-extract signoff/fulldiff.toml mcml_xor2_hv`, commit 19fc46f) is given in
+extract signoff/fulldiff.toml mcml_xor2_hv`, commit f7e5709) is given in
 the table.
 
 | Net | Wiring capacitance |
 |---|---|
-| Y, Y_b | 4.18 fF, 4.07 fF |
-| between Y and Y_b | 0.22 fF |
-| n1, n2 | 5.00 fF, 4.95 fF |
-| bs, bs_b | 3.31 fF, 3.29 fF |
-| A, A_b | 4.29 fF, 5.74 fF |
+| Y, Y_b | 4.30 fF, 3.95 fF |
+| between Y and Y_b | 0.10 fF |
+| n1, n2 | 5.42 fF, 5.46 fF |
+| bs, bs_b | 4.41 fF, 4.33 fF |
+| A, A_b | 4.18 fF, 5.50 fF |
 
-A_b carries 1.45 fF more than A, from the Metal1 link between the gate
-bars of M4 and M6, 1.06 fF of it to VDD.
+A_b carries 1.3 fF more than A, from the Metal1 link between the gate
+bars of M4 and M6.
 
 ## 4. Sizing
 
 The sizes come from schematic probes with the kit's models and
-`bias_hbt` in the loop, at 30 fF (one-off ngspice runs, not kept). Two
-rows bind: the delay at the slow corner and the droop at the slow corner
-with weak inputs; the swing with weak inputs at the typical corner bounds
-both from below.
+`bias_hbt` in the loop, at 30 fF (one-off ngspice runs, not kept), and
+were checked on the extracted cell. Three rows bind: the delay at the
+slow corner, the droop at the slow corner with weak inputs, and the swing
+with weak inputs at the typical corner.
 
 - The path through B is about twice as slow as the path through A (table
   of section 5). When B moves, the tail current moves from n1 to n2, and
@@ -106,43 +110,56 @@ both from below.
   flows. The followers add about 100 ps at the slow corner.
 - The delay is close to R_load x C at each corner, and the pMOS loads are
   about 1.7 times as resistive at the slow corner (ss, 3.0 V, 125 C) as at
-  the typical one, while the tail current falls by a quarter. In an early
-  probe a tail of about 90 uA with loads of 0.8 um gave 684 ps at the slow
-  corner;
-  the cell's tail of 6 um (140 uA at the typical corner) with 1.25 um
-  loads gives 501 ps on the schematic and 537 ps extracted.
+  the typical one. In an early probe a tail of about 90 uA with loads of
+  0.8 um gave 684 ps at the slow corner; the cell's tail of 143 uA
+  (typical) with 1.4 um loads gives 480 ps on the schematic and 518 ps
+  extracted.
+- The tail must stay in saturation at the slow corner (the plan's rule
+  for the lower pair's shift). A first tail of 6 um by 1 um, mirrored from
+  a 1 um by 1 um diode, sat at 0.47 V there with full inputs against its
+  saturation voltage of 0.51 V, and lost a tenth of its current; the tail,
+  the sinks and the diode of `bias_hbt` now have four times that W/L (2 um
+  fingers), so the saturation voltage is 0.30 V. On the extracted cells at
+  the slow corner the tail sits at 0.459 V and 0.454 V with the input low
+  at 85 % and 70 % of VDD, and at 0.379 V and 0.357 V with the high at
+  95 % of VDD as well (one-off operating points, PSP's `vdss` for the
+  saturation voltage, commit 189cf6b). With its current whole at the slow
+  corner the tail gives more swing there, so the loads went from 1.25 um
+  to 1.4 um to keep the droop under its row.
 - Weak inputs (high at 95 % of VDD) leave 0.30 V of differential at the
-  slow corner, and 0.24 V at the lower pair after the followers, whose
-  gain is under 1 (body effect). The off branch then carries about a fifth
-  of the on branch's current, and its output droops. Pairs of 8 um gave
-  4.8 % of droop at the slow corner with weak inputs, 10 um pairs 3.7 %;
-  wider pairs slow the B path (more capacitance on n1 and n2).
-- The followers' sinks carry about 49 uA each: sinks of half that width
-  (1 um) added 40 ps to 80 ps to the B path at the slow corner in the
-  probes, as their current slews the lower pair's gates.
+  slow corner, and about 0.24 V at the lower pair after the followers,
+  whose gain is under 1 (body effect). The off branch then carries about a
+  fifth of the on branch's current, and its output droops. Pairs of 8 um
+  gave 4.8 % of droop at the slow corner with weak inputs in the probes,
+  10 um pairs 3.7 %; wider pairs slow the B path (more capacitance on n1
+  and n2).
+- The followers' sinks carry about 50 uA each: sinks of half that width
+  added 40 ps to 80 ps to the B path at the slow corner in the probes, as
+  their current slews the lower pair's gates.
 
 The energy per 2.5 ns is VDD times the static current and does not depend
-on the load: the cell draws 238 uA (the tail and both sinks), the bias
+on the load: the cell draws 245 uA (the tail and both sinks), the bias
 cell 101 uA.
 
 ## 5. Figures
 
 The figures below were printed by signoff on the netlists that `signoff
 extract` writes for `mcml_xor2_hv` and `bias_hbt`, at both corners of the
-specification (`signoff sim signoff/fulldiff.toml mcml_xor2`, commit
-f2e2c98). Swing and droop are in % of VDD, the worst of the eight steps;
-delay in ps, the worst edge. Weak inputs have their high at 95 % of VDD.
+specification (`signoff run signoff/fulldiff.toml`, commit 189cf6b; the
+same runs as `signoff sim signoff/fulldiff.toml mcml_xor2`). Swing and
+droop are in % of VDD, the worst of the eight steps; delay in ps, the
+worst edge. Weak inputs have their high at 95 % of VDD.
 
 | Corner | Load | Inputs | Least swing | Droop | Delay |
 |---|---|---|---|---|---|
-| typical | 5 fF | full | 22.88 | 0.07 | 234 |
-| typical | 5 fF | weak | 19.96 | 1.48 | 235 |
-| typical | 30 fF | full | 22.86 | 0.08 | 331 |
-| typical | 30 fF | weak | 19.95 | 1.48 | 336 |
-| slow | 5 fF | full | 28.58 | 0.76 | 368 |
-| slow | 5 fF | weak | 21.21 | 3.62 | 361 |
-| slow | 30 fF | full | 28.00 | 0.81 | 537 |
-| slow | 30 fF | weak | 21.07 | 3.65 | 526 |
+| typical | 5 fF | full | 20.40 | 0.07 | 235 |
+| typical | 5 fF | weak | 17.97 | 1.46 | 234 |
+| typical | 30 fF | full | 20.39 | 0.07 | 321 |
+| typical | 30 fF | weak | 17.97 | 1.46 | 326 |
+| slow | 5 fF | full | 27.18 | 0.91 | 364 |
+| slow | 5 fF | weak | 20.82 | 4.18 | 358 |
+| slow | 30 fF | full | 26.85 | 0.94 | 518 |
+| slow | 30 fF | weak | 20.73 | 4.20 | 511 |
 
 The limits are those of the locked specification: least swing at least
 15, droop at most 5, delay at most 600 at 30 fF. The next table gives the
@@ -151,22 +168,22 @@ each agree within 2 % across the senses of Y.
 
 | Corner | A edges (4) | B edges (4) |
 |---|---|---|
-| typical | 162 to 164 | 327 to 331 |
-| slow | 276 to 281 | 530 to 537 |
+| typical | 142 to 143 | 317 to 321 |
+| slow | 246 to 250 | 512 to 518 |
 
 The table gives the printed figures, which gate nothing.
 
 | Figure | Typical | Slow |
 |---|---|---|
-| Largest swing, 5 fF, input low at 85 % of VDD | 22.88 % | 28.59 % |
-| Largest swing, 5 fF, input low at 70 % of VDD | 22.97 % | 30.06 % |
-| Least swing at 30 fF against the 20 % target | 22.86 % | 28.00 % |
-| Delay at 10 fF, full inputs, A edges / B edges | 88 ps / 254 ps | 154 ps / 404 ps |
-| Energy per 2.5 ns at 10 fF, cell and bias | 2803 fJ | 1831 fJ |
+| Largest swing, 5 fF, input low at 85 % of VDD | 20.44 % | 27.28 % |
+| Largest swing, 5 fF, input low at 70 % of VDD | 20.52 % | 29.05 % |
+| Least swing at 30 fF against the 20 % target | 20.39 % | 26.85 % |
+| Delay at 10 fF, full inputs, A edges / B edges | 78 ps / 253 ps | 137 ps / 397 ps |
+| Energy per 2.5 ns at 10 fF, cell and bias | 2855 fJ | 1910 fJ |
 | of which the bias cell's | 837 fJ | 567 fJ |
-| Standard deviation of the least swing, 20 mismatch samples, 30 fF, weak inputs | 0.49 % | |
-| Area (signoff's figure, ThickGateOx included) | 283.82 um2 | |
-| Area of the LEF's size | 261.3 um2 | |
+| Standard deviation of the least swing, 20 mismatch samples, 30 fF, weak inputs | 0.47 % | |
+| Area (signoff's figure, ThickGateOx included) | 346.9 um2 | |
+| Area of the LEF's size | 319.3 um2 | |
 
 The energy and the swing were compared with a hand calculation once
 (`doc/measurements.md`, section 4.3). A `bias_hbt` serves many cells; its

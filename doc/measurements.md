@@ -272,10 +272,9 @@ The figures of `bench/mcml_xor2.sp` and `bench/bias.sp` that the tests of
 section 5 do not hold to a hand value on the real cells were compared once
 with a hand calculation from a DC operating point of the extracted cells
 (`signoff extract signoff/fulldiff.toml mcml_xor2_hv bias_hbt`, layouts of
-commit a76ed8c; one-off ngspice decks of the typical corner, with the kit's
-models, pair 01 at full inputs, not kept as tests). The bench figures are
-signoff's, `signoff sim signoff/fulldiff.toml mcml_xor2` and `... bias`,
-commit f2e2c98.
+commit 189cf6b; one-off ngspice decks of the typical corner, with the
+kit's models, pair 01 at full inputs, not kept as tests). The bench figures
+are signoff's, from `signoff run signoff/fulldiff.toml` at the same commit.
 
 The operating point gave the values of the first table.
 
@@ -284,35 +283,36 @@ The operating point gave the values of the first table.
 | V(b), across R1 to R4 | 0.7503 V |
 | V(a), collector and base of Q1 | 0.7525 V |
 | V(VBQ), V(e2) | 1.6247 V, 0.8729 V |
-| tail current, the six fingers of M9 | 139.50 uA |
-| follower sinks, M12 and M13 | 49.90 uA, 49.05 uA |
-| current from the cell's VDD | 238.44 uA |
-| current from the bias cell's VDD | 101.41 uA |
-| low output Y_b | 2.5449 V |
+| tail current, the twelve fingers of M9 | 143.12 uA |
+| follower sinks, M12 and M13 | 51.34 uA, 50.18 uA |
+| current from the cell's VDD | 244.64 uA |
+| current from the bias cell's VDD | 101.43 uA |
+| low output Y_b | 2.6264 V |
 
 The second table sets each hand value beside the bench's figure.
 
 | Figure | Hand value | Bench |
 |---|---|---|
 | Reference current: VBE of Q1 over R1 to R4, 4 x (260 ohm x 15 / 0.506 + 2 x 70 ohm) = 31.39 kohm | 0.7503 V / 31.39 kohm = 23.90 uA | |
-| Tail, 6 times the reference (M9 against M7, both 1 um long) | 143.4 uA | 139.5 uA (operating point; the tail's drain sits 0.48 V below the diode's) |
-| MCML energy, cell share at 10 fF: VDD x (I_tail + 2 I_sink) x T = 3.3 V x 238.44 uA x 2.5 ns | 1967.1 fJ | 2803.33 - 836.6 = 1966.7 fJ |
-| the same from the reference alone: 3.3 V x (6 + 2 x 2) x 23.90 uA x 2.5 ns | 1971.8 fJ | 1966.7 fJ |
-| bias share: 3.3 V x 101.41 uA x 2.5 ns (four branches of 23.9 uA and 5.8 uA of start-up pull-up) | 836.7 fJ | 836.6 fJ |
-| MCML swing, typical, full inputs: I_tail x R_load | 139.5 uA x 5.435 kohm = 0.758 V, 22.98 % | 22.86 % (30 fF), 22.88 % (10 fF) |
+| Tail, 6 times the reference (M9 against M7, both in 2 um by 1 um fingers) | 143.4 uA | 143.1 uA (operating point) |
+| MCML energy, cell share at 10 fF: VDD x (I_tail + 2 I_sink) x T = 3.3 V x 244.64 uA x 2.5 ns | 2018.3 fJ | 2855.0 - 836.8 = 2018.2 fJ |
+| the same from the reference alone: 3.3 V x (6 + 2 x 2) x 23.90 uA x 2.5 ns | 1971.8 fJ | 2018.2 fJ |
+| bias share: 3.3 V x 101.43 uA x 2.5 ns (four branches of 23.9 uA and 5.8 uA of start-up pull-up) | 836.8 fJ | 836.8 fJ |
+| MCML swing, typical, full inputs: I_tail x R_load | 143.12 uA x 4.727 kohm = 0.677 V, 20.50 % | 20.39 % (30 fF), 20.40 % (10 fF) |
 | Vce of Q1: V(a) - 0 | 0.7525 V | `vce_q1_v` 0.75257 V |
 | Vce of Q2: V(VBQ) - V(e2) | 0.7518 V | `vce_q2_v` 0.75186 V |
 
 R_load is that of one load pMOS alone (its extracted instance, source at
 3.3 V, gate at 0 V) at the drain voltage where it passes the tail current,
-from a DC sweep of that device: 5.435 kohm at 2.542 V, against 4.43 kohm
+from a DC sweep of that device: 4.727 kohm at 2.623 V, against 3.97 kohm
 for a 0.1 V drop, since the triode resistance grows with the drop. The
-swings agree within 0.5 %, the energies within 0.3 % and the Vce within
-0.1 mV; a factor of 2 in a current, a load or an energy, or the wrong
-output taken as the low one, would be far outside. The output edges add
-nothing over a step: the charge that the rising output takes from VDD
-(10 fF x 0.755 V at 10 fF) is what the falling output gives to the tail,
-which draws the same current throughout.
+swings agree within 0.6 %, the energies within 2.4 % (0.01 % against the
+operating point's currents) and the Vce within 0.1 mV; a factor of 2 in a
+current, a load or an energy, or the wrong output taken as the low one,
+would be far outside. The output edges add nothing over a step: the
+charge that the rising output takes from VDD (10 fF x 0.677 V at 10 fF)
+is what the falling output gives to the tail, which draws the same
+current throughout.
 
 ## 5. Tests of the measuring code
 
