@@ -74,30 +74,28 @@ tpl::block_rails $mos_sites
 # ----------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------
-set nopt "topc 0 botc 0 viasrc 0 viadrn 0 viagate 0"
-set popt "$nopt sub_surround $tpl::nw_encl_um"
 set ropt "guard 0 bar 0 vias 0"
 set yc_p1    [expr {$y_p1 + $w_mirror / 2.0}]
 set yc_p2    [expr {$y_p2 + $w_m8 / 2.0}]
 set yc_n2    [expr {$y_n2 + $w_mirror / 2.0}]
 
 # mirror pMOS, M1 and M2 in the middle
-tpl::mos sg13_hv_pmos xm3 $x_m3 $yc_p1 "w $w_mirror l $l_mirror nf 2 $popt"
-tpl::mos sg13_hv_pmos xm1 $x_m1 $yc_p1 "w $w_mirror l $l_mirror nf 2 $popt"
-tpl::mos sg13_hv_pmos xm2 $x_m2 $yc_p1 "w $w_mirror l $l_mirror nf 2 $popt"
-tpl::mos sg13_hv_pmos xm4 $x_m4 $yc_p1 "w $w_mirror l $l_mirror nf 2 $popt"
+tpl::mos sg13_hv_pmos xm3 $x_m3 $yc_p1 "w $w_mirror l $l_mirror nf 2"
+tpl::mos sg13_hv_pmos xm1 $x_m1 $yc_p1 "w $w_mirror l $l_mirror nf 2"
+tpl::mos sg13_hv_pmos xm2 $x_m2 $yc_p1 "w $w_mirror l $l_mirror nf 2"
+tpl::mos sg13_hv_pmos xm4 $x_m4 $yc_p1 "w $w_mirror l $l_mirror nf 2"
 # start-up pull-up
-tpl::mos sg13_hv_pmos xm8 $x_m8 $yc_p2 "w $w_m8 l $l_m8 nf 1 $popt"
+tpl::mos sg13_hv_pmos xm8 $x_m8 $yc_p2 "w $w_m8 l $l_m8 nf 1"
 # loop pair
-tpl::mos sg13_hv_nmos xm5 $x_m5 $yc_n2 "w $w_mirror l $l_mirror nf 2 $nopt"
-tpl::mos sg13_hv_nmos xm6 $x_m6 $yc_n2 "w $w_mirror l $l_mirror nf 2 $nopt"
+tpl::mos sg13_hv_nmos xm5 $x_m5 $yc_n2 "w $w_mirror l $l_mirror nf 2"
+tpl::mos sg13_hv_nmos xm6 $x_m6 $yc_n2 "w $w_mirror l $l_mirror nf 2"
 # VBN diode and start-up nMOS, tops on one line
 tpl::mos sg13_hv_nmos xm7  $x_m7  [expr {$y_n2_top - $w_m7 / 2.0}] \
-    "w $w_m7 l $l_m7 nf 2 $nopt"
+    "w $w_m7 l $l_m7 nf 2"
 tpl::mos sg13_hv_nmos xm10 $x_m10 [expr {$y_n2_top - $w_m10 / 2.0}] \
-    "w $w_m10 l $l_startup nf 1 $nopt"
+    "w $w_m10 l $l_startup nf 1"
 tpl::mos sg13_hv_nmos xm9  $x_m9  [expr {$y_n2_top - $w_m9 / 2.0}] \
-    "w $w_m9 l $l_startup nf 1 $nopt"
+    "w $w_m9 l $l_startup nf 1"
 
 # npn13G2, alike and side by side
 tpl::kit_cell npn13G2 xq1 $x_q1 $y_npn

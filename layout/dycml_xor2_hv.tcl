@@ -63,8 +63,6 @@ tpl::block_rails
 # ----------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------
-set nopt "topc 0 botc 0 viasrc 0 viadrn 0 viagate 0"
-set popt "$nopt sub_surround $tpl::nw_encl_um"
 set yc_n1   [expr {$y_n1 + $w_pdn / 2.0}]
 set yc_c1   [expr {$y_n1 + $w_c1 / 2.0}]
 set yc_sn   [expr {$y_n1 + $w_small_n / 2.0}]
@@ -73,24 +71,24 @@ set yc_p2   [expr {$y_p2 + $w_latch / 2.0}]
 set yc_n2   [expr {$y_n2 + $w_pdn / 2.0}]
 
 # precharge and latch
-tpl::mos sg13_hv_pmos xm1  $x_prech_y  $yc_p1 "w $w_prech l $l_p nf 2 $popt"
-tpl::mos sg13_hv_pmos xm2  $x_prech_yb $yc_p1 "w $w_prech l $l_p nf 2 $popt"
-tpl::mos sg13_hv_pmos xm3  $x_prech_y  $yc_p2 "w $w_latch l $l_p nf 2 $popt"
-tpl::mos sg13_hv_pmos xm4  $x_prech_yb $yc_p2 "w $w_latch l $l_p nf 2 $popt"
+tpl::mos sg13_hv_pmos xm1  $x_prech_y  $yc_p1 "w $w_prech l $l_p nf 2"
+tpl::mos sg13_hv_pmos xm2  $x_prech_yb $yc_p1 "w $w_prech l $l_p nf 2"
+tpl::mos sg13_hv_pmos xm3  $x_prech_y  $yc_p2 "w $w_latch l $l_p nf 2"
+tpl::mos sg13_hv_pmos xm4  $x_prech_yb $yc_p2 "w $w_latch l $l_p nf 2"
 # upper quad
-tpl::mos sg13_hv_nmos xm6  $x_m6  $yc_n2 "w $w_pdn l $l_n nf 4 $nopt"
-tpl::mos sg13_hv_nmos xm5  $x_m5  $yc_n2 "w $w_pdn l $l_n nf 4 $nopt"
-tpl::mos sg13_hv_nmos xm7  $x_m7  $yc_n2 "w $w_pdn l $l_n nf 4 $nopt"
-tpl::mos sg13_hv_nmos xm8  $x_m8  $yc_n2 "w $w_pdn l $l_n nf 4 $nopt"
+tpl::mos sg13_hv_nmos xm6  $x_m6  $yc_n2 "w $w_pdn l $l_n nf 4"
+tpl::mos sg13_hv_nmos xm5  $x_m5  $yc_n2 "w $w_pdn l $l_n nf 4"
+tpl::mos sg13_hv_nmos xm7  $x_m7  $yc_n2 "w $w_pdn l $l_n nf 4"
+tpl::mos sg13_hv_nmos xm8  $x_m8  $yc_n2 "w $w_pdn l $l_n nf 4"
 # lower pair, foot, C1, discharge
-tpl::mos sg13_hv_nmos xm9  $x_m9   $yc_n1 "w $w_pdn l $l_n nf 4 $nopt"
-tpl::mos sg13_hv_nmos xm10 $x_m10  $yc_n1 "w $w_pdn l $l_n nf 4 $nopt"
-tpl::mos sg13_hv_nmos xm11 $x_foot $yc_n1 "w $w_foot l $l_n nf 2 $nopt"
-tpl::mos sg13_hv_nmos xm13 $x_c1   $yc_c1 "w $w_c1 l $l_c1 nf 2 $nopt"
-tpl::mos sg13_hv_nmos xm12 $x_dis  $yc_sn "w $w_small_n l $l_n nf 1 $nopt"
+tpl::mos sg13_hv_nmos xm9  $x_m9   $yc_n1 "w $w_pdn l $l_n nf 4"
+tpl::mos sg13_hv_nmos xm10 $x_m10  $yc_n1 "w $w_pdn l $l_n nf 4"
+tpl::mos sg13_hv_nmos xm11 $x_foot $yc_n1 "w $w_foot l $l_n nf 2"
+tpl::mos sg13_hv_nmos xm13 $x_c1   $yc_c1 "w $w_c1 l $l_c1 nf 2"
+tpl::mos sg13_hv_nmos xm12 $x_dis  $yc_sn "w $w_small_n l $l_n nf 1"
 # clock inverter
-tpl::mos sg13_hv_nmos xm14 $x_inv  $yc_sn "w $w_small_n l $l_n nf 1 $nopt"
-tpl::mos sg13_hv_pmos xm15 $x_inv  $yc_p1 "w $w_inv_p l $l_p nf 1 $popt"
+tpl::mos sg13_hv_nmos xm14 $x_inv  $yc_sn "w $w_small_n l $l_n nf 1"
+tpl::mos sg13_hv_pmos xm15 $x_inv  $yc_p1 "w $w_inv_p l $l_p nf 1"
 
 # ----------------------------------------------------------------------
 # Wells

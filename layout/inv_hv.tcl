@@ -23,10 +23,8 @@ set ytop_n [expr {$tpl::nmos_y0_um + $wn_um}]
 set ybot_p [tpl::pmos_y0]
 set yn     [expr {$tpl::nmos_y0_um + $wn_um / 2.0}]
 set yp     [expr {$ybot_p + $wp_um / 2.0}]
-tpl::mos sg13_hv_nmos xmn $xc_um $yn \
-    "w $wn_um l $ln_um nf 2 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0"
-tpl::mos sg13_hv_pmos xmp $xc_um $yp \
-    "w $wp_um l $lp_um nf 2 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 sub_surround $tpl::nw_encl_um"
+tpl::mos sg13_hv_nmos xmn $xc_um $yn "w $wn_um l $ln_um nf 2"
+tpl::mos sg13_hv_pmos xmp $xc_um $yp "w $wp_um l $lp_um nf 2"
 
 # finger and contact columns (contact 0.16 + 2 x 0.11 between gates)
 set pitch_n [expr {($ln_um + 0.38) / 2.0}]

@@ -66,8 +66,6 @@ tpl::block_rails
 # Shared diffusion columns: M4 and M3 on n1, M5 and M6 on n2, each
 # follower's source on its sink's outer drain; one diffusion less on
 # n1 and n2, and the upper row fits 22 sites
-set nopt "topc 0 botc 0 viasrc 0 viadrn 0 viagate 0"
-set popt "$nopt sub_surround $tpl::nw_encl_um"
 set yc_pair   [expr {$y_n1 + $w_pair / 2.0}]
 set yc_tail   [expr {$y_n1 + $w_tail / 2.0}]
 set yc_load   [expr {$y_p1 + $w_load / 2.0}]
@@ -76,22 +74,22 @@ set yc_follow [expr {$y_n2 + $w_follow / 2.0}]
 set yc_sink   [expr {$y_n2 + $w_sink / 2.0}]
 
 # loads
-tpl::mos sg13_hv_pmos xm1  $x_m1  $yc_load   "w $w_load l $l_p nf 1 $popt"
-tpl::mos sg13_hv_pmos xm2  $x_m2  $yc_load   "w $w_load l $l_p nf 1 $popt"
+tpl::mos sg13_hv_pmos xm1  $x_m1  $yc_load   "w $w_load l $l_p nf 1"
+tpl::mos sg13_hv_pmos xm2  $x_m2  $yc_load   "w $w_load l $l_p nf 1"
 # upper quad
-tpl::mos sg13_hv_nmos xm3  $x_m3  $yc_quad   "w $w_pair l $l_n nf 4 $nopt"
-tpl::mos sg13_hv_nmos xm4  $x_m4  $yc_quad   "w $w_pair l $l_n nf 4 $nopt"
-tpl::mos sg13_hv_nmos xm5  $x_m5  $yc_quad   "w $w_pair l $l_n nf 4 $nopt"
-tpl::mos sg13_hv_nmos xm6  $x_m6  $yc_quad   "w $w_pair l $l_n nf 4 $nopt"
+tpl::mos sg13_hv_nmos xm3  $x_m3  $yc_quad   "w $w_pair l $l_n nf 4"
+tpl::mos sg13_hv_nmos xm4  $x_m4  $yc_quad   "w $w_pair l $l_n nf 4"
+tpl::mos sg13_hv_nmos xm5  $x_m5  $yc_quad   "w $w_pair l $l_n nf 4"
+tpl::mos sg13_hv_nmos xm6  $x_m6  $yc_quad   "w $w_pair l $l_n nf 4"
 # lower pair and tail
-tpl::mos sg13_hv_nmos xm7  $x_m7  $yc_pair   "w $w_pair l $l_n nf 4 $nopt"
-tpl::mos sg13_hv_nmos xm8  $x_m8  $yc_pair   "w $w_pair l $l_n nf 4 $nopt"
-tpl::mos sg13_hv_nmos xm9  $x_m9  $yc_tail   "w $w_tail l $l_bias nf 12 $nopt"
+tpl::mos sg13_hv_nmos xm7  $x_m7  $yc_pair   "w $w_pair l $l_n nf 4"
+tpl::mos sg13_hv_nmos xm8  $x_m8  $yc_pair   "w $w_pair l $l_n nf 4"
+tpl::mos sg13_hv_nmos xm9  $x_m9  $yc_tail   "w $w_tail l $l_bias nf 12"
 # followers and sinks
-tpl::mos sg13_hv_nmos xm10 $x_m10 $yc_follow "w $w_follow l $l_n nf 1 $nopt"
-tpl::mos sg13_hv_nmos xm11 $x_m11 $yc_follow "w $w_follow l $l_n nf 1 $nopt"
-tpl::mos sg13_hv_nmos xm12 $x_m12 $yc_sink   "w $w_sink l $l_bias nf 4 $nopt"
-tpl::mos sg13_hv_nmos xm13 $x_m13 $yc_sink   "w $w_sink l $l_bias nf 4 $nopt"
+tpl::mos sg13_hv_nmos xm10 $x_m10 $yc_follow "w $w_follow l $l_n nf 1"
+tpl::mos sg13_hv_nmos xm11 $x_m11 $yc_follow "w $w_follow l $l_n nf 1"
+tpl::mos sg13_hv_nmos xm12 $x_m12 $yc_sink   "w $w_sink l $l_bias nf 4"
+tpl::mos sg13_hv_nmos xm13 $x_m13 $yc_sink   "w $w_sink l $l_bias nf 4"
 
 # ----------------------------------------------------------------------
 # Wells

@@ -114,10 +114,14 @@ proc tpl::polycontact {x y} {
 # Devices from the kit's generators
 # ----------------------------------------------------------------------
 # Place a MOS from sg13g2::sg13_hv_{nmos,pmos} with the centre of its
-# gate (poly over Activ) at (xc, yc). Returns the gencell name.
+# gate (poly over Activ) at (xc, yc). The generator draws no contacts or
+# vias (the cells draw their own columns) and, for a pMOS, the template's
+# NWell margin; params (w, l, nf) come after. Returns the gencell name.
 proc tpl::mos {type inst xc yc params} {
-    variable cell
-    set gname [magic::gencell_makecell sg13g2::$type {*}$params]
+    variable cell; variable nw_encl_um
+    set opts "topc 0 botc 0 viasrc 0 viadrn 0 viagate 0"
+    if {$type eq "sg13_hv_pmos"} { append opts " sub_surround $nw_encl_um" }
+    set gname [magic::gencell_makecell sg13g2::$type {*}$opts {*}$params]
     # gate centre in the device cell's own coordinates
     load $gname
     select top cell
