@@ -49,6 +49,16 @@ namespace eval bx {
         vce_q1_v vce_q2_v vbe_reverse_q1_v vbe_reverse_q2_v
         i_mcml_ua i_hbt_ua vce_max_v vbe_reverse_max_v i_err_pct_max
     }
+    variable devices_hbt {q1 q2 q3 q4 q5 q6 q7 q8 q9}
+    variable figures_hbt [concat $figures_mcml {
+        vce_max_v vbe_reverse_max_v vbc_forward_max_v
+        iin_max_ua_a iin_max_ua_a_b iin_max_ua_b iin_max_ua_b_b iin_max_ua
+    } [lmap q $devices_hbt {string cat vce_max_v_ $q}] \
+      [lmap q $devices_hbt {string cat vbe_reverse_max_v_ $q}] \
+      [lmap q $devices_hbt {string cat vbc_forward_max_v_ $q}]]
+    variable picks_hbt {
+        vce_max_v vbe_reverse_max_v vbc_forward_max_v iin_max_ua
+    }
     # tolerance by unit: a factor of 2 or a 25 ps edge shift is far out
     variable tolerance {
         pct  0.02
@@ -546,6 +556,101 @@ test bench-7.5 {bias stand-in without the probed net e2 fails} -body {
 test bench-7.6 {bias missing stand-in file} -body {
     regsub {/\S+/tests/} [bx::error_of {bx::run_bench_case bias no_such.sp {}}] {<root>/tests/}
 } -result {bench: no file <root>/tests/cases/bias/no_such.sp}
+
+# ----------------------------------------------------------------------
+# 8. bench/cml_xor2_hbt.sp with stand-ins
+# ----------------------------------------------------------------------
+test bench-8.1 {hbt nominal: every figure; worst Vce first, reverse VBE and current last} -body {
+    bx::pick [bx::run_bench_case cml_xor2_hbt nominal.sp $bx::figures_hbt] $bx::figures_hbt
+} -match figures -result {
+    swing_pct_01 30  swing_pct_11 24  swing_pct_10 33  swing_pct_00 20
+    droop_pct_01  3  droop_pct_11  2  droop_pct_10  4  droop_pct_00  2
+    delay_ps_b_rise_y_rise 155.000  delay_ps_a_rise_y_fall 233.824
+    delay_ps_b_fall_y_rise 118.636  delay_ps_a_fall_y_fall 328.061
+    delay_ps_a_rise_y_rise 168.750  delay_ps_b_rise_y_fall 161.538
+    delay_ps_a_fall_y_rise 225.980  delay_ps_b_fall_y_fall 104.592
+    swing_pct_min 20  swing_pct_max 35  droop_pct_max 4  delay_ps_max 328.061
+    delay_lh_ps_max 225.980  delay_hl_ps_max 328.061
+    energy_fj 3300  energy_bias_fj 825
+    vce_max_v_q1 1.301  vce_max_v_q2 1.067  vce_max_v_q3 0.817
+    vce_max_v_q4 0.784  vce_max_v_q5 0.6    vce_max_v_q6 0.85
+    vce_max_v_q7 0.68   vce_max_v_q8 0.6    vce_max_v_q9 0.59
+    vbe_reverse_max_v_q1 -0.605  vbe_reverse_max_v_q2 -0.605
+    vbe_reverse_max_v_q3 -0.355  vbe_reverse_max_v_q4 -0.355
+    vbe_reverse_max_v_q5 -0.8    vbe_reverse_max_v_q6 -0.81
+    vbe_reverse_max_v_q7 -0.88   vbe_reverse_max_v_q8 -0.405
+    vbe_reverse_max_v_q9 0.095
+    vbc_forward_max_v_q1 0.825  vbc_forward_max_v_q2 1.155
+    vbc_forward_max_v_q3 1.155  vbc_forward_max_v_q4 0.792
+    vbc_forward_max_v_q5 0.5    vbc_forward_max_v_q6 0.45
+    vbc_forward_max_v_q7 0.2    vbc_forward_max_v_q8 0.3
+    vbc_forward_max_v_q9 0.3
+    vce_max_v 1.301  vbe_reverse_max_v 0.095  vbc_forward_max_v 1.155
+    iin_max_ua_a 5  iin_max_ua_a_b 7  iin_max_ua_b 3  iin_max_ua_b_b 9
+    iin_max_ua 9
+}
+
+test bench-8.2 {hbt reversed: worst Vce and VBC last, reverse VBE and current first} -body {
+    set figures [bx::run_bench_case cml_xor2_hbt reversed.sp $bx::figures_hbt]
+    bx::pick $figures [concat $bx::picks_hbt {
+        vce_max_v_q1 vce_max_v_q5 vce_max_v_q9
+        vbe_reverse_max_v_q1 vbe_reverse_max_v_q2 vbe_reverse_max_v_q6
+        vbe_reverse_max_v_q9 vbc_forward_max_v_q8 vbc_forward_max_v_q9
+        iin_max_ua_a iin_max_ua_b_b
+    }]
+} -match figures -result {
+    vce_max_v_q1 1.034  vce_max_v_q5 1.3  vce_max_v_q9 1.35
+    vbe_reverse_max_v_q1 0.095  vbe_reverse_max_v_q2 -0.4
+    vbe_reverse_max_v_q6 -0.05  vbe_reverse_max_v_q9 -0.395
+    vbc_forward_max_v_q8 0.905  vbc_forward_max_v_q9 1.4
+    iin_max_ua_a 9  iin_max_ua_b_b 5
+    vce_max_v 1.35  vbe_reverse_max_v 0.095  vbc_forward_max_v 1.4  iin_max_ua 9
+}
+
+test bench-8.3 {hbt each gated figure just past its row} -body {
+    set figures [bx::run_bench_case cml_xor2_hbt past_limits.sp $bx::figures_hbt]
+    set result [bx::pick $figures {
+        swing_pct_00 droop_pct_11 delay_ps_a_rise_y_fall
+        swing_pct_min swing_pct_max droop_pct_max delay_ps_max
+        vce_max_v_q7 vbe_reverse_max_v_q8 vce_max_v vbe_reverse_max_v iin_max_ua
+    }]
+    set past 0
+    foreach {name op limit} {
+        swing_pct_min < 15  swing_pct_max > 20  droop_pct_max > 5  delay_ps_max > 600
+        vce_max_v > 1.4  vbe_reverse_max_v > 1.0  iin_max_ua > 20
+    } {
+        incr past [expr [list [dict get $figures $name] $op $limit]]
+    }
+    dict set result rows_past $past
+    return $result
+} -match figures -result {
+    swing_pct_00 14.9  droop_pct_11 5.1  delay_ps_a_rise_y_fall 601
+    swing_pct_min 14.9  swing_pct_max 20.1  droop_pct_max 5.1  delay_ps_max 601
+    vce_max_v_q7 1.41  vbe_reverse_max_v_q8 1.01
+    vce_max_v 1.41  vbe_reverse_max_v 1.01  iin_max_ua 20.1
+    rows_past 7
+}
+
+test bench-8.4 {hbt forward VBC just past the 0.3 V stretch row} -body {
+    set figures [bx::run_bench_case cml_xor2_hbt vbc_0p31.sp $bx::figures_hbt]
+    set result [bx::pick $figures {vbc_forward_max_v_q1 vbc_forward_max_v_q7 vbc_forward_max_v}]
+    dict set result over_0p3 [expr {[dict get $figures vbc_forward_max_v] > 0.3}]
+    return $result
+} -match figures -result {
+    vbc_forward_max_v_q1 0.29  vbc_forward_max_v_q7 0.31  vbc_forward_max_v 0.31  over_0p3 1
+}
+
+test bench-8.5 {hbt stand-in without the net el: its devices are not measured} -body {
+    bx::error_of {bx::run_bench_case cml_xor2_hbt no_el.sp $bx::figures_hbt}
+} -result {bench: ngspice in <dir> printed "bench error: a voltage of Q5 was not measured" (exit status 1)}
+
+test bench-8.6 {hbt garbled stand-in line} -body {
+    bx::error_of {bx::run_bench_case cml_xor2_hbt garbled.sp $bx::figures_hbt}
+} -match glob -result {bench: ngspice in <dir> *}
+
+test bench-8.7 {hbt missing stand-in file} -body {
+    regsub {/\S+/tests/} [bx::error_of {bx::run_bench_case cml_xor2_hbt no_such.sp {}}] {<root>/tests/}
+} -result {bench: no file <root>/tests/cases/cml_xor2_hbt/no_such.sp}
 
 # ----------------------------------------------------------------------
 # Cleanup
