@@ -634,7 +634,11 @@ proc fulldiff::extract {cell} {
     cd $here
     set path [file join $root build extracted $cell.spice]
     if {$status || ![file isfile $path]} {
-        set last [lindex [split [string trim $out] \n] end]
+        # exec appends its own line after signoff's last
+        set lines [lsearch -all -inline -not -regexp [split [string trim $out] \n] \
+            {^\s*(child process exited abnormally)?\s*$}]
+        set last [lindex $lines end]
+        if {$last eq ""} { set last "no output" }
         fail "signoff extract of $cell failed: $last"
     }
     return [bench::read_file $path]
