@@ -23,7 +23,7 @@ define stage
 	echo "stage $(1): $$(( $$(date +%s) - t0 )) s of $(3) s budget"; exit $$rc
 endef
 
-.PHONY: all netlist layout lef char lib specify verilog block doc xor signoff test test-tcl test-py site-probe c1-charge clean
+.PHONY: all netlist layout lef char lib specify verilog block doc breakdown xor signoff test test-tcl test-py site-probe c1-charge clean
 
 # ----------------------------------------------------------------------
 # Views
@@ -89,6 +89,15 @@ doc: build/gds/inv_hv.gds
 	tclsh doc/draw_cell.tcl build/mag inv_hv > doc/inv_hv_drawing.txt.part
 	mv doc/inv_hv_drawing.txt.part doc/inv_hv_drawing.txt
 	tclsh doc/splice.tcl doc/template.md doc/inv_hv_drawing.txt
+
+# ----------------------------------------------------------------------
+# Reports
+# ----------------------------------------------------------------------
+# Vce, reverse VBE and forward VBC of every npn13G2 of cml_xor2_hbt, on
+# the extracted netlists: reports/hbt_vce.md; exits 1 past 1.4 V Vce or
+# 1.0 V reverse VBE, after writing the report
+breakdown: build/gds/cml_xor2_hbt.gds build/gds/bias_hbt.gds
+	$(FULLDIFF) breakdown
 
 # ----------------------------------------------------------------------
 # Checks

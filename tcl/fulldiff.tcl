@@ -8,13 +8,14 @@
 package require json
 source [file join [file dirname [info script]] bench.tcl]
 source [file join [file dirname [info script]] char.tcl]
+source [file join [file dirname [info script]] breakdown.tcl]
 
 namespace eval fulldiff {
     variable root   ""
     variable build  ""
     variable kit    ihp-sg13g2
     variable kits   {ihp-sg13g2}
-    variable usage  "usage: fulldiff \[-kit NAME\] netlist|layout|lvs CELL | char \[-jobs N\] \[CELL ...\]"
+    variable usage  "usage: fulldiff \[-kit NAME\] netlist|layout|lvs CELL | char \[-jobs N\] \[CELL ...\] | breakdown \[-jobs N\] \[-schematic\] \[-out FILE\]"
     variable library fulldiff_hv
 }
 
@@ -40,7 +41,7 @@ proc fulldiff::main {root_dir argv} {
         set code [lindex [dict get $opts -errorcode] 0]
         if {$code eq "FULLDIFF"} {
             puts stderr $msg
-        } elseif {$code in {BENCH CHAR}} {
+        } elseif {$code in {BENCH CHAR BREAKDOWN}} {
             puts stderr "fulldiff: $msg"
         } else {
             puts stderr "fulldiff: internal error: [lindex [split $msg \n] 0]"
@@ -63,12 +64,13 @@ proc fulldiff::dispatch {argv} {
     set cmd  [lindex $argv 0]
     set args [lrange $argv 1 end]
     switch -- $cmd {
-        netlist { cmd_netlist {*}$args }
-        layout  { cmd_layout  {*}$args }
-        lvs     { cmd_lvs     {*}$args }
-        char    { cmd_char    {*}$args }
-        ""      { fail $usage }
-        default { fail "unknown command '$cmd'; $usage" }
+        netlist   { cmd_netlist {*}$args }
+        layout    { cmd_layout  {*}$args }
+        lvs       { cmd_lvs     {*}$args }
+        char      { cmd_char    {*}$args }
+        breakdown { breakdown::command {*}$args }
+        ""        { fail $usage }
+        default   { fail "unknown command '$cmd'; $usage" }
     }
 }
 

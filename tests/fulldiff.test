@@ -143,7 +143,7 @@ test fulldiff-1.1 {no command} -body {
 
 test fulldiff-1.2 {unknown command} -body {
     fd::run {} bogus inv_hv
-} -result {1 {} {fulldiff: unknown command 'bogus'; usage: fulldiff [-kit NAME] netlist|layout|lvs CELL | char [-jobs N] [CELL ...]}}
+} -result {1 {} {fulldiff: unknown command 'bogus'; usage: fulldiff [-kit NAME] netlist|layout|lvs CELL | char [-jobs N] [CELL ...] | breakdown [-jobs N] [-schematic] [-out FILE]}}
 
 test fulldiff-1.3 {layout -out without DIR} -body {
     fd::run {} layout inv_hv -out

@@ -37,6 +37,7 @@ The project's own command is `bin/fulldiff` (put `bin/` on `PATH` to type
     bin/fulldiff layout CELL     # layout/CELL.tcl  -> build/gds, build/lef, build/mag
     bin/fulldiff lvs CELL        # signoff's lvs, this cell's lines from its report
     bin/fulldiff char [CELL ...] # char/CELL.tcl    -> build/lib/fulldiff_hv_CORNER.lib
+    bin/fulldiff breakdown       # every npn13G2 of cml_xor2_hbt -> reports/hbt_vce.md
 
 Bad input (an unknown cell, a kit other than ihp-sg13g2, a missing
 `PDK_ROOT`, `HOME` or tool, an xschem or Magic error) ends the command with
@@ -56,6 +57,17 @@ apart from the fresh one, as for LEF. `make specify` writes the Verilog
 specify delays of each characterised cell from the committed typical
 Liberty into `build/verilog/` (`tcl/specify.tcl`), and `make verilog`
 copies them into `verilog/`.
+
+`fulldiff breakdown` runs `bench/cml_xor2_hbt.sp` on the extracted
+`cml_xor2_hbt` and `bias_hbt` (`-schematic`: their xschem netlists) at
+each corner of the locked limits and at the supply and temperatures of
+the rows `cml_xor2_hbt_vce_cold` and `cml_xor2_hbt_vce_hot`, with inputs
+low at 0.85 and 0.80 of VDD: twelve ngspice runs under `build/run/breakdown/`
+on `nproc` workers (`-jobs N`). It writes the Vce, reverse VBE and forward
+VBC of each npn13G2 at each condition to `reports/hbt_vce.md` (`-out
+FILE`), marks every value past its limit, and exits 1 after writing it
+when a Vce is over 1.4 V or a reverse VBE over 1.0 V; forward VBC over
+0.3 V is marked only. `make breakdown` runs it.
 
 Other targets: `make block` places and routes the block of row cells with
 OpenROAD (`block/route.tcl`) and streams its GDS with Magic
