@@ -23,7 +23,7 @@ define stage
 	echo "stage $(1): $$(( $$(date +%s) - t0 )) s of $(3) s budget"; exit $$rc
 endef
 
-.PHONY: all netlist layout lef char lib specify verilog block doc breakdown xor signoff test test-tcl test-py site-probe c1-charge clean
+.PHONY: all netlist layout lef char lib specify verilog block doc breakdown tail-study xor signoff test test-tcl test-py site-probe c1-charge clean
 
 # ----------------------------------------------------------------------
 # Views
@@ -98,6 +98,11 @@ doc: build/gds/inv_hv.gds
 # 1.0 V reverse VBE, after writing the report
 breakdown: build/gds/cml_xor2_hbt.gds build/gds/bias_hbt.gds
 	$(FULLDIFF) breakdown
+
+# cml_xor2_hbt at other tail and follower currents, signoff sim on
+# scaled schematic netlists: build/study/tail_study.md
+tail-study: build/netlist/cml_xor2_hbt.spice build/netlist/bias_hbt.spice
+	tclsh tcl/tail_study.tcl
 
 # ----------------------------------------------------------------------
 # Checks

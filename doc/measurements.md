@@ -28,14 +28,15 @@ section that defines it.
 | Droop | % of VDD | `droop_pct_max`, per pair `droop_pct_00` ... | 2.3 |
 | Delay | ps | `delay_ps_max`, per pair `delay_ps_00` ...; static rivals also `delay_lh_ps_max`, `delay_hl_ps_max` | 2.4 |
 | Energy | fJ | `energy_fj`, clock share `energy_clk_fj`, bias share `energy_bias_fj` | 2.5 |
-| Vce | V | `vce_max_v` | 2.6 |
-| Reverse VBE | V | `vbe_reverse_max_v` | 2.7 |
-| Input current | uA | `iin_max_ua` | 2.8 |
+| Vce | V | `vce_max_v`, per device `vce_max_v_q1` ... | 2.6 |
+| Reverse VBE | V | `vbe_reverse_max_v`, per device `vbe_reverse_max_v_q1` ... | 2.7 |
+| Input current | uA | `iin_max_ua`, per pin `iin_max_ua_a` ... | 2.8 |
 | Duty-cycle distortion | ps | `dcd_ps` | 2.9 |
 | Bias current error | % | `i_err_pct_max` | 2.10 |
+| Forward VBC | V | `vbc_forward_max_v`, per device `vbc_forward_max_v_q1` ... | 2.11 |
 
-The names of sections 2.8 and 2.9 are those of the specification's rows;
-their benches do not exist yet (section 3).
+The name of section 2.9 is that of the specification's rows; its bench
+does not exist yet (section 3).
 
 ### 2.1 Swing
 
@@ -87,6 +88,11 @@ cell's own VDD source.
 
 The largest V(c) - V(e) over the whole transient, for each npn13G2 of the
 cell, at each corner, in V. The row takes the greatest over the devices.
+`bench/cml_xor2_hbt.sp` prints each device's figure as well, named by its
+schematic name (`vce_max_v_q7` for Q7), from the nets of the schematic;
+signoff's report keeps only each row's worst, so `fulldiff breakdown`
+runs the bench again at each condition and lists every device
+(`reports/hbt_vce.md`; section 3.3).
 
 ### 2.7 Reverse VBE
 
@@ -100,7 +106,10 @@ signoff's bench entry lists it in `as_printed`, as the droop's (review R20).
 ### 2.8 Input current
 
 The largest DC current through any input source over the four input pairs,
-into or out of the pin, in uA.
+into or out of the pin, in uA. `bench/cml_xor2_hbt.sp` reads the current
+of each input source 10 ps before each step ends, where the levels are
+settled, takes its magnitude, and prints the greatest over the eight steps
+for each pin (`iin_max_ua_a`, `_a_b`, `_b`, `_b_b`) and over the pins.
 
 ### 2.9 Duty-cycle distortion
 
@@ -114,11 +123,19 @@ outputs, its settled current against the design value that the bench
 names, 100 (I - I_design) / I_design; `i_err_pct_max` is the greatest
 magnitude over the tails, in %.
 
+### 2.11 Forward VBC
+
+The largest V(b) - V(c) over the whole transient, for each npn13G2 of the
+cell, in V: how far a device is driven into saturation. The printed row
+`cml_xor2_hbt_vbc` sets it against 0.3 V (the fulldiff architecture,
+section 3); it gates nothing.
+
 ## 3. Benches
 
 The table lists the benches that exist now: `bench/dycml_xor2.sp`,
-`bench/mcml_xor2.sp` and `bench/bias.sp`, which signoff runs for the rows
-of `dycml_xor2_hv`, `mcml_xor2_hv` and `bias_hbt`, and `bench/c1_charge.sp`,
+`bench/mcml_xor2.sp`, `bench/cml_xor2_hbt.sp` and `bench/bias.sp`, which
+signoff runs for the rows of `dycml_xor2_hv`, `mcml_xor2_hv`,
+`cml_xor2_hbt` and `bias_hbt`, and `bench/c1_charge.sp`,
 which instantiates no cell and is run by `make c1-charge`. The benches of
 the other cells come with their cells, and their rows stand in
 `signoff/pending` until then.
@@ -127,6 +144,7 @@ the other cells come with their cells, and their rows stand in
 |---|---|---|
 | `bench/dycml_xor2.sp` | `dycml_xor2_hv` | `swing_pct_00` `_01` `_10` `_11`, `droop_pct_00` ... `_11`, `delay_ps_00` ... `_11`, `swing_pct_min`, `swing_pct_max`, `droop_pct_max`, `delay_ps_max`, `energy_fj`, `energy_clk_fj` |
 | `bench/mcml_xor2.sp` | `mcml_xor2_hv` with `bias_hbt` | `swing_pct_01` `_11` `_10` `_00`, `droop_pct_01` ... `_00`, `delay_ps_01` ... `_00`, `swing_pct_min`, `swing_pct_max`, `droop_pct_max`, `delay_ps_max`, `delay_lh_ps_max`, `delay_hl_ps_max`, `energy_fj`, `energy_bias_fj` |
+| `bench/cml_xor2_hbt.sp` | `cml_xor2_hbt` with `bias_hbt` | those of `bench/mcml_xor2.sp`, and `vce_max_v`, `vbe_reverse_max_v`, `vbc_forward_max_v` with their per-device figures for Q1 to Q9, `iin_max_ua` with its per-pin figures |
 | `bench/bias.sp` | `bias_hbt` with two replica tails | `vce_q1_v`, `vce_q2_v`, `vbe_reverse_q1_v`, `vbe_reverse_q2_v`, `vbn_v`, `vbq_v`, `i_mcml_ua`, `i_hbt_ua`, `vce_max_v`, `vbe_reverse_max_v`, `i_err_pct_max` |
 | `bench/c1_charge.sp` | C1 of `dycml_xor2_hv` alone, both orientations | `q_gate_fc_1p6` ... `_2p4`, `c_gate_ff_*`, `q_chan_fc_*`, `c_chan_ff_*`, and the 10 fF reference `q_ref_fc_*`, `c_ref_ff_*` |
 
@@ -190,6 +208,17 @@ the deck on a VDD source of its own, `Vvddb`, from which `energy_bias_fj`
 is taken; energy is the mean over the eight steps, in which each pair
 counts twice.
 
+`bench/cml_xor2_hbt.sp` is the same deck for the HBT rival: the same
+steps, reads and errors, with `cml_xor2_hbt` on `VBQ`. It adds the
+figures of sections 2.6 to 2.8 and 2.11 from the nets of the schematic
+(Y, Y_b, the inputs, and the inner nets eu1, eu2, el, et, fc, bs and
+bs_b, probed as `xdut.eu1` ...), over the whole transient from the
+operating point on; a device whose voltage cannot be measured (a net
+missing from the netlist) stops the run with a bench error. The eight
+steps hold each input crossing that can overshoot a device's Vce: the
+upper quad's at every A edge, the lower pair's and the followers' at
+every B edge.
+
 ### 3.2 The bias bench
 
 `bench/bias.sp` ramps VDD from 0 to its value over 1 us and holds it to
@@ -205,6 +234,27 @@ schematic names over the whole transient, for Q1 (collector and base on
 `e2`). A replica current under half its design value at 2.9 us means that
 the cell did not start: the run ends with a bench error, so a dead bias
 cannot pass the Vce rows with zero volts.
+
+### 3.3 The breakdown report
+
+`fulldiff breakdown` (`tcl/breakdown.tcl`, `make breakdown`) writes
+`reports/hbt_vce.md`. It takes the netlists of `cml_xor2_hbt` and
+`bias_hbt` that `signoff extract` writes (the ones every sign-off check
+simulates) and runs `bench/cml_xor2_hbt.sp` at six conditions: each
+corner of the specification, and each corner's process with the supply
+and temperature of the rows `cml_xor2_hbt_vce_cold` (3.6 V, -40 C) and
+`cml_xor2_hbt_vce_hot` (3.6 V, 125 C), read from the locked limits. At each
+condition it runs the two input lows of those rows (`in_lo` 0.85 and
+0.80) at 5 fF: twelve ngspice runs, one folder and one thread each. The
+deck's own `.param` values are rewritten in place, since ngspice keeps
+the last of a name. For each npn13G2 and condition the report gives the
+largest Vce, reverse VBE and forward VBC of the two runs, with the input
+low that gave it, marks each value past its limit (1.4 V, 1.0 V, 0.3 V),
+and names the command and the commit. A device, a condition or a run
+missing from the results, a value that is not a number, or a worst figure
+of a run that is not the greatest of its devices stops the command
+without a report; a Vce over 1.4 V or a reverse VBE over 1.0 V makes it
+exit 1 after the report is written.
 
 ## 4. Checks against a second source
 
