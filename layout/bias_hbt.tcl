@@ -1,12 +1,13 @@
 # ----------------------------------------------------------------------
-# bias_hbt.tcl -- VBE-referenced bias block, two rows, 41 sites
+# bias_hbt.tcl -- PTAT plus CTAT bias block, four rows, 38 sites
 # ----------------------------------------------------------------------
 
 # ----------------------------------------------------------------------
 # Sizes (per finger; schematic widths are the totals)
 # ----------------------------------------------------------------------
-set sites         41
-set rows          2
+set sites         38
+set rows          4
+set mos_rows      2          ;# rows holding MOS, rails and taps
 set mos_sites     16         ;# rails, taps and ThickGateOx
 set w_mirror      2.00       ;# M1-M6, 2 fingers
 set l_mirror      2.00
@@ -18,8 +19,9 @@ set w_m9          1.00
 set w_m10         0.50
 set l_startup     0.60       ;# M9, M10
 set w_res         0.50
-set l_r_loop     15.00       ;# R1-R4
-set l_r_vbq      18.00       ;# R5-R8
+set l_r_ctat     18.98       ;# Rca1-Rca4, Rcb1-Rcb4
+set l_r_ptat     21.20       ;# Rp
+set l_r_vbq      18.00       ;# R5-R9
 set res_end_um    0.43       ;# rppd poly past the body, each end
 set res_head_um   0.15       ;# rppd head Metal1 centre from the poly end
 
@@ -35,19 +37,21 @@ set y_bar_vp      1.85       ;# vp gate bar, lower row
 set y_bar_vn      6.93       ;# vn gate bar, upper row
 set y_bar_vbn     6.93       ;# M7 gate bar, upper row
 set y_gc_small    8.10       ;# gate contact of M10
-set y_gc_m8       6.50       ;# M8 gate contact
 set y_vp_m3       6.30       ;# vp on Metal3
 set y_bus_a       8.40       ;# Metal2 buses to the thin part
 set y_bus_b       9.10
 set y_via_n2      7.75       ;# via1 on the upper row drains
 set y_vbn         [tpl::track_y 6]
 set y_vbq         [tpl::track_y 8]
-set y_npn         4.815      ;# npn13G2 origin
-set y_res         5.04       ;# centre of the rppd stack
+set y_res_ctat   11.20       ;# lowest bar of the CTAT and PTAT stack
+set y_p_m2       19.60       ;# p on Metal2 over the stack
 set pitch_res     0.98       ;# rppd stack pitch (generator's nx pitch)
+set pitch_npn_x   5.80       ;# npn13G2 array: substrate rings shared
+set pitch_npn_y   6.21
 set w_m1          0.26
 set w_bus         0.24
 set w_m3          0.30
+set w_strap       0.30       ;# Metal2 emitter straps
 
 # ----------------------------------------------------------------------
 # Columns (device centres)
@@ -62,14 +66,28 @@ set x_m10         9.45
 set x_m9         11.01
 set x_m5         14.48
 set x_m6         20.00
-set x_q1         27.84       ;# npn13G2 origins
-set x_q2         35.14
-set x_vss_strap  38.90       ;# Metal1 VSS strap, both rails
-set x_res_poly   39.48       ;# left end of every rppd body's poly
+set x_res_ctat    0.40       ;# left end of every CTAT and PTAT poly
+set x_b          20.70       ;# Metal2 b riser
+set x_a          22.95       ;# Metal2 a riser
+set x_vss_strap  23.65       ;# Metal1 VSS strap, three rails
+set x_npn_l      27.00       ;# npn13G2 array columns
+set x_npn_c       [expr {$x_npn_l + $pitch_npn_x}]
+set x_npn_r       [expr {$x_npn_l + 2 * $pitch_npn_x}]
+set x_q2          [expr {$x_npn_l + 3 * $pitch_npn_x}]
+set x_p_riser    24.40       ;# p down into the array
+set x_res_vbq    48.65       ;# first bar of the VBQ string
 
 tpl::begin bias_hbt $sites 0 $rows
 set x_mos [expr {$mos_sites * [tpl::site_w]}]
-tpl::block_rails $mos_sites
+tpl::block_rails $mos_sites $mos_rows
+set vdd_y  [tpl::row_h]
+set vss_y  [expr {$mos_rows * [tpl::row_h]}]
+set top_y  [tpl::height]
+# npn13G2 rows: the array's Activ (-3.13 to 3.58 about each origin)
+# centred on the block
+set y_npn_m [expr {$top_y / 2.0 - 0.225}]
+set y_npn_b [expr {$y_npn_m - $pitch_npn_y}]
+set y_npn_t [expr {$y_npn_m + $pitch_npn_y}]
 
 # ----------------------------------------------------------------------
 # Devices
@@ -97,21 +115,37 @@ tpl::mos sg13_hv_nmos xm10 $x_m10 [expr {$y_n2_top - $w_m10 / 2.0}] \
 tpl::mos sg13_hv_nmos xm9  $x_m9  [expr {$y_n2_top - $w_m9 / 2.0}] \
     "w $w_m9 l $l_startup nf 1"
 
-# npn13G2, alike and side by side
-tpl::kit_cell npn13G2 xq1 $x_q1 $y_npn
-tpl::kit_cell npn13G2 xq2 $x_q2 $y_npn
-
-# rppd stack: R1-R4 above R5-R8, left ends aligned
-set res_order {R1 R2 R3 R4 R5 R6 R7 R8}
-set y_r [dict create]
-foreach r $res_order i {0 1 2 3 4 5 6 7} {
-    dict set y_r $r [expr {$y_res + (3.5 - $i) * $pitch_res}]
+# npn13G2 array, 3 x 3 about Q1; Q2 beside it; substrate rings shared
+set npn_sites [list \
+    xq8 $x_npn_l $y_npn_t  xq9 $x_npn_c $y_npn_t  xq10 $x_npn_r $y_npn_t \
+    xq6 $x_npn_l $y_npn_m  xq1 $x_npn_c $y_npn_m  xq7  $x_npn_r $y_npn_m \
+    xq3 $x_npn_l $y_npn_b  xq4 $x_npn_c $y_npn_b  xq5  $x_npn_r $y_npn_b \
+    xq2 $x_q2    $y_npn_b]
+foreach {inst xq yq} $npn_sites {
+    tpl::kit_cell npn13G2 $inst $xq $yq
 }
-foreach r $res_order {
-    set l [expr {$r in {R1 R2 R3 R4} ? $l_r_loop : $l_r_vbq}]
-    set xc [expr {$x_res_poly + $l / 2.0 + $res_end_um}]
-    tpl::resistor rppd x[string tolower $r] $xc [dict get $y_r $r] \
+
+# CTAT and PTAT stack above the MOS part, lowest bar first: Rca and
+# Rcb in A B B A A B B A, common centroid, then Rp
+set stack {xrca1 xrcb1 xrcb2 xrca2 xrca3 xrcb3 xrcb4 xrca4 xrp}
+set y_r [dict create]
+foreach r $stack {
+    set i [lsearch $stack $r]
+    dict set y_r $r [expr {$y_res_ctat + $i * $pitch_res}]
+    set l [expr {$r eq "xrp" ? $l_r_ptat : $l_r_ctat}]
+    set xc [expr {$x_res_ctat + $l / 2.0 + $res_end_um}]
+    tpl::resistor rppd $r $xc [dict get $y_r $r] \
         "w $w_res l $l m 1 nx 1 $ropt" 90
+}
+
+# VBQ string right of Q2: upright bars, R5 first
+set string {xr5 xr6 xr7 xr8 xr9}
+set x_r [dict create]
+foreach r $string {
+    set i [lsearch $string $r]
+    dict set x_r $r [expr {$x_res_vbq + $i * $pitch_res}]
+    tpl::resistor rppd $r [dict get $x_r $r] [expr {$top_y / 2.0}] \
+        "w $w_res l $l_r_vbq m 1 nx 1 $ropt" 0
 }
 
 # ----------------------------------------------------------------------
@@ -134,8 +168,6 @@ set c_m8   [tpl::columns $x_m8  $l_m8 1]
 set c_m7   [tpl::columns $x_m7  $l_m7 2]
 set c_m10  [tpl::columns $x_m10 $l_startup 1]
 set c_m9   [tpl::columns $x_m9  $l_startup 1]
-set vdd_y  [tpl::row_h]
-set vss_y  [tpl::height]
 
 # mirror sources to VDD
 foreach c [list $c_m3 $c_m1 $c_m2 $c_m4] {
@@ -145,10 +177,9 @@ foreach c [list $c_m3 $c_m1 $c_m2 $c_m4] {
 }
 # M8 source to VDD
 tpl::to_rail [lindex $c_m8 0] [expr {$y_p2 + 0.07}] $vdd_y
-# start-up and VBN nMOS sources to VSS
-tpl::to_rail [lindex $c_m7 2]  [expr {$y_n2_top - 0.07}] $vss_y
-tpl::to_rail [lindex $c_m10 1] [expr {$y_n2_top - $w_m10 + 0.07}] $vss_y
-tpl::to_rail [lindex $c_m9 0]  [expr {$y_n2_top - $w_m9 + 0.07}] $vss_y
+# VBN diode sources to VSS
+tpl::to_rail [lindex $c_m7 0] [expr {$y_n2_top - $w_m7 + 0.07}] $vss_y
+tpl::to_rail [lindex $c_m7 2] [expr {$y_n2_top - 0.07}] $vss_y
 
 # ----------------------------------------------------------------------
 # Gates, lower row: vp
@@ -178,12 +209,9 @@ tpl::rect poly [expr {$x_m9 - 0.30}] $y_bar_vn [expr {$x_m6 + 2.19}] [expr {$y_b
 tpl::polycontact $x_m5 $y_gc_vn
 tpl::wire m1 $w_m1 $x_m5 [expr {$y_gc_vn - 0.13}] $x_m5 [expr {$y_n2 + 0.07}]
 
-# M8 gate on VSS: contact above its left end, up the M7 source column
-set x_gc_m8 [lindex $c_m7 0]
-tpl::rect poly [expr {$x_gc_m8 - 0.15}] [expr {$y_p2 + $w_m8}] \
-               [expr {$x_gc_m8 + 0.15}] [expr {$y_gc_m8 + 0.15}]
-tpl::polycontact $x_gc_m8 $y_gc_m8
-tpl::wire m1 $w_m1 $x_gc_m8 [expr {$y_gc_m8 - 0.13}] $x_gc_m8 $vss_y
+# M8 gate on vn: its right end up to the vn bar, in poly
+tpl::rect poly [expr {$x_m9 - 0.30}] [expr {$y_p2 + $w_m8}] \
+               [expr {$x_m8 + $l_m8 / 2.0}] $y_bar_vn
 
 # M7 diode: own gate bar below, contact under the drain
 set y_gc_vbn [expr {$y_bar_vbn + 0.15}]
@@ -201,6 +229,17 @@ tpl::route m1 $w_m1 $x_m10 $y_gc_small $x_s $y_gc_small
 
 # s: M8 drain up to the M9 drain
 tpl::wire m1 $w_m1 $x_s [expr {$y_p2 + 0.07}] $x_s [expr {$y_n2_top - 0.07}]
+
+# Tie the start-up sources to a, not VSS: M8's current then flows into
+# branch a while the loop runs, which tips the loop off the low currents
+# at which its gain is 1, and M10 is off once s follows a
+set x_src_m10 [lindex $c_m10 1]
+set x_src_m9  [lindex $c_m9 0]
+set y_src_m9  [expr {$y_n2_top - $w_m9 / 2.0}]
+set y_src_m10 [expr {$y_n2_top - $w_m10 / 2.0}]
+tpl::wire m1 $w_m1 $x_src_m10 $y_src_m10 $x_src_m9 $y_src_m10
+tpl::via via1 $x_src_m9 $y_src_m9
+tpl::route m2 $w_bus $x_src_m9 $y_bus_a $x_src_m9 $y_src_m9
 
 # ----------------------------------------------------------------------
 # Lower row to upper row: VBN, vp, vn
@@ -237,63 +276,127 @@ tpl::route m2 $w_bus $x_m2 $yc_drain $x_m5 $y_via_n2
 # -1.26 to -1.02 in y; our link right of both
 set y_c_off    1.13
 set x_link_off 1.50
-foreach xq [list $x_q1 $x_q2] {
+foreach {inst xq yq} $npn_sites {
     set x_link [expr {$xq + $x_link_off}]
-    tpl::rect m1 [expr {$xq + 0.90}] [expr {$y_npn + 1.01}] [expr {$x_link + 0.13}] [expr {$y_npn + 1.25}]
-    tpl::rect m1 [expr {$xq + 0.95}] [expr {$y_npn - 1.26}] [expr {$x_link + 0.13}] [expr {$y_npn - 1.02}]
-    tpl::wire m1 $w_m1 $x_link [expr {$y_npn - 1.26}] $x_link [expr {$y_npn + 1.25}]
+    tpl::rect m1 [expr {$xq + 0.90}] [expr {$yq + 1.01}] [expr {$x_link + 0.13}] [expr {$yq + 1.25}]
+    tpl::rect m1 [expr {$xq + 0.95}] [expr {$yq - 1.26}] [expr {$x_link + 0.13}] [expr {$yq - 1.02}]
+    tpl::wire m1 $w_m1 $x_link [expr {$yq - 1.26}] $x_link [expr {$yq + 1.25}]
 }
 
-# a: M5 sources to Q1
-set x_a [expr {$x_q1 + $x_link_off}]
-set y_a [expr {$y_npn + $y_c_off}]
-foreach x [list [lindex $c_m5 0] [lindex $c_m5 2]] { tpl::via via1 $x $y_bus_a }
-tpl::route m2 $w_bus [lindex $c_m5 0] $y_bus_a $x_a $y_bus_a
-tpl::route m2 $w_bus $x_a $y_bus_a $x_a $y_a
-tpl::via via1 $x_a $y_a
+# p: collector bars of the upper and lower rows joined; the outer
+# columns' links run from the lower row to the upper row
+foreach yq [list $y_npn_b $y_npn_t] {
+    tpl::rect m1 [expr {$x_npn_l - 0.925}] [expr {$yq + 1.01}] \
+                 [expr {$x_npn_r + $x_link_off + 0.13}] [expr {$yq + 1.25}]
+}
+foreach xq [list $x_npn_l $x_npn_r] {
+    set x_link [expr {$xq + $x_link_off}]
+    tpl::wire m1 $w_m1 $x_link [expr {$y_npn_b - 1.26}] $x_link [expr {$y_npn_t + 1.25}]
+}
 
-# Q1 emitter to the VSS rail
-tpl::route m2 0.30 $x_q1 0 $x_q1 [expr {$y_npn - 0.60}]
-tpl::via via1 $x_q1 0 h
+# emitters of the array: one Metal2 strap a column, rail to rail
+foreach xq [list $x_npn_l $x_npn_c $x_npn_r] {
+    tpl::route m2 $w_strap $xq 0 $xq $top_y
+    tpl::via via1 $xq 0 h
+    tpl::via via1 $xq $top_y h
+}
+
+# ----------------------------------------------------------------------
+# CTAT and PTAT stack: links, a, b, p and VSS
+# ----------------------------------------------------------------------
+# heads: left ends, right ends of the CTAT bars and of Rp
+set x_head_l   [expr {$x_res_ctat + $res_head_um}]
+set x_head_r   [expr {$x_res_ctat + $l_r_ctat + 2 * $res_end_um - $res_head_um}]
+set x_head_rp  [expr {$x_res_ctat + $l_r_ptat + 2 * $res_end_um - $res_head_um}]
+
+# Rca: a, Rca1 left to Rca2, right to Rca3, left to Rca4, VSS; Rcb: b,
+# Rcb1 left to Rcb2, right to Rcb3, left to Rcb4, VSS
+# neighbours joined in Metal1
+foreach {x r_low r_high} [list $x_head_l xrcb1 xrcb2  $x_head_r xrca2 xrca3 \
+                               $x_head_l xrcb3 xrcb4] {
+    tpl::rect m1 [expr {$x - 0.105}] [expr {[dict get $y_r $r_low] - 0.23}] \
+                 [expr {$x + 0.105}] [expr {[dict get $y_r $r_high] + 0.23}]
+}
+# jumps over the other string in Metal2
+foreach {x r_low r_high} [list $x_head_l xrca1 xrca2  $x_head_l xrca3 xrca4 \
+                               $x_head_r xrcb2 xrcb3] {
+    tpl::via via1 $x [dict get $y_r $r_low] h
+    tpl::via via1 $x [dict get $y_r $r_high] h
+    tpl::route m2 $w_bus $x [dict get $y_r $r_low] $x [dict get $y_r $r_high]
+}
+
+# a: M5 and M9 sources, Rca1, Q1 over Metal3
+foreach x [list [lindex $c_m5 0] [lindex $c_m5 2]] { tpl::via via1 $x $y_bus_a }
+tpl::route m2 $w_bus $x_src_m9 $y_bus_a $x_a $y_bus_a
+tpl::route m2 $w_bus $x_a $y_bus_a $x_a [dict get $y_r xrca1]
+tpl::route m1 $w_m1 $x_head_r [dict get $y_r xrca1] $x_a [dict get $y_r xrca1]
+tpl::via via1 $x_a [dict get $y_r xrca1] h
+set x_a_q1 [expr {$x_npn_c + $x_link_off}]
+set y_a_q1 [expr {$y_npn_m + $y_c_off}]
+tpl::via via2 $x_a $y_a_q1
+tpl::via_stack $x_a_q1 $y_a_q1
+tpl::route m3 $w_m3 $x_a $y_a_q1 $x_a_q1 $y_a_q1
+
+# b: M6 sources, Rcb1, Rp
+foreach x [list [lindex $c_m6 0] [lindex $c_m6 2]] { tpl::via via1 $x $y_bus_b }
+tpl::route m2 $w_bus [lindex $c_m6 0] $y_bus_b [lindex $c_m6 2] $y_bus_b
+tpl::route m2 $w_bus $x_b $y_bus_b $x_b [dict get $y_r xrp]
+tpl::route m1 $w_m1 $x_head_r [dict get $y_r xrcb1] $x_b [dict get $y_r xrcb1]
+tpl::via via1 $x_b [dict get $y_r xrcb1] h
+tpl::route m2 $w_bus $x_b [dict get $y_r xrp] $x_head_rp [dict get $y_r xrp]
+tpl::via via1 $x_head_rp [dict get $y_r xrp] h
+
+# p: Rp's left end over the stack in Metal2, down into the upper row
+set y_p_row [expr {$y_npn_t + $y_c_off}]
+tpl::via via1 $x_head_l [dict get $y_r xrp] h
+tpl::route m2 $w_bus $x_head_l [dict get $y_r xrp] $x_head_l $y_p_m2
+tpl::route m2 $w_bus $x_head_l $y_p_m2 $x_p_riser $y_p_m2
+tpl::route m2 $w_bus $x_p_riser $y_p_m2 $x_p_riser $y_p_row
+tpl::via via1 $x_p_riser $y_p_row h
+tpl::rect m1 [expr {$x_p_riser - 0.25}] [expr {$y_npn_t + 1.01}] \
+             [expr {$x_npn_l - 0.90}] [expr {$y_npn_t + 1.25}]
+
+# VSS: Rca4 and Rcb4 over to the strap
+foreach r {xrcb4 xrca4} {
+    tpl::route m1 $w_m1 $x_head_r [dict get $y_r $r] $x_vss_strap [dict get $y_r $r]
+}
+
+# ----------------------------------------------------------------------
+# VBQ string: links, e2 and VSS
+# ----------------------------------------------------------------------
+# heads: lower and upper ends of the upright bars
+set y_head_lo [expr {$top_y / 2.0 - $l_r_vbq / 2.0 - $res_end_um + $res_head_um}]
+set y_head_hi [expr {$top_y / 2.0 + $l_r_vbq / 2.0 + $res_end_um - $res_head_um}]
+foreach {y r_left r_right} [list $y_head_hi xr5 xr6  $y_head_lo xr6 xr7 \
+                                 $y_head_hi xr7 xr8  $y_head_lo xr8 xr9] {
+    tpl::rect m1 [expr {[dict get $x_r $r_left] - 0.23}] [expr {$y - 0.105}] \
+                 [expr {[dict get $x_r $r_right] + 0.23}] [expr {$y + 0.105}]
+}
+# e2: Q2 emitter down and over to R5's lower end
+set x_r5 [dict get $x_r xr5]
+tpl::route m2 $w_bus $x_q2 $y_npn_b $x_q2 $y_head_lo
+tpl::route m2 $w_bus $x_q2 $y_head_lo $x_r5 $y_head_lo
+tpl::via via1 $x_r5 $y_head_lo h
+# R9's upper end to the VSS rail
+set x_r9 [dict get $x_r xr9]
+tpl::wire m1 $w_m1 $x_r9 $y_head_hi $x_r9 $top_y
 
 # VBQ: M4 drain to Q2 on the Metal3 pin track
 set x_vbq_q [expr {$x_q2 + $x_link_off}]
 tpl::via_stack $x_m4 $y_vbq
-tpl::wire m1 $w_m1 $x_vbq_q [expr {$y_vbq - 0.25}] $x_vbq_q [expr {$y_npn - 1.02}]
 tpl::via_stack $x_vbq_q $y_vbq
 tpl::route m3 $w_m3 $x_m4 $y_vbq $x_vbq_q $y_vbq
 
 # ----------------------------------------------------------------------
-# rppd stack: string links, b, e2 and VSS
+# VSS rails and strap
 # ----------------------------------------------------------------------
-# heads: left ends, right ends of R1-R4, right ends of R5-R8
-set x_head_l   [expr {$x_res_poly + $res_head_um}]
-set x_head_r15 [expr {$x_res_poly + $l_r_loop + 2 * $res_end_um - $res_head_um}]
-set x_head_r18 [expr {$x_res_poly + $l_r_vbq + 2 * $res_end_um - $res_head_um}]
-# string links
-foreach {x r_up r_down} [list $x_head_r15 R1 R2  $x_head_l R2 R3  $x_head_r15 R3 R4 \
-                               $x_head_r18 R5 R6  $x_head_l R6 R7  $x_head_r18 R7 R8] {
-    tpl::rect m1 [expr {$x - 0.105}] [expr {[dict get $y_r $r_down] - 0.23}] \
-                 [expr {$x + 0.105}] [expr {[dict get $y_r $r_up] + 0.23}]
-}
-
-# b: M6 sources to R1
-foreach x [list [lindex $c_m6 0] [lindex $c_m6 2]] { tpl::via via1 $x $y_bus_b }
-tpl::route m2 $w_bus [lindex $c_m6 0] $y_bus_b $x_head_l $y_bus_b
-tpl::route m2 $w_bus $x_head_l $y_bus_b $x_head_l [dict get $y_r R1]
-tpl::via via1 $x_head_l [dict get $y_r R1] h
-
-# e2: Q2 emitter to R5
-tpl::route m2 $w_bus $x_q2 [dict get $y_r R5] $x_head_l [dict get $y_r R5]
-tpl::via via1 $x_head_l [dict get $y_r R5] h
-
-# VSS: rails on across the thin part, a strap between them, R4 and R8
-tpl::rect m1 $x_mos [expr {-$tpl::rail_w_um / 2.0}] $tpl::width [expr {$tpl::rail_w_um / 2.0}]
-tpl::rect m1 $x_mos [expr {$vss_y - $tpl::rail_w_um / 2.0}] $tpl::width [expr {$vss_y + $tpl::rail_w_um / 2.0}]
-tpl::wire m1 $w_m1 $x_vss_strap 0 $x_vss_strap $vss_y
-foreach r {R4 R8} {
-    tpl::wire m1 $w_m1 [expr {$x_vss_strap - 0.13}] [dict get $y_r $r] $x_head_l [dict get $y_r $r]
-}
+# lowest and highest rails over the whole width, the MOS part's upper
+# rail on to the strap, which joins all three
+set rw [expr {$tpl::rail_w_um / 2.0}]
+tpl::rect m1 $x_mos -$rw $tpl::width $rw
+tpl::rect m1 0 [expr {$top_y - $rw}] $tpl::width [expr {$top_y + $rw}]
+tpl::rect m1 $x_mos [expr {$vss_y - $rw}] $x_vss_strap [expr {$vss_y + $rw}]
+tpl::wire m1 $w_m1 $x_vss_strap 0 $x_vss_strap $top_y
 
 # ----------------------------------------------------------------------
 # ThickGateOx over the MOS part only
@@ -303,16 +406,23 @@ foreach r {R4 R8} {
 tpl::thick_ox 0 -$tpl::tgo_ext_um $x_mos [expr {$vss_y + $tpl::tgo_ext_um}]
 
 # ----------------------------------------------------------------------
-# EXTBlock over the rppd stack
+# EXTBlock over each rppd stack
 # ----------------------------------------------------------------------
-# Give EXTBlock (111/0) as a mask hint over the whole stack: this Magic
-# writes none for rppd from the kit's cifout rule, and an rppd without it
-# is no device to lvs. One rectangle for both strings: two broke EXTB.b.
-set y_extb_top [expr {[dict get $y_r R1] + 0.43}]
-set y_extb_bot [expr {[dict get $y_r R8] - 0.43}]
-set x_extb_0   [expr {$x_res_poly - 0.18}]
-set x_extb_1   [expr {$x_res_poly + $l_r_vbq + 2 * $res_end_um + 0.18}]
-property MASKHINTS_EXTBLOCK "$x_extb_0 $y_extb_bot $x_extb_1 $y_extb_top"
+# Give EXTBlock (111/0) as a mask hint, one rectangle a stack: this
+# Magic writes none for rppd from the kit's cifout rule, and an rppd
+# without it is no device to lvs. Two rectangles over one stack broke
+# EXTB.b.
+set extb_ctat [list \
+    [expr {$x_res_ctat - 0.18}] \
+    [expr {[dict get $y_r xrca1] - 0.43}] \
+    [expr {$x_res_ctat + $l_r_ptat + 2 * $res_end_um + 0.18}] \
+    [expr {[dict get $y_r xrp] + 0.43}]]
+set extb_vbq [list \
+    [expr {$x_r5 - 0.43}] \
+    [expr {$y_head_lo - $res_head_um - 0.18}] \
+    [expr {$x_r9 + 0.43}] \
+    [expr {$y_head_hi + $res_head_um + 0.18}]]
+property MASKHINTS_EXTBLOCK [join [concat $extb_ctat $extb_vbq]]
 
 # ----------------------------------------------------------------------
 # Pins

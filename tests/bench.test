@@ -46,7 +46,8 @@ namespace eval bx {
         delay_lh_ps_max delay_hl_ps_max
     }
     variable figures_bias {
-        vce_q1_v vce_q2_v vbe_reverse_q1_v vbe_reverse_q2_v
+        vce_q1_v vce_q2_v vce_q3_v
+        vbe_reverse_q1_v vbe_reverse_q2_v vbe_reverse_q3_v
         i_mcml_ua i_hbt_ua vce_max_v vbe_reverse_max_v i_err_pct_max
     }
     variable devices_hbt {q1 q2 q3 q4 q5 q6 q7 q8 q9}
@@ -520,23 +521,34 @@ test bench-6.12 {mcml missing stand-in file} -body {
 # ----------------------------------------------------------------------
 # 7. bench/bias.sp with stand-ins
 # ----------------------------------------------------------------------
-test bench-7.1 {bias nominal: worst Vce in Q1, worst reverse VBE and current in the second} -body {
+test bench-7.1 {bias nominal: worst Vce in Q1, worst reverse VBE in Q3, worst current in the second} -body {
     bx::pick [bx::run_bench_case bias nominal.sp $bx::figures_bias] $bx::figures_bias
 } -match figures -result {
-    vce_q1_v 1.2   vce_q2_v 0.8   vbe_reverse_q1_v 0   vbe_reverse_q2_v 0.18
+    vce_q1_v 1.2   vce_q2_v 0.8   vce_q3_v 0.7
+    vbe_reverse_q1_v 0   vbe_reverse_q2_v 0.18   vbe_reverse_q3_v 0.25
     i_mcml_ua 130  i_hbt_ua 600
-    vce_max_v 1.2  vbe_reverse_max_v 0.18  i_err_pct_max 20
+    vce_max_v 1.2  vbe_reverse_max_v 0.25  i_err_pct_max 20
 }
 
-test bench-7.2 {bias reversed: worst Vce in Q2, worst reverse VBE and current in the first} -body {
+test bench-7.2 {bias reversed: worst Vce in Q3, worst reverse VBE and current in the first} -body {
     bx::pick [bx::run_bench_case bias reversed.sp $bx::figures_bias] $bx::figures_bias
 } -match figures -result {
-    vce_q1_v 0.8   vce_q2_v 1.25  vbe_reverse_q1_v 0.25  vbe_reverse_q2_v 0
+    vce_q1_v 0.8   vce_q2_v 1.25  vce_q3_v 1.3
+    vbe_reverse_q1_v 0.25  vbe_reverse_q2_v 0  vbe_reverse_q3_v 0.1
     i_mcml_ua 161  i_hbt_ua 550
-    vce_max_v 1.25 vbe_reverse_max_v 0.25  i_err_pct_max 15
+    vce_max_v 1.3  vbe_reverse_max_v 0.25  i_err_pct_max 15
 }
 
-test bench-7.3 {bias Vce just past 1.4 V} -body {
+test bench-7.3 {bias middle: worst Vce and reverse VBE both in Q2} -body {
+    bx::pick [bx::run_bench_case bias middle.sp $bx::figures_bias] $bx::figures_bias
+} -match figures -result {
+    vce_q1_v 0.75  vce_q2_v 1.2   vce_q3_v 0.65
+    vbe_reverse_q1_v 0.05  vbe_reverse_q2_v 0.2  vbe_reverse_q3_v 0.12
+    i_mcml_ua 147  i_hbt_ua 600
+    vce_max_v 1.2  vbe_reverse_max_v 0.2  i_err_pct_max 20
+}
+
+test bench-7.4 {bias Vce just past 1.4 V} -body {
     set figures [bx::run_bench_case bias vce_1p41.sp $bx::figures_bias]
     set result [bx::pick $figures {vce_max_v}]
     dict set result over_1p4 [expr {[dict get $figures vce_max_v] > 1.4}]
@@ -545,15 +557,19 @@ test bench-7.3 {bias Vce just past 1.4 V} -body {
     vce_max_v 1.41  over_1p4 1
 }
 
-test bench-7.4 {bias that did not start: the bench stops} -body {
+test bench-7.5 {bias that did not start: the bench stops} -body {
     bx::error_of {bx::run_bench_case bias not_started.sp $bx::figures_bias}
 } -result {bench: ngspice in <dir> printed "bench error: a tail current is under half its design value; the bias did not start" (exit status 1)}
 
-test bench-7.5 {bias stand-in without the probed net e2 fails} -body {
+test bench-7.6 {bias stand-in without the probed net e2 fails} -body {
     bx::error_of {bx::run_bench_case bias no_e2.sp $bx::figures_bias}
-} -match glob -result {bench: ngspice in <dir> *}
+} -result {bench: ngspice in <dir> printed "bench error: a device voltage was not measured" (exit status 1)}
 
-test bench-7.6 {bias missing stand-in file} -body {
+test bench-7.7 {bias stand-in without the probed net p fails} -body {
+    bx::error_of {bx::run_bench_case bias no_p.sp $bx::figures_bias}
+} -result {bench: ngspice in <dir> printed "bench error: a device voltage was not measured" (exit status 1)}
+
+test bench-7.8 {bias missing stand-in file} -body {
     regsub {/\S+/tests/} [bx::error_of {bx::run_bench_case bias no_such.sp {}}] {<root>/tests/}
 } -result {bench: no file <root>/tests/cases/bias/no_such.sp}
 

@@ -10,6 +10,7 @@ Vbn   VBN 0 PWL(0 0  1u 1.3)
 Vbq   VBQ 0 PWL(0 0  1u 0.6)
 Va    a   0 PWL(0 0  1u 0.9  1.5u 1.41  1.6u 0.9)
 Ve2   e2  0 PWL(0 0  0.2u 0.3  0.4u 0  1u -0.2)
+Vp    p   0 PWL(0 0  0.3u -0.25  1u 0.7)
 .ends
 * device stand-ins for the replica tails: no kit model is loaded
 .subckt sg13_hv_nmos d g s b w=1u l=1u ng=1 m=1
