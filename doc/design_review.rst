@@ -30,7 +30,9 @@ R17 come from the review of the first work orders (the design review,
 section 4) and have their rows now, with ``bias_hbt``; findings M1 to M8
 come from the work on ``mcml_xor2_hv`` and ``bias_hbt`` (issue 10), which
 keeps the plan's data flow and commands and changes no part of the
-architecture. That work keeps the
+architecture. Findings M9 to M12 come from the work that made
+``bias_hbt`` a current-summing (PTAT plus CTAT) reference of rppd alone,
+which changes the cell only. That work keeps the
 plan's data flow and departs from the plan's wording in two details, both
 stated in the README: the command writes ``build/lib/`` and ``make lib``
 copies it into the committed ``lib/``, as for LEF, so that signoff's
@@ -42,7 +44,7 @@ session for the centres of its grid (L1).
 
 The table below gives each finding and case in the order of the reviews: R1
 to R10, C1 to C4, R11 to R17, then D1 to D3, B1 to B7, L1 to L5 and M1
-to M8. The severities of
+to M12. The severities of
 the R and C rows are those of the design review. Those of D1 to D3 are set
 here: medium where a binding row failed or a printed figure was wrong, low
 where the bench could take a figure from the wrong pair. B1 is high, as R15
@@ -51,16 +53,18 @@ L4 and L5 are medium because a table or a leakage figure would be wrong
 without a failing check, L3 low because only a reader's handling is at
 stake. M1 to M5 and M8 are medium where a binding row could pass a wrong
 cell or fail a right one, M6 and M7 low where only a printed figure or a
-probe is at stake. Plan
+probe is at stake; M9 and M12 are high because a rival could not meet its
+swing rows or a bias cell could stay off, M10 and M11 medium. Plan
 steps are those of the fulldiff architecture, section 11. A "covered by"
 entry names only what exists in the work tree now, and says "not yet" for
 the rest, with its key in ``signoff/pending`` where it has one. The figures of ``dycml_xor2_hv`` are
 those that signoff's spec check printed on the extracted netlist
 (``signoff sim signoff/fulldiff.toml dycml_xor2 --corner CORNER``, commit
 ab7bc7b), as in the dycml_xor2_hv datasheet, section 5, unless an entry
-names a one-off run; those of ``mcml_xor2_hv`` and ``bias_hbt`` are
-signoff's at commit 189cf6b (``signoff run signoff/fulldiff.toml``), as in
-their datasheets, section 5.
+names a one-off run; those of ``mcml_xor2_hv`` and ``bias_hbt`` in rows
+M1 to M8 are signoff's at commit 189cf6b (``signoff run
+signoff/fulldiff.toml``), and in rows M9 to M12 signoff's at commit
+afa057c, as in their datasheets, section 5.
 
 .. list-table:: Findings, fixes and coverage
    :header-rows: 1
@@ -654,14 +658,14 @@ their datasheets, section 5.
        side, where the gain is 1 + gm (r_e - R), under 1.
      - Now: ``bench/bias.sp`` starts the cell from VDD = 0 at every
        corner and 3.6 V, with the node voltages of section 4.3 of
-       ``doc/measurements.md``; case 7.4 of ``tests/bench.test``.
+       ``doc/measurements.md``; case 7.5 of ``tests/bench.test``.
    * - M4
      - A bias cell that stays in its zero-current state has Vce and reverse
        VBE of 0 V, so it passes every breakdown row.
      - medium
      - ``bench/bias.sp`` stops with a bench error when a replica tail's
        settled current is under half its design value.
-     - Now: case 7.4 of ``tests/bench.test``
+     - Now: case 7.5 of ``tests/bench.test``
        (``tests/cases/bias/not_started.sp``).
    * - M5
      - This Magic writes no EXTBlock (111/0) for an rppd from the kit's
@@ -680,7 +684,7 @@ their datasheets, section 5.
        0.75 V.
      - low
      - No figure or vector of the benches takes the name of a node.
-     - Now: cases 7.1 and 7.2 of ``tests/bench.test`` hold both devices'
+     - Now: cases 7.1 to 7.3 of ``tests/bench.test`` hold every device's
        Vce to hand values while ``VBQ`` moves.
    * - M7
      - The HBT replica's current falls to 261 uA at the slow corner, 48 %
@@ -713,6 +717,84 @@ their datasheets, section 5.
        inputs, against 0.30 V. No test holds it; the bench does not print
        the tail's voltage. The rows ``mcml_xor2_droop`` (4.20 %) and
        ``mcml_xor2_delay`` (518 ps) on the new sizes.
+   * - M9
+     - ``bias_hbt``'s first reference, VBE(Q1) over an rppd string, falls
+       with temperature, and so does the HBT tail's degeneration drop,
+       VBQ - VBE(tail), which sets the tail's current and, with the
+       loads, its swing: the drop fell 23 % from the typical to the slow
+       corner in a probe of ``cml_xor2_hbt`` (21.3 % across the bias
+       bench's replica, 0.780 V to 0.614 V), which no load absorbs with
+       the swing held between 15 % and 20 % of VDD at both corners, and
+       the tail passed 1.4 V of Vce at 3.6 V and 125 C (1.510 V in
+       ``fulldiff breakdown -schematic``, commit 8717176).
+     - high
+     - ``bias_hbt`` is a current-summing reference: Q1 with Rca against
+       eight npn13G2 over Rp with Rcb, so each branch carries
+       VT ln 8 / Rp + VBE / Rc, and ``VBQ``'s drop is a sum of rppd
+       ratios. The replica's drop falls 13.0 % from the typical to the
+       slow corner (0.933 V to 0.812 V), 4.3 % in share of VDD; the MCML
+       tail still falls there (137.8 uA to 114.7 uA).
+     - Now: the rows ``bias_vce``, ``bias_vce_cold``, ``bias_vce_hot``,
+       ``bias_vbe_reverse``, ``_cold`` and ``_hot`` and the printed row
+       ``bias_current`` (30.9 %, was 47.8 %); the ``mcml_xor2_*`` rows
+       on the new bias (droop 4.63 % at the slow corner). One-off runs:
+       the replica's drop (the datasheet's section 5), and ``signoff sim
+       signoff/fulldiff.toml cml_xor2_hbt --schematic``, whose binding
+       rows all hold on the schematic (least swing 16.2 %, largest
+       19.0 %, tail Vce 1.274 V at 3.6 V and 125 C, against 11.9 % and
+       1.510 V on the first form). Not yet: the rows of ``cml_xor2_hbt``
+       on its layout (plan step 6), listed as
+       ``fulldiff:spec:cml_xor2_hbt_swing`` and
+       ``fulldiff:spec:cml_xor2_hbt_vce_hot``.
+   * - M10
+     - A loop of rppd and rhigh holds the drop over temperature as well,
+       but makes it depend on the ratio of two resistor materials whose
+       spreads are unrelated: 4.9 % (sigma) over the kit's statistical
+       model, enough to break the HBT swing window at a resistor split.
+     - medium
+     - Every resistor of ``bias_hbt`` is rppd, so the ratios that set the
+       drop (R5-9 / Rc, R5-9 / Rp) are of one material; Rca and Rcb
+       interleave in one stack as A B B A A B B A.
+     - Now: signoff's lvs of ``bias_hbt`` (14 rppd, no rhigh in the
+       schematic or the layout). The resistor corners of the rows above
+       move all rppd together; no row holds a split of two materials, as
+       none is left.
+   * - M11
+     - ``VBQ`` sits on a string of 46 kohm, so it is high-impedance: one
+       more HBT tail's base current, 1.2 uA to 1.8 uA, lowers the drop by
+       52 mV to 77 mV at the typical corner and by 55 mV to 83 mV at the
+       slow one, 6 % to 10 % of it.
+     - medium
+     - Not fixed: the datasheet gives ``VBQ`` a fan-out of one HBT tail
+       (``doc/bias_hbt.md``, sections 1 and 2); ``VBN`` drives gates
+       only.
+     - Now: the bias bench's one HBT replica on ``VBQ``; one-off runs of
+       ``bench/bias.sp`` with a DC sink of 1.2 uA and 1.8 uA on ``VBQ``
+       (commit afa057c). Not yet: the logic fixture of ``cml_xor2_hbt``,
+       one ``bias_hbt`` for its one tail (plan step 6), listed as
+       ``fulldiff:logic:cml_xor2_hbt/*``.
+   * - M12
+     - The current-summing loop has a second state besides zero current:
+       at low currents every npn13G2 is off, both branches are equal
+       rppd and the loop's gain is 1. The first start-up left the loop at
+       about 1.7 uA, where the offset of M5 and M6 decides whether it
+       drifts up or down: of 40 mismatch samples at the typical corner,
+       14 stopped the bias bench as not started and 4 more were 45 %
+       short of their working point (schematic probe).
+     - high
+     - The start-up devices: M9's and M10's sources move from VSS to
+       node a and M8's gate from VSS to vn. M8's current, 0.33 uA at the
+       typical corner, then flows through M9 into branch a while the
+       loop runs, lifting a above b by about 13 mV wherever the diodes
+       are off, and M10 is off once s follows a. It moves the reference
+       by +0.5 % to +2 %.
+     - Now: ``bench/bias.sp`` at both corners and at 3.6 V, -40 C and
+       125 C, and 20 mismatch samples at the typical corner (``signoff
+       sim signoff/fulldiff.toml bias --samples 20``): every run starts.
+       One-off runs of the bench on the extracted netlist, 50 mismatch
+       samples at each of the six conditions: all 300 start. No test
+       holds a start-up with the old devices; case 7.5 of
+       ``tests/bench.test`` holds the bench's stop.
 
 3. Notes
 ========

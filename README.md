@@ -17,7 +17,7 @@ This table lists what is built so far.
 | `inv_hv` | schematic, symbol, layout, LEF, Liberty at both corners, Verilog with specify delays; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass in signoff; datasheet `doc/inv_hv.md` |
 | `dycml_xor2_hv` | schematic, symbol, layout (block of two rows), LEF, Verilog, bench `bench/dycml_xor2.sp`; drc, lvs, pex, lef, original and logic pass, and its swing, droop and delay rows hold at both corners; datasheet `doc/dycml_xor2_hv.md` |
 | `mcml_xor2_hv` | schematic, symbol, layout (block of two rows), LEF, Verilog, bench `bench/mcml_xor2.sp` with `bias_hbt` in the deck; drc, lvs, pex, lef, original and logic (with `bias_hbt` as fixture) pass, and its swing, droop and delay rows hold at both corners; datasheet `doc/mcml_xor2_hv.md` |
-| `bias_hbt` | schematic, symbol, layout (block of two rows, ThickGateOx over its MOS only, the kit's npn13G2), LEF, Verilog ports, bench `bench/bias.sp`; drc, lvs, pex, lef and original pass, and its Vce and reverse VBE rows hold at both corners and at 3.6 V cold and hot; datasheet `doc/bias_hbt.md` |
+| `bias_hbt` | PTAT plus CTAT reference, every resistor rppd; schematic, symbol, layout (block of four rows, ThickGateOx over its MOS only, the kit's npn13G2 in a 3 x 3 array about Q1), LEF, Verilog ports, bench `bench/bias.sp`; drc, lvs, pex, lef and original pass, and its Vce and reverse VBE rows hold at both corners and at 3.6 V cold and hot; datasheet `doc/bias_hbt.md` |
 | Characteriser (`fulldiff char`, `char/`) | Liberty of the row cells with a char file, `lib/fulldiff_hv_typ_3p3V_25C.lib` and `lib/fulldiff_hv_slow_3p0V_125C.lib`, from the extracted netlists (`doc/measurements.md`, section 6) |
 | Faults | A and A_b swapped, and C1's only contact removed, in `dycml_xor2_hv`: both caught by signoff's lvs; load and transition axes swapped in a Liberty table: caught by signoff's arcs |
 | Routed block (`block/`, `doc/block.md`) | 34 `inv_hv` placed and routed by OpenROAD and streamed by Magic; signoff's routed drc, lvs and use of `inv_hv` pass; the six row cells not drawn yet stand in `signoff/pending` |
@@ -129,11 +129,11 @@ Each figure names the command and commit that made it.
 | `dycml_xor2_hv` area | 299.59 um2 as signoff's figure (its ThickGateOx 0.435 past the outer rails counted); LEF size 27.36 x 10.08 (275.8 um2) | `signoff run signoff/fulldiff.toml`, figure `dycml_xor2_hv.area_um2`, commit 0584f8c |
 | `dycml_xor2_hv`, 30 fF, weak inputs | least swing 27.1 % typical, 20.3 % slow; droop 2.33 %, 2.92 %; delay 298 ps, 412 ps | `signoff sim signoff/fulldiff.toml dycml_xor2 --corner CORNER`, commit ab7bc7b (`doc/dycml_xor2_hv.md`, section 5) |
 | `mcml_xor2_hv` area | 346.9 um2 as signoff's figure (ThickGateOx counted); LEF size 31.68 x 10.08 (319.3 um2) | `signoff run signoff/fulldiff.toml`, figure `mcml_xor2_hv.area_um2`, commit 189cf6b |
-| `mcml_xor2_hv` with `bias_hbt`, 30 fF | least swing 17.97 % typical, 20.73 % slow (weak inputs); droop 1.46 %, 4.20 % (weak); delay 326 ps, 518 ps (the B edges) | `signoff run signoff/fulldiff.toml`, commit 189cf6b (`doc/mcml_xor2_hv.md`, section 5) |
-| `mcml_xor2_hv`, 10 fF, full inputs | delay 253 ps typical, 397 ps slow; energy 2855 fJ, 1910 fJ per 2.5 ns, of which `bias_hbt` 837 fJ, 567 fJ | the same |
-| `bias_hbt` area | 646.49 um2 as signoff's figure; LEF size 59.04 x 10.08 (595.1 um2) | `signoff run signoff/fulldiff.toml`, figure `bias_hbt.area_um2`, commit 189cf6b |
-| `bias_hbt` | Vce at most 0.829 V (3.6 V, -40 C), reverse VBE at most 0 V; replica tails 144 uA (MCML) and 498 uA (HBT) typical, 109 uA and 261 uA slow | the same (`doc/bias_hbt.md`, section 5) |
-| `dycml_xor2_hv`, 10 fF, full inputs | delay 169 ps typical, 324 ps slow; energy 631 fJ, 496 fJ (clock 331 fJ, 262 fJ) | the same |
+| `mcml_xor2_hv` with `bias_hbt`, 30 fF | least swing 17.22 % typical, 21.73 % slow (weak inputs); droop 1.28 %, 4.63 % (weak); delay 328 ps, 520 ps (the B edges) | `signoff run signoff/fulldiff.toml`, commit afa057c (`doc/mcml_xor2_hv.md`, section 5) |
+| `mcml_xor2_hv`, 10 fF, full inputs | delay 255 ps typical, 396 ps slow; energy 2704 fJ, 1994 fJ per 2.5 ns, of which `bias_hbt` 768 fJ, 579 fJ | the same |
+| `bias_hbt` area | 1139 um2 as signoff's figure; LEF size 54.72 x 20.16 (1103.2 um2) | `signoff run signoff/fulldiff.toml`, figure `bias_hbt.area_um2`, commit afa057c |
+| `bias_hbt` | Vce at most 0.826 V (3.6 V, -40 C), reverse VBE at most 0 V; replica tails 138 uA (MCML) and 596 uA (HBT) typical, 115 uA and 345 uA slow; started at every condition and in 20 mismatch samples | the same, and `signoff sim signoff/fulldiff.toml bias --samples 20` (`doc/bias_hbt.md`, section 5) |
+| `dycml_xor2_hv`, 10 fF, full inputs | delay 169 ps typical, 324 ps slow; energy 631 fJ, 496 fJ (clock 331 fJ, 262 fJ) | `signoff run signoff/fulldiff.toml`, commit 189cf6b |
 | One run of `bench/dycml_xor2.sp` on the extracted cell | 3.0 s on one thread | one-off timing of signoff's deck of the typical corner, 10 fF, commit ab7bc7b |
 | Routed block | 34 `inv_hv`, die 43.20 x 40.32 um, core utilisation 47.2 %, signal wire 448.1 um on Metal2 and Metal3; signoff's routed drc, lvs and use of `inv_hv` pass | `make block` and `signoff run signoff/fulldiff.toml --only routed`, commit 9d09044 (`doc/block.md`, sections 5 and 6) |
 | `fulldiff char inv_hv`, both corners | 4.2 s on 8 workers, 10.6 s on 2, 24.3 s on 1 (`signoff extract` included) | `bin/fulldiff char [-jobs N]`, commit 70271dd (`doc/measurements.md`, section 6.7) |

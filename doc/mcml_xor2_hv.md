@@ -112,8 +112,9 @@ with weak inputs at the typical corner.
   about 1.7 times as resistive at the slow corner (ss, 3.0 V, 125 C) as at
   the typical one. In an early probe a tail of about 90 uA with loads of
   0.8 um gave 684 ps at the slow corner; the cell's tail of 143 uA
-  (typical) with 1.4 um loads gives 480 ps on the schematic and 518 ps
-  extracted.
+  (typical) with 1.4 um loads gave 480 ps on the schematic and 518 ps
+  extracted, and gives 520 ps extracted on the tail of 138 uA that the
+  current-summing `bias_hbt` sets (115 uA at the slow corner).
 - The tail must stay in saturation at the slow corner (the plan's rule
   for the lower pair's shift). A first tail of 6 um by 1 um, mirrored from
   a 1 um by 1 um diode, sat at 0.47 V there with full inputs against its
@@ -138,28 +139,28 @@ with weak inputs at the typical corner.
   their current slews the lower pair's gates.
 
 The energy per 2.5 ns is VDD times the static current and does not depend
-on the load: the cell draws 245 uA (the tail and both sinks), the bias
-cell 101 uA.
+on the load: the cell draws 235 uA (the tail and both sinks), the bias
+cell 93 uA (`doc/measurements.md`, section 4.3).
 
 ## 5. Figures
 
 The figures below were printed by signoff on the netlists that `signoff
 extract` writes for `mcml_xor2_hv` and `bias_hbt`, at both corners of the
-specification (`signoff run signoff/fulldiff.toml`, commit 189cf6b; the
+specification (`signoff run signoff/fulldiff.toml`, commit afa057c; the
 same runs as `signoff sim signoff/fulldiff.toml mcml_xor2`). Swing and
 droop are in % of VDD, the worst of the eight steps; delay in ps, the
 worst edge. Weak inputs have their high at 95 % of VDD.
 
 | Corner | Load | Inputs | Least swing | Droop | Delay |
 |---|---|---|---|---|---|
-| typical | 5 fF | full | 20.40 | 0.07 | 235 |
-| typical | 5 fF | weak | 17.97 | 1.46 | 234 |
-| typical | 30 fF | full | 20.39 | 0.07 | 321 |
-| typical | 30 fF | weak | 17.97 | 1.46 | 326 |
-| slow | 5 fF | full | 27.18 | 0.91 | 364 |
-| slow | 5 fF | weak | 20.82 | 4.18 | 358 |
-| slow | 30 fF | full | 26.85 | 0.94 | 518 |
-| slow | 30 fF | weak | 20.73 | 4.20 | 511 |
+| typical | 5 fF | full | 19.33 | 0.06 | 237 |
+| typical | 5 fF | weak | 17.23 | 1.28 | 236 |
+| typical | 30 fF | full | 19.33 | 0.06 | 322 |
+| typical | 30 fF | weak | 17.22 | 1.28 | 328 |
+| slow | 5 fF | full | 29.12 | 1.10 | 362 |
+| slow | 5 fF | weak | 21.83 | 4.62 | 354 |
+| slow | 30 fF | full | 28.67 | 1.13 | 520 |
+| slow | 30 fF | weak | 21.73 | 4.63 | 509 |
 
 The limits are those of the locked specification: least swing at least
 15, droop at most 5, delay at most 600 at 30 fF. The next table gives the
@@ -168,32 +169,42 @@ each agree within 2 % across the senses of Y.
 
 | Corner | A edges (4) | B edges (4) |
 |---|---|---|
-| typical | 142 to 143 | 317 to 321 |
-| slow | 246 to 250 | 512 to 518 |
+| typical | 140 to 141 | 318 to 322 |
+| slow | 251 to 256 | 513 to 520 |
 
 The table gives the printed figures, which gate nothing.
 
 | Figure | Typical | Slow |
 |---|---|---|
-| Largest swing, 5 fF, input low at 85 % of VDD | 20.44 % | 27.28 % |
-| Largest swing, 5 fF, input low at 70 % of VDD | 20.52 % | 29.05 % |
-| Least swing at 30 fF against the 20 % target | 20.39 % | 26.85 % |
-| Delay at 10 fF, full inputs, A edges / B edges | 78 ps / 253 ps | 137 ps / 397 ps |
-| Energy per 2.5 ns at 10 fF, cell and bias | 2855 fJ | 1910 fJ |
-| of which the bias cell's | 837 fJ | 567 fJ |
-| Standard deviation of the least swing, 20 mismatch samples, 30 fF, weak inputs | 0.47 % | |
+| Largest swing, 5 fF, input low at 85 % of VDD | 19.37 % | 29.23 % |
+| Largest swing, 5 fF, input low at 70 % of VDD | 19.43 % | 31.55 % |
+| Least swing at 30 fF against the 20 % target | 19.33 % (missed) | 28.67 % |
+| Delay at 10 fF, full inputs, A edges / B edges | 77 ps / 255 ps | 140 ps / 396 ps |
+| Energy per 2.5 ns at 10 fF, cell and bias | 2704 fJ | 1994 fJ |
+| of which the bias cell's | 768 fJ | 579 fJ |
+| Standard deviation of the least swing, 20 mismatch samples, 30 fF, weak inputs | 0.45 % | |
 | Area (signoff's figure, ThickGateOx included) | 346.9 um2 | |
 | Area of the LEF's size | 319.3 um2 | |
 
+The 20 % target at 30 fF, printed only, is missed at the typical corner
+by 0.67 % of VDD: the current-summing `bias_hbt` gives the tail 137.8 uA
+there, 4 % less than the 143.8 uA of its first form, and 114.7 uA at the
+slow corner, where the droop with weak inputs binds.
+
 The energy and the swing were compared with a hand calculation once
-(`doc/measurements.md`, section 4.3). A `bias_hbt` serves many cells; its
-share is the whole bias cell's here.
+(`doc/measurements.md`, section 4.3). A `bias_hbt` may serve several
+MCML cells on `VBN`, which drives gates only; its share is the whole bias
+cell's here.
 
 ## 6. Sign-off
 
 signoff's drc, lvs, pex, lef, original and logic checks pass for the cell,
 and its rows `mcml_xor2_swing`, `mcml_xor2_droop` and `mcml_xor2_delay`
-hold at both corners with full and weak inputs. The logic check runs
+hold at both corners with full and weak inputs: at their worst a least
+swing of 17.22 % (typical, weak inputs), a droop of 4.63 % (slow, weak
+inputs) and a delay of 520 ps (slow, full inputs) against 15 %, 5 % and
+600 ps (`signoff run signoff/fulldiff.toml`, commit afa057c). The logic
+check runs
 with `bias_hbt` as the fixture that drives `VBN` (`signoff/fulldiff.toml`),
 so the bias that is signed off with the cell is the one that the
 comparison uses. The cell has no Liberty: it is a block, and its rows

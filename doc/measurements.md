@@ -127,7 +127,7 @@ the other cells come with their cells, and their rows stand in
 |---|---|---|
 | `bench/dycml_xor2.sp` | `dycml_xor2_hv` | `swing_pct_00` `_01` `_10` `_11`, `droop_pct_00` ... `_11`, `delay_ps_00` ... `_11`, `swing_pct_min`, `swing_pct_max`, `droop_pct_max`, `delay_ps_max`, `energy_fj`, `energy_clk_fj` |
 | `bench/mcml_xor2.sp` | `mcml_xor2_hv` with `bias_hbt` | `swing_pct_01` `_11` `_10` `_00`, `droop_pct_01` ... `_00`, `delay_ps_01` ... `_00`, `swing_pct_min`, `swing_pct_max`, `droop_pct_max`, `delay_ps_max`, `delay_lh_ps_max`, `delay_hl_ps_max`, `energy_fj`, `energy_bias_fj` |
-| `bench/bias.sp` | `bias_hbt` with two replica tails | `vce_q1_v`, `vce_q2_v`, `vbe_reverse_q1_v`, `vbe_reverse_q2_v`, `vbn_v`, `vbq_v`, `i_mcml_ua`, `i_hbt_ua`, `vce_max_v`, `vbe_reverse_max_v`, `i_err_pct_max` |
+| `bench/bias.sp` | `bias_hbt` with two replica tails | `vce_q1_v`, `vce_q2_v`, `vce_q3_v`, `vbe_reverse_q1_v`, `vbe_reverse_q2_v`, `vbe_reverse_q3_v`, `vbn_v`, `vbq_v`, `i_mcml_ua`, `i_hbt_ua`, `vce_max_v`, `vbe_reverse_max_v`, `i_err_pct_max` |
 | `bench/c1_charge.sp` | C1 of `dycml_xor2_hv` alone, both orientations | `q_gate_fc_1p6` ... `_2p4`, `c_gate_ff_*`, `q_chan_fc_*`, `c_chan_ff_*`, and the 10 fF reference `q_ref_fc_*`, `c_ref_ff_*` |
 
 Every bench of a cell takes the common parameters of the table below,
@@ -193,17 +193,20 @@ counts twice.
 ### 3.2 The bias bench
 
 `bench/bias.sp` ramps VDD from 0 to its value over 1 us and holds it to
-3 us, so a bias cell with a zero-current state must leave it through its
-start-up path. `VBN` drives a replica of `mcml_xor2_hv`'s tail (an
-sg13_hv_nmos of 24 um by 1 um in 12 fingers, drain held at 0.8 V), and `VBQ`
-a replica of the HBT tail that the architecture's section 3 describes (an
-npn13G2 over 1.6 kohm of rsil, 1 um by 228 um, with about 0.8 V across it
-at 500 uA, collector held at 2.0 V). Their design values are 140 uA and
-500 uA. Vce and reverse VBE are taken from the nets of `bias_hbt` by their
-schematic names over the whole transient, for Q1 (collector and base on
-`a`, emitter on VSS) and Q2 (collector and base on `VBQ`, emitter on
-`e2`). A replica current under half its design value at 2.9 us means that
-the cell did not start: the run ends with a bench error, so a dead bias
+3 us, so a bias cell with a zero-current state, or with low currents at
+which its loop's gain is 1, must leave them through its start-up path.
+`VBN` drives a replica of `mcml_xor2_hv`'s tail (an sg13_hv_nmos of 24 um
+by 1 um in 12 fingers, drain held at 0.8 V), and `VBQ` a replica of the
+HBT tail that the architecture's section 3 describes (an npn13G2 over
+1.6 kohm of rsil, 1 um by 228 um, with about 0.8 V across it at 500 uA,
+collector held at 2.0 V). Their design values are 140 uA and 500 uA. Vce
+and reverse VBE are taken from the nets of `bias_hbt` by their schematic
+names over the whole transient, for Q1 (collector and base on `a`,
+emitter on VSS), Q2 (collector and base on `VBQ`, emitter on `e2`) and
+Q3 to Q10 (collector and base on `p`, emitter on VSS), which share their
+nets and so give one figure each, `vce_q3_v` and `vbe_reverse_q3_v`. A
+replica current under half its design value at 2.9 us means that the
+cell did not start: the run ends with a bench error, so a dead bias
 cannot pass the Vce rows with zero volts.
 
 ## 4. Checks against a second source
@@ -271,48 +274,67 @@ architecture, section 7; design review finding R2).
 The figures of `bench/mcml_xor2.sp` and `bench/bias.sp` that the tests of
 section 5 do not hold to a hand value on the real cells were compared once
 with a hand calculation from a DC operating point of the extracted cells
-(`signoff extract signoff/fulldiff.toml mcml_xor2_hv bias_hbt`, layouts of
-commit 189cf6b; one-off ngspice decks of the typical corner, with the
-kit's models, pair 01 at full inputs, not kept as tests). The bench figures
-are signoff's, from `signoff run signoff/fulldiff.toml` at the same commit.
+(the netlists that `signoff run signoff/fulldiff.toml` extracted from the
+layouts of commit afa057c; one-off ngspice decks of the typical corner,
+with the kit's models, pair 01 at full inputs, zero-volt sources in the
+sources of the tail and the follower sinks, not kept as tests). The bench
+figures are signoff's, from `signoff run signoff/fulldiff.toml` at the
+same commit.
 
 The operating point gave the values of the first table.
 
 | Quantity | Value |
 |---|---|
-| V(b), across R1 to R4 | 0.7503 V |
-| V(a), collector and base of Q1 | 0.7525 V |
-| V(VBQ), V(e2) | 1.6247 V, 0.8729 V |
-| tail current, the twelve fingers of M9 | 143.12 uA |
-| follower sinks, M12 and M13 | 51.34 uA, 50.18 uA |
-| current from the cell's VDD | 244.64 uA |
-| current from the bias cell's VDD | 101.43 uA |
-| low output Y_b | 2.6264 V |
+| V(a), collector and base of Q1, top of Rca | 0.71195 V |
+| V(b), top of Rcb and Rp | 0.71034 V |
+| V(p), collector and base of Q3 to Q10 | 0.65580 V |
+| V(VBQ), V(e2), no HBT tail on VBQ | 1.8258 V, 1.0744 V |
+| M5 and M6, the loop's two branches | 23.141 uA, 23.168 uA |
+| M9, the start-up's current into a | 0.334 uA |
+| tail current, the twelve fingers of M9 of `mcml_xor2_hv`, drain at 0.7585 V | 137.33 uA |
+| follower sinks, M12 and M13 | 49.27 uA, 48.15 uA |
+| current from the cell's VDD | 234.74 uA |
+| current from the bias cell's VDD | 93.04 uA |
+| low output Y_b | 2.6616 V |
 
-The second table sets each hand value beside the bench's figure.
+The hand values take the kit's rppd as its model computes it: 260 ohm per
+square over a width of w + 0.012 (0.006 added in the kit's subcircuit and
+0.006 more by the model's XW), and 70 ohm for each of a bar's two heads.
+So Rca = Rcb = 4 x (260 ohm x 18.98 / 0.512 + 2 x 70 ohm) = 39.113 kohm
+and Rp = 260 ohm x 21.2 / 0.512 + 140 ohm = 10.906 kohm. The second table
+sets each hand value beside the bench's figure.
 
 | Figure | Hand value | Bench |
 |---|---|---|
-| Reference current: VBE of Q1 over R1 to R4, 4 x (260 ohm x 15 / 0.506 + 2 x 70 ohm) = 31.39 kohm | 0.7503 V / 31.39 kohm = 23.90 uA | |
-| Tail, 6 times the reference (M9 against M7, both in 2 um by 1 um fingers) | 143.4 uA | 143.1 uA (operating point) |
-| MCML energy, cell share at 10 fF: VDD x (I_tail + 2 I_sink) x T = 3.3 V x 244.64 uA x 2.5 ns | 2018.3 fJ | 2855.0 - 836.8 = 2018.2 fJ |
-| the same from the reference alone: 3.3 V x (6 + 2 x 2) x 23.90 uA x 2.5 ns | 1971.8 fJ | 2018.2 fJ |
-| bias share: 3.3 V x 101.43 uA x 2.5 ns (four branches of 23.9 uA and 5.8 uA of start-up pull-up) | 836.8 fJ | 836.8 fJ |
-| MCML swing, typical, full inputs: I_tail x R_load | 143.12 uA x 4.727 kohm = 0.677 V, 20.50 % | 20.39 % (30 fF), 20.40 % (10 fF) |
-| Vce of Q1: V(a) - 0 | 0.7525 V | `vce_q1_v` 0.75257 V |
-| Vce of Q2: V(VBQ) - V(e2) | 0.7518 V | `vce_q2_v` 0.75186 V |
+| CTAT term, branch b: V(b) / Rcb | 0.71034 V / 39.113 kohm = 18.161 uA | |
+| PTAT term: (V(b) - V(p)) / Rp | 54.53 mV / 10.906 kohm = 5.000 uA | |
+| Reference current, branch b: the two terms | 23.161 uA | 23.168 uA (M6, operating point) |
+| Tail, 6 times the reference (M9 against M7, both in 2 um by 1 um fingers) | 139.0 uA | 137.3 uA (operating point) |
+| MCML energy, cell share at 10 fF: VDD x (I_tail + 2 I_sink) x T = 3.3 V x 234.74 uA x 2.5 ns | 1936.6 fJ | 2703.9 - 767.5 = 1936.4 fJ |
+| the same from the reference alone: 3.3 V x (6 + 2 x 2) x 23.168 uA x 2.5 ns | 1911.4 fJ | 1936.4 fJ |
+| bias share: 3.3 V x 93.04 uA x 2.5 ns (four branches of 23.2 uA and 0.33 uA of start-up current) | 767.6 fJ | 767.5 fJ |
+| MCML swing, typical, full inputs, pair 01: I_tail x R_load | 137.33 uA x 4.665 kohm = 0.6407 V, 19.41 % | `swing_pct_01` 19.37 % (30 fF), 19.36 % (10 fF) |
+| Vce of Q1: V(a) - 0 | 0.71195 V | `vce_q1_v` 0.71270 V |
+| Vce of Q3 to Q10: V(p) - 0 | 0.65580 V | `vce_q3_v` 0.65623 V |
+| Vce of Q2: V(VBQ) - V(e2) | 0.7514 V | `vce_q2_v` 0.75056 V |
 
 R_load is that of one load pMOS alone (its extracted instance, source at
 3.3 V, gate at 0 V) at the drain voltage where it passes the tail current,
-from a DC sweep of that device: 4.727 kohm at 2.623 V, against 3.97 kohm
+from a DC sweep of that device: 4.665 kohm at 2.659 V, against 3.97 kohm
 for a 0.1 V drop, since the triode resistance grows with the drop. The
-swings agree within 0.6 %, the energies within 2.4 % (0.01 % against the
-operating point's currents) and the Vce within 0.1 mV; a factor of 2 in a
-current, a load or an energy, or the wrong output taken as the low one,
-would be far outside. The output edges add nothing over a step: the
-charge that the rising output takes from VDD (10 fF x 0.677 V at 10 fF)
-is what the falling output gives to the tail, which draws the same
-current throughout.
+reference's terms agree with M6's current within 0.03 %, the swings within
+0.3 %, the energies within 1.3 % (0.01 % against the operating point's
+currents). The tail carries 1.2 % less than six times the reference:
+its drain sits at 0.76 V, M7's at VBN, 0.93 V. The bench's Vce of Q1 and
+Q3 is the largest over its transient, reached at the end of the supply
+ramp, 0.7 mV and 0.4 mV above the settled values (the bench's own run
+settles at 0.71195 V on a); its Vce of Q2 is lower by 0.8 mV because the
+HBT replica's base current loads `VBQ` there. A factor of 2 in a current,
+a load or an energy, or the wrong output taken as the low one, would be
+far outside. The output edges add nothing over a step: the charge that
+the rising output takes from VDD (10 fF x 0.64 V at 10 fF) is what the
+falling output gives to the tail, which draws the same current
+throughout.
 
 ## 5. Tests of the measuring code
 
@@ -367,18 +389,22 @@ draws 100 uA from its supply. The table lists them.
 | `no_bias.sp` | no `bias_hbt` defined | ngspice's error fails the run |
 
 The stand-ins of `bench/bias.sp` replace `Xdut` with a subcircuit whose
-sources drive `VBN`, `VBQ` and the inner nets `a` and `e2`, and define the
-replica devices as ideal elements: the nMOS passes 100 uA/V times VGS, the
-npn13G2 1 mA/V times its base voltage, the rsil is 1 kohm. The table lists
-them.
+sources drive `VBN`, `VBQ` and the inner nets `a`, `e2` and `p`, and
+define the replica devices as ideal elements: the nMOS passes 100 uA/V
+times VGS, the npn13G2 1 mA/V times its base voltage, the rsil is 1 kohm.
+The bench measures Q1, Q2 and Q3 (for Q3 to Q10) in that order, so the
+cases put each figure's worst in the first, the middle and the last
+device, with unequal values in all three. The table lists them.
 
 | Case file | Stand-in | Checked |
 |---|---|---|
-| `nominal.sp` | worst Vce in Q1, worst reverse VBE in Q2, worst current error in the HBT tail | every figure: 1.2 V, 0.18 V, 20 % |
-| `reversed.sp` | the same in the other device and tail | every figure: 1.25 V, 0.25 V, 15 % |
+| `nominal.sp` | worst Vce in Q1 (first), worst reverse VBE in Q3 (last), worst current error in the HBT tail | every figure: 1.2 V, 0.25 V, 20 % |
+| `reversed.sp` | worst Vce in Q3 (last), worst reverse VBE in Q1 (first), worst current error in the MCML tail | every figure: 1.3 V, 0.25 V, 15 % |
+| `middle.sp` | worst Vce and reverse VBE both in Q2 (middle) | every figure: 1.2 V, 0.2 V, 20 % |
 | `vce_1p41.sp` | Q1's Vce peaks at 1.41 V | `vce_max_v` = 1.41, over the 1.4 V rows |
 | `not_started.sp` | the HBT tail at 240 uA, under half its design value | the start-up bench error |
-| `no_e2.sp` | no net `e2` to probe | the run fails |
+| `no_e2.sp` | no net `e2` to probe | the bench error of a device voltage not measured |
+| `no_p.sp` | no net `p` to probe | the bench error of a device voltage not measured |
 
 The tolerances are 1 mV and 0.05 uA besides those above.
 

@@ -132,8 +132,9 @@ reaches 0.435 past the outer rails (`tgo_ext_block_um`), set by
 `tpl::begin`: at 0.43 Magic wrote 5 nm steps of its own at some tap gaps
 of a two-row block, which broke TGO.f.
 
-The template's procedures for blocks are listed below; `dycml_xor2_hv`,
-`mcml_xor2_hv` and `bias_hbt` (two rows each) are drawn with them.
+The template's procedures for blocks are listed below; `dycml_xor2_hv`
+and `mcml_xor2_hv` (two rows each) and `bias_hbt` (four rows, its MOS
+in the lower two) are drawn with them.
 
 | Procedure | Draws |
 |---|---|
