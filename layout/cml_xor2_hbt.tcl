@@ -10,9 +10,12 @@ set rows           6
 set w_res          0.50       ;# rsil bars
 set w_tail         0.50       ;# R3 bars
 set l_long        20.43       ;# R5, R6, R7 bars
-set l_trim        20.42       ;# 4 of R5 and R6, 2 of R7: exact totals
-set l_load        20.00       ;# R1, R2: 3 bars, 60 um
-set l_tail        17.20       ;# R3: 5 bars, 86 um
+set l_trim        20.42       ;# 4 of R5 and R6: exact totals
+set l_load        15.85       ;# R1, R2: 3 bars, 47.56 um
+set l_load_mid    15.86
+set l_tail        12.90       ;# R3: 5 bars, 64.5 um
+set l_bleed       15.32       ;# R7: 14 bars, 214.5 um
+set l_bleed_mid   15.33
 set l_follow      10.00       ;# R4: 5 bars, 50 um
 set pitch_bar      0.68       ;# rsil bar pitch (Gat.b 0.18)
 set pitch_wide     0.70       ;# R3 and its mirror R4: Gat.b up to w 0.52
@@ -117,11 +120,11 @@ set strings [list \
     R5 28 $w_res]
 set lengths [dict create \
     R6 [concat [lrepeat 24 $l_long] [lrepeat 4 $l_trim]] \
-    R1 [lrepeat 3 $l_load] \
+    R1 [list $l_load $l_load_mid $l_load] \
     R4 [lrepeat 5 $l_follow] \
-    R7 [concat [lrepeat 6 $l_long] [lrepeat 2 $l_trim] [lrepeat 6 $l_long]] \
+    R7 [concat [lrepeat 6 $l_bleed] [lrepeat 2 $l_bleed_mid] [lrepeat 6 $l_bleed]] \
     R3 [lrepeat 5 $l_tail] \
-    R2 [lrepeat 3 $l_load] \
+    R2 [list $l_load $l_load_mid $l_load] \
     R5 [concat [lrepeat 4 $l_trim] [lrepeat 24 $l_long]]]
 
 # bar centres, then the array centred on the block

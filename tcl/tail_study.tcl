@@ -12,10 +12,10 @@ namespace eval tail_study {
     # point, tail current (typical, mA), follower current (each, mA),
     # resistor length factors against the drawn cell
     variable points {
-        tail_0p5  {tail_ma 0.52  follower_ma 0.3   scale {R1 1.5   R2 1.5   R3 1.5   R7 1.5}}
-        drawn     {tail_ma 0.77  follower_ma 0.3   scale {}}
-        tail_1p0  {tail_ma 1.03  follower_ma 0.3   scale {R1 0.75  R2 0.75  R3 0.75  R7 0.75}}
-        follower  {tail_ma 0.77  follower_ma 0.15  scale {R4 2     R5 2     R6 2}}
+        tail_0p5   {tail_ma 0.52  follower_ma 0.3   scale {R1 1.8923  R2 1.8923  R3 2       R7 2}}
+        tail_0p77  {tail_ma 0.77  follower_ma 0.3   scale {R1 1.2616  R2 1.2616  R3 1.33333 R7 1.33333}}
+        drawn      {tail_ma 1.03  follower_ma 0.3   scale {}}
+        follower   {tail_ma 1.03  follower_ma 0.15  scale {R4 2       R5 2       R6 2}}
     }
     variable corners {typ_3p3V_25C slow_3p0V_125C}
 }

@@ -21,7 +21,7 @@ C {devices/iopin.sym} -400 -200 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -400 -160 0 0 {name=p9 lab=VSS}
 C {sg13g2_pr/rsil.sym} 40 -480 0 0 {name=R1
 w=0.5e-6
-l=60e-6
+l=47.56e-6
 model=rsil
 body=VSS
 b=0
@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 40 -510 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 40 -450 0 1 {name=l2 lab=Y}
 C {sg13g2_pr/rsil.sym} 240 -480 0 0 {name=R2
 w=0.5e-6
-l=60e-6
+l=47.56e-6
 model=rsil
 body=VSS
 b=0
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 560 -70 0 1 {name=l27 lab=el}
 C {devices/lab_pin.sym} 560 -100 0 1 {name=l28 lab=VSS}
 C {sg13g2_pr/rsil.sym} 340 -100 0 0 {name=R7
 w=0.5e-6
-l=286e-6
+l=214.5e-6
 model=rsil
 body=VSS
 b=0
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 360 130 0 1 {name=l33 lab=et}
 C {devices/lab_pin.sym} 360 100 0 1 {name=l34 lab=VSS}
 C {sg13g2_pr/rsil.sym} 360 220 0 0 {name=R3
 w=0.5e-6
-l=86e-6
+l=64.5e-6
 model=rsil
 body=VSS
 b=0
