@@ -71,6 +71,10 @@ Iy_b   Y_b 0 {iload}
 
 * steps of up to 5 ps, as the DyCML bench
 .tran 5p 22.5n
+* KLU: ngspice's default sparse solver spends most of an extracted run
+* factoring its 1,012 equations (80 s a run); KLU gives the same figures
+* in 15 s (doc/measurements.md, section 3.1)
+.option klu
 
 * ----------------------------------------------------------------------
 * Measurements
