@@ -72,8 +72,11 @@ Iy_b   Y_b 0 {iload}
 * steps of up to 5 ps, as the DyCML bench
 .tran 5p 22.5n
 * KLU: ngspice's default sparse solver spends most of an extracted run
-* factoring its 1,012 equations (80 s a run); KLU gives the same figures
-* in 15 s (doc/measurements.md, section 3.1)
+* factoring its 1,012 equations (80 s a run, too slow for CI on two
+* cores); KLU gives the same figures in 15 s. Hazard: the kit warns that
+* KLU does not solve every circuit, and here it failed the operating
+* point of one run of the tail study; a run that fails is voided by
+* signoff, never passed (doc/measurements.md, section 3.1)
 .option klu
 
 * ----------------------------------------------------------------------

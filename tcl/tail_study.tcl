@@ -91,12 +91,12 @@ proc tail_study::read_table {text} {
     return $rows
 }
 
-# Gating rows (not stretch) whose status is not met
+# Gating rows (not stretch) whose status is not met, with the status
 proc tail_study::missed {rows} {
     set names {}
     dict for {row status} $rows {
         if {[string match *stretch* $status]} { continue }
-        if {![string match met* $status]} { lappend names $row }
+        if {![string match met* $status]} { lappend names "$row ($status)" }
     }
     return $names
 }
@@ -136,9 +136,9 @@ proc tail_study::main {argv} {
             -D hbt_netlist=$path --out [file join $dir sim]]
         if {$jobs ne ""} { lappend command -j $jobs }
         puts "tail_study: $point"
-        if {[catch {exec {*}$command 2>@1} out]} {
-            fail "signoff sim of $point failed: [lindex [split $out \n] end]"
-        }
+        # a run that failed leaves its row "not measured" in the table,
+        # which the report lists as missed; no table at all fails
+        catch {exec {*}$command 2>@1}
         set rows [read_table [read_file [file join $dir sim spec table.md]]]
         set row [list $point [dict get $data tail_ma] [dict get $data follower_ma]]
         foreach corner $corners {

@@ -57,7 +57,7 @@ test tail-2.1 {missed gating rows, first and last; stretch rows left out} -body 
 | droop | at most 5 | 1.2 | % of VDD | typ | 1.1 | 1.2 | met on the schematic |
 | target | at least 20 | 15.3 | % of VDD | typ | 15.3 | 15.3 | missed on the schematic (stretch) |
 | Vce hot | at most 1.4 | 1.41 | V | typ | 1.3 | 1.41 | missed on the schematic |"]
-} -result {{least swing} {Vce hot}}
+} -result {{least swing (missed on the schematic)} {Vce hot (missed on the schematic)}}
 
 test tail-2.2 {every gating row met} -body {
     tail_study::missed [tail_study::read_table "$ts::head
