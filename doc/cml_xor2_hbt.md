@@ -36,7 +36,7 @@ cold and hot.
   shift takes its current from the cell, so an input pin carries only a
   base current.
 - The tail Q7 sits about two VBE below VDD, so its Vce grows as VBE falls:
-  its emitter resistor R3 drops about 0.9 V at the typical corner, set
+  its emitter resistor R3 drops about 0.88 V at the typical corner, set
   from the 3.6 V, 125 C case (review R13). The drop is VBQ minus the
   tail's VBE; `bias_hbt` makes it nearly constant over temperature
   (`doc/bias_hbt.md`, section 1), so the swing, the tail current times
@@ -59,11 +59,14 @@ The table lists the devices, as in the schematic. Every resistor is rsil,
 | Q5, Q6 | npn13G2 | 1 emitter | lower pair: eu1, eu2; bs, bs_b; el |
 | Q7 | npn13G2 | 1 emitter | tail: el; VBQ; et |
 | Q8, Q9 | npn13G2 | 1 emitter | B followers: fc; B, B_b; bs, bs_b |
-| R1, R2 | rsil | L 60 (840 ohm) | loads: VDD to Y, Y_b |
-| R3 | rsil | L 86 (1.2 kohm) | tail degeneration: et to VSS |
-| R4 | rsil | L 50 (700 ohm) | followers' collector: VDD to fc |
-| R5, R6 | rsil | L 572 (8 kohm) | follower sinks: bs, bs_b to VSS |
-| R7 | rsil | L 286 (4 kohm) | bleed: eu1 to eu2 |
+| R1, R2 | rsil | L 47.56 (3 bars, 690 ohm) | loads: VDD to Y, Y_b |
+| R3 | rsil | L 64.5 (5 bars, 952 ohm) | tail degeneration: et to VSS |
+| R4 | rsil | L 50 (5 bars, 758 ohm) | followers' collector: VDD to fc |
+| R5, R6 | rsil | L 572 (28 bars, 8.15 kohm) | follower sinks: bs, bs_b to VSS |
+| R7 | rsil | L 214.5 (14 bars, 3.12 kohm) | bleed: eu1 to eu2 |
+
+The resistances are those of the drawn bars in the kit's typical model
+at 25 C (section 3): each bar adds its two rsil heads.
 
 ## 2. Pins
 
@@ -114,28 +117,75 @@ npn13G2 row, with Y and Y_b both between el and fc so that they have
 alike neighbours.
 
 Each bar is a device to the extraction, and the kit's rsil model adds
-its two heads, about 18 ohm, to each: a resistor drawn as n bars of
-total length l simulates higher than one device of that l. The table
-gives the extracted totals (`signoff extract signoff/fulldiff.toml
-cml_xor2_hbt`, commit 2b9eeb3; resistance from ngspice with the kit's
-typical models at 27 C).
+its two heads, 9 ohm each at 0.5 um, to each: a resistor drawn as n bars
+of total length l simulates as 7 ohm x l / 0.52 um + n x 18 ohm (0.52 um
+being the model's effective width), against one head pair for the
+single device of the schematic. The table gives the bars and the
+resulting totals at 25 C (the rsil's 3100 ppm/K from the model's 27 C).
 
-| Resistor | Bars | Drawn length | Extracted | Schematic |
+| Resistor | Bars | Drawn length | As drawn | As one device |
 |---|---|---|---|---|
-| R1, R2 | 3 | 60.00 | 862 ohm | 826 ohm |
-| R3 | 5 | 86.00 | 1248 ohm | 1176 ohm |
-| R4 | 5 | 50.00 | 763 ohm | 691 ohm |
-| R5, R6 | 28 | 572.00 | 8204 ohm | 7718 ohm |
-| R7 | 14 | 286.00 | 4102 ohm | 3868 ohm |
+| R1, R2 | 3 (15.85, 15.86, 15.85) | 47.56 | 690 ohm | 654 ohm |
+| R3 | 5 x 12.90 | 64.50 | 952 ohm | 881 ohm |
+| R4 | 5 x 10.00 | 50.00 | 758 ohm | 687 ohm |
+| R5, R6 | 28 (24 x 20.43, 4 x 20.42) | 572.00 | 8153 ohm | 7671 ohm |
+| R7 | 14 (12 x 15.32, 2 x 15.33) | 214.50 | 3119 ohm | 2887 ohm |
 
 The swing is the tail current times the load, and the tail current the
 drop over R3, so it follows the ratio R1 / R3, which the bars lower by
-1.6 % against the schematic; every row is judged on the extracted
-netlist. The extracted wiring capacitance is 327.6 fF in all, most of it
-on the links between bars; the table gives the signal nets.
+2.4 % against the schematic's single devices; every row is judged on the
+extracted netlist, and the tail study (section 4) on the schematic. The
+extracted wiring capacitance is 312.6 fF in all (`signoff run
+signoff/fulldiff.toml`, pex), most of it on the links between bars; the
+table gives the signal nets.
 
 | Net | Wiring capacitance |
 |---|---|
-| Y, Y_b | 8.04 fF, 8.09 fF |
-| A, A_b | 6.52 fF, 6.52 fF |
+| Y, Y_b | 8.36 fF, 8.41 fF |
+| A, A_b | 6.53 fF, 6.52 fF |
 | B, B_b | 0.55 fF, 0.56 fF |
+| eu1, eu2 | 7.44 fF, 7.68 fF |
+| bs, bs_b | 2.83 fF, 2.98 fF |
+| el, et, fc | 7.69 fF, 3.20 fF, 14.46 fF |
+
+## 4. Sizing
+
+The sizes come from schematic probes with the kit's models and
+`bias_hbt` in the loop (one-off ngspice runs, not kept), then from the
+tail study below, and were checked on the extracted cell. Three things
+bind: the swing window, the tail's Vce at 3.6 V and 125 C, and the
+followers' Vce at 3.6 V and -40 C.
+
+- The swing window. The rows ask for at least 15 % of VDD with 20 uA
+  pushed into each output and at most 20 % with 20 uA drawn, at both
+  corners. The swing is the drop over R3 times R1 / R3, and R1 / R3 is a
+  ratio of one material, so it follows the drop alone. With the cell's
+  first bias, whose drop fell 23 % from the typical to the slow corner,
+  no R1 fitted both corners; with the current-summing reference of
+  `bias_hbt` (its datasheet, section 1) the drop falls 13 % and, in share
+  of VDD at 3.0 V against 3.3 V, about 4 %. R1 was then set so that the
+  least and the largest swing keep alike margins: 16.16 % at the slow
+  corner and 18.95 % at the typical one (section 5).
+- The tail's Vce. The tail sits two VBE under VDD, so its Vce is largest
+  at 3.6 V and 125 C; the drop over R3 is set from that case (design
+  review R13): 1.331 V there at the slow process, against 1.4 V. A larger
+  drop would push the tail into saturation at the typical corner with
+  weak inputs, where its forward VBC is already 0.3 V.
+- The followers' Vce. With B low at 80 % of 3.6 V a follower's Vce is
+  about VDD - 0.8 VDD + VBE less the drop over R4; R4 carries both
+  followers' current, which does not depend on B, and its 0.44 V keeps
+  the followers at 1.30 V (section 5).
+- The bleed R7 (section 1) carries about 37 uA at the typical corner:
+  its current flows through the idle pair into the output that is high,
+  so it sets most of the droop (0.78 % of VDD at 10 fF with no load
+  current) and takes 0.6 % of VDD from the swing.
+- The followers' sinks carry about 0.3 mA each. Half that current (the
+  study's fourth point) slowed the B path by 80 % and saved 30 % of the
+  energy, a worse energy-delay product.
+
+The tail study, `make tail-study` (`tcl/tail_study.tcl`), runs
+`signoff sim` on the schematic with its resistors scaled (`-D
+hbt_netlist=...`, `signoff/fulldiff.toml`), and lists for each point the
+energy per 2.5 ns and the worst delay at 10 fF, their product, and every
+row that the point misses. Each point keeps the drawn swing: R1, R3 and R7
+scale together.
