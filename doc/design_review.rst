@@ -32,7 +32,14 @@ come from the work on ``mcml_xor2_hv`` and ``bias_hbt`` (issue 10), which
 keeps the plan's data flow and commands and changes no part of the
 architecture. Findings M9 to M12 come from the work that made
 ``bias_hbt`` a current-summing (PTAT plus CTAT) reference of rppd alone,
-which changes the cell only. That work keeps the
+which changes the cell only. Findings H1 to H7 come from the work on
+``cml_xor2_hbt`` (issue 11). Before that work settled its bias and its
+bleed, a helper that saw only the requirements and the plan reviewed the
+proposed changes (a loop of rppd and rhigh in ``bias_hbt``, one bleed
+between the lower collectors, the first sizes) with schematic probes of
+its own; its A1-1 refused the rhigh loop and led to M9 and M10, its
+A1-2 is M11, its A1-6 led to the start-up check of M12, and H2, H5, H6
+and H7 are its A3-1, A3-2, A1-3 and A3-3. That work keeps the
 plan's data flow and departs from the plan's wording in two details, both
 stated in the README: the command writes ``build/lib/`` and ``make lib``
 copies it into the committed ``lib/``, as for LEF, so that signoff's
@@ -44,7 +51,7 @@ session for the centres of its grid (L1).
 
 The table below gives each finding and case in the order of the reviews: R1
 to R10, C1 to C4, R11 to R17, then D1 to D3, B1 to B7, L1 to L5 and M1
-to M12. The severities of
+to M12, and H1 to H7. The severities of
 the R and C rows are those of the design review. Those of D1 to D3 are set
 here: medium where a binding row failed or a printed figure was wrong, low
 where the bench could take a figure from the wrong pair. B1 is high, as R15
@@ -54,7 +61,13 @@ without a failing check, L3 low because only a reader's handling is at
 stake. M1 to M5 and M8 are medium where a binding row could pass a wrong
 cell or fail a right one, M6 and M7 low where only a printed figure or a
 probe is at stake; M9 and M12 are high because a rival could not meet its
-swing rows or a bias cell could stay off, M10 and M11 medium. Plan
+swing rows or a bias cell could stay off, M10 and M11 medium. H1 is
+high because a breakdown row would fail, H2 to H4 and H6 medium where a
+check or a run could mislead or a row could fail outside the
+specification's corners, H5 and H7 low where only a printed figure is at
+stake. The figures of ``cml_xor2_hbt`` are those that ``signoff run
+signoff/fulldiff.toml`` printed on the extracted netlist (the
+datasheet of ``cml_xor2_hbt``, section 5). Plan
 steps are those of the fulldiff architecture, section 11. A "covered by"
 entry names only what exists in the work tree now, and says "not yet" for
 the rest, with its key in ``signoff/pending`` where it has one. The figures of ``dycml_xor2_hv`` are
@@ -130,8 +143,12 @@ afa057c, as in their datasheets, section 5.
        0.3 V accepted and printed (``cml_xor2_hbt_vbc``); an rsil sink
        wherever an npn13G2 would see more than 1.4 V; the 20 % swing printed
        only.
-     - Not yet: the bench row ``cml_xor2_hbt_vce``, with ``cml_xor2_hbt``
-       (plan step 6). Listed as ``fulldiff:spec:cml_xor2_hbt_vce``.
+     - Now, for ``cml_xor2_hbt``: A drives the upper quad unshifted, the
+       followers' sinks are rsil, and ``cml_xor2_hbt_vce`` holds at
+       1.200 V at most (typical, input low at 80 % of VDD); the forward
+       VBC of the upper quad, 0.64 V, is printed against 0.3 V
+       (``cml_xor2_hbt_vbc``, missed, printed only); every device at every
+       condition in ``reports/hbt_vce.md``.
    * - R4
      - Breakdown judged only at mild corners, and not in the bias cell. VBE
        is highest at 3.6 V and -40 C, about 0.13 V over typical, so 1.35 V
@@ -144,12 +161,12 @@ afa057c, as in their datasheets, section 5.
        allowed in ``bias_hbt``; the bias current band printed only
        (``bias_current``). The swing rows bind the product of current and
        load.
-     - Not yet: the bench rows of ``cml_xor2_hbt`` (plan step 6) and
-       ``bias_hbt`` (plan step 5). Listed as
-       ``fulldiff:spec:cml_xor2_hbt_vce_cold``,
-       ``fulldiff:spec:cml_xor2_hbt_vbe_reverse``,
-       ``fulldiff:spec:cml_xor2_hbt_vbe_reverse_cold``,
-       ``fulldiff:spec:bias_vce`` and ``fulldiff:spec:bias_vce_cold``.
+     - Now: ``cml_xor2_hbt_vce_cold`` (1.295 V at most, slow process),
+       ``cml_xor2_hbt_vbe_reverse_cold``, ``bias_vce_cold`` and
+       ``bias_vbe_reverse_cold`` hold at 3.6 V and -40 C on the extracted
+       cells; ``bias_current`` is printed (missed). The swing rows bind the
+       product of current and load: ``cml_xor2_hbt_swing`` 16.16 % and
+       ``cml_xor2_hbt_swing_max`` 18.95 %.
    * - R5
      - Tapped fill cannot fit a 0.48 um site. Every cell holds ntap1 and
        ptap1, and ntap1 needs 1 um (NBL.a). A one-site fill breaks NW.a and
@@ -261,14 +278,11 @@ afa057c, as in their datasheets, section 5.
        ``bias_vbe_reverse_hot`` run at 3.6 V and 125 C, held to 1.4 V of Vce
        and 1.0 V of reverse VBE. The tail's degeneration is set from this
        case (R13).
-     - Now, for ``bias_hbt``: ``bias_vce_hot`` (0.637 V at most) and
-       ``bias_vbe_reverse_hot`` pass at 3.6 V and 125 C with both
-       corners' processes, as do ``bias_vce_cold`` (0.829 V) and
-       ``bias_vbe_reverse_cold`` at 3.6 V and -40 C, on the extracted
-       cell, through the start-up ramp of ``bench/bias.sp``. Not yet: the
-       rows of ``cml_xor2_hbt`` (plan step 6), listed as
-       ``fulldiff:spec:cml_xor2_hbt_vce_hot`` and
-       ``fulldiff:spec:cml_xor2_hbt_vbe_reverse_hot``.
+     - Now: ``cml_xor2_hbt_vce_hot`` holds at 1.331 V (the tail Q7, slow
+       process, 3.6 V, 125 C) and ``cml_xor2_hbt_vbe_reverse_hot`` at
+       0.082 V; ``bias_vce_hot`` and ``bias_vbe_reverse_hot`` hold, on the
+       extracted cells. The tail's degeneration is set from this case
+       (R13); ``reports/hbt_vce.md`` gives every device there.
    * - C2
      - No largest swing was set, so a legal driver could break down the HBT
        XOR. The levels bound a low only from above. At the 20 % target
@@ -280,20 +294,12 @@ afa057c, as in their datasheets, section 5.
        ``cmos2diff_swing_max`` hold the largest swing to 20 % of VDD, and
        the HBT breakdown rows run with ``in_lo = [0.85, 0.80]``. The largest
        swing of DyCML and MCML is printed only (R12).
-     - Now: ``dycml_xor2_swing_max`` and ``mcml_xor2_swing_max`` are
-       printed (R12); the MCML's largest swing is 29.05 % at the slow
-       corner with the input low at 70 % of VDD. Not yet:
-       ``cml_xor2_hbt_swing_max`` and the breakdown rows, with
-       ``cml_xor2_hbt`` (plan step 6); ``cmos2diff_swing_max``, with
-       ``cmos2diff_hv`` (plan step 11). Listed as
-       ``fulldiff:spec:cml_xor2_hbt_swing_max``,
-       ``fulldiff:spec:cml_xor2_hbt_vce``,
-       ``fulldiff:spec:cml_xor2_hbt_vce_cold``,
-       ``fulldiff:spec:cml_xor2_hbt_vce_hot``,
-       ``fulldiff:spec:cml_xor2_hbt_vbe_reverse``,
-       ``fulldiff:spec:cml_xor2_hbt_vbe_reverse_cold``,
-       ``fulldiff:spec:cml_xor2_hbt_vbe_reverse_hot`` and
-       ``fulldiff:spec:cmos2diff_swing_max``.
+     - Now: ``cml_xor2_hbt_swing_max`` holds at 18.95 % (typical, 5 fF,
+       20 uA drawn), and the HBT breakdown rows run with the input low at
+       85 % and 80 % of VDD, on the extracted cell; ``dycml_xor2_swing_max``
+       and ``mcml_xor2_swing_max`` are printed (R12). Not yet:
+       ``cmos2diff_swing_max``, with ``cmos2diff_hv`` (plan step 11),
+       listed as ``fulldiff:spec:cmos2diff_swing_max``.
    * - C3
      - Receivers were driven with a 15 % differential, high at VDD, but a
        passing driver may deliver only 10 %: high at VDD - 5 %, low at
@@ -329,15 +335,13 @@ afa057c, as in their datasheets, section 5.
        holds every input pin to 20 uA either way, and the swing and droop
        rows of ``cmos2diff_*`` and ``cml_xor2_hbt_*`` sweep ``iload``
        (R14). In the plan the shift's current comes from inside the cell.
-     - Not yet: the rows, with ``cml_xor2_hbt`` (plan step 6) and
-       ``cmos2diff_hv`` (plan step 11). Listed as
-       ``fulldiff:spec:cml_xor2_hbt_input_current``,
-       ``fulldiff:spec:cml_xor2_hbt_swing``,
-       ``fulldiff:spec:cml_xor2_hbt_droop``,
-       ``fulldiff:spec:cml_xor2_hbt_swing_max``,
-       ``fulldiff:spec:cmos2diff_swing``,
-       ``fulldiff:spec:cmos2diff_droop`` and
-       ``fulldiff:spec:cmos2diff_swing_max``.
+     - Now: ``cml_xor2_hbt_input_current`` holds at 2.18 uA at most (slow
+       corner), a base current: the followers' shift takes its current
+       from the cell; ``cml_xor2_hbt_swing`` (20 uA pushed in, 16.16 %) and
+       ``cml_xor2_hbt_droop`` (20 uA drawn, 1.63 %) hold. Not yet: the
+       rows of ``cmos2diff_hv`` (plan step 11), listed as
+       ``fulldiff:spec:cmos2diff_swing``, ``fulldiff:spec:cmos2diff_droop``
+       and ``fulldiff:spec:cmos2diff_swing_max``.
    * - R11
      - At a 30 % swing the npn13G2 Gilbert XOR passes 1.4 V. The input
        crossing adds about 0.46 times the input swing to the upper quad's
@@ -350,20 +354,12 @@ afa057c, as in their datasheets, section 5.
        breakdown rows drive ``in_lo`` at 0.85 and 0.80. The topology stays
        an npn13G2 Gilbert pair; the shifts share the stack's voltage and the
        rows judge the result.
-     - Not yet: the locked row ``cml_xor2_hbt_swing_max`` (largest swing
-       20 % of VDD) and the breakdown rows run with ``in_lo`` at 0.85 and
-       0.80 (``cml_xor2_hbt_vce``, ``cml_xor2_hbt_vce_cold``,
-       ``cml_xor2_hbt_vce_hot``, ``cml_xor2_hbt_vbe_reverse``,
-       ``cml_xor2_hbt_vbe_reverse_cold``, ``cml_xor2_hbt_vbe_reverse_hot``),
-       with ``cml_xor2_hbt`` (plan step 6); ``cmos2diff_swing_max``, with
-       ``cmos2diff_hv`` (plan step 11). Listed as
-       ``fulldiff:spec:cml_xor2_hbt_swing_max``,
-       ``fulldiff:spec:cml_xor2_hbt_vce``,
-       ``fulldiff:spec:cml_xor2_hbt_vce_cold``,
-       ``fulldiff:spec:cml_xor2_hbt_vce_hot``,
-       ``fulldiff:spec:cml_xor2_hbt_vbe_reverse``,
-       ``fulldiff:spec:cml_xor2_hbt_vbe_reverse_cold``,
-       ``fulldiff:spec:cml_xor2_hbt_vbe_reverse_hot`` and
+     - Now, for ``cml_xor2_hbt`` at the 20 % largest swing: every
+       breakdown row holds with the input low at 85 % and 80 % of VDD;
+       the upper quad reaches 1.06 V typical and the lower pair 1.12 V
+       (typical) and at most 1.30 V at 3.6 V and -40 C, all in
+       ``reports/hbt_vce.md``. Not yet: ``cmos2diff_swing_max``, with
+       ``cmos2diff_hv`` (plan step 11), listed as
        ``fulldiff:spec:cmos2diff_swing_max``.
    * - R12
      - One C1 cannot hold DyCML between 15 % and 30 %. Its swing falls
@@ -390,10 +386,11 @@ afa057c, as in their datasheets, section 5.
      - The degeneration drop is set from the hot case, at least
        3.6 V - 1.4 V - 2 VBE(125 C), about 0.75 V. A probe with 0.8 V gave
        1.21 V and kept 0.61 V of headroom at 3.0 V and 125 C.
-     - Not yet: the rows ``cml_xor2_hbt_vce_hot`` and ``bias_vce_hot``
-       (3.6 V, 125 C), with ``cml_xor2_hbt`` (plan step 6) and ``bias_hbt``
-       (plan step 5). Listed as ``fulldiff:spec:cml_xor2_hbt_vce_hot`` and
-       ``fulldiff:spec:bias_vce_hot``.
+     - Now: ``cml_xor2_hbt_vce_hot``, 1.331 V at most (tail, slow
+       process), with a drop of about 0.88 V typical over R3, which the
+       current-summing ``bias_hbt`` holds over temperature (M9);
+       ``bias_vce_hot`` holds. The tail keeps its headroom at 3.0 V and
+       125 C: ``cml_xor2_hbt_swing`` holds there with weak inputs.
    * - R14
      - Input current may flow either way, but drivers were loaded one way.
        With the shift's current from inside the cell, the pin current is a
@@ -404,18 +401,15 @@ afa057c, as in their datasheets, section 5.
      - ``iload`` is signed in every bench: the DC current drawn from each
        output, negative when pushed in. The rows of ``cmos2diff_hv`` and
        ``cml_xor2_hbt`` load the outputs both ways.
-     - Now: ``bench/dycml_xor2.sp`` takes ``iload``, signed as above. Not
-       yet: ``cmos2diff_swing``, ``cmos2diff_droop`` and
-       ``cmos2diff_swing_max`` at ``iload = ["-20u", "20u"]``, with
-       ``cmos2diff_hv`` (plan step 11); ``cml_xor2_hbt_swing`` at -20 uA,
-       ``cml_xor2_hbt_droop`` and ``cml_xor2_hbt_swing_max`` at 20 uA, with
-       ``cml_xor2_hbt`` (plan step 6). Listed as
-       ``fulldiff:spec:cmos2diff_swing``,
-       ``fulldiff:spec:cmos2diff_droop``,
-       ``fulldiff:spec:cmos2diff_swing_max``,
-       ``fulldiff:spec:cml_xor2_hbt_swing``,
-       ``fulldiff:spec:cml_xor2_hbt_droop`` and
-       ``fulldiff:spec:cml_xor2_hbt_swing_max``.
+     - Now: ``bench/dycml_xor2.sp``, ``bench/mcml_xor2.sp`` and
+       ``bench/cml_xor2_hbt.sp`` take ``iload``, signed as above;
+       ``cml_xor2_hbt_swing`` at -20 uA (16.16 %), ``cml_xor2_hbt_droop``
+       and ``cml_xor2_hbt_swing_max`` at 20 uA hold. Not yet:
+       ``cmos2diff_swing``, ``cmos2diff_droop`` and ``cmos2diff_swing_max``
+       at ``iload = ["-20u", "20u"]``, with ``cmos2diff_hv`` (plan step
+       11), listed as ``fulldiff:spec:cmos2diff_swing``,
+       ``fulldiff:spec:cmos2diff_droop`` and
+       ``fulldiff:spec:cmos2diff_swing_max``.
    * - R15
      - A one-site gap in a row breaks NBL.b. The kit's ntap1 brings nBuLay
        under each cell's NWell, and NBL.b asks 1.5 um between nBuLay
@@ -456,8 +450,10 @@ afa057c, as in their datasheets, section 5.
      - A block that holds an npn13G2 draws ThickGateOx only over its hv
        MOS, with the edge on a site boundary between tap segments
        (TGO.b): ``tpl::thick_ox`` gives the region to ``tpl::end``.
-     - Now: ``bias_hbt`` (ThickGateOx to x = 23.04, its two npn13G2
-       outside) passes signoff's drc and lvs (20 devices match).
+     - Now: ``bias_hbt`` (ThickGateOx over its MOS part only) and
+       ``cml_xor2_hbt`` (ThickGateOx only on the strip along its tapped
+       rail, none over its nine npn13G2) pass signoff's drc and lvs (34
+       and 16 devices match).
    * - D1
      - In the first layout of ``dycml_xor2_hv`` the Y and Y_b Metal2 buses
        ran side by side, coupled by 2.45 fF. At the slow corner, 30 fF,
@@ -795,6 +791,89 @@ afa057c, as in their datasheets, section 5.
        samples at each of the six conditions: all 300 start. No test
        holds a start-up with the old devices; case 7.5 of
        ``tests/bench.test`` holds the bench's stop.
+   * - H1
+     - Without a bleed the idle upper pair's emitter floats up when its
+       lower device turns off: a schematic probe of ``cml_xor2_hbt`` gave
+       1.47 V of Vce on the lower pair and 0.52 V of reverse VBE on the
+       idle pair. The plan's probe had a bleed resistor across each lower
+       device; in rsil two of 20 kohm are 2,857 squares each, and their
+       capacitance halved the speed.
+     - high
+     - One rsil R7 between the upper pairs' common emitters eu1 and eu2
+       (14 bars, 3.1 kohm drawn): the idle pair keeps about 37 uA.
+     - Now: the breakdown rows of ``cml_xor2_hbt`` on the extracted cell
+       (lower pair at most 1.30 V, reverse VBE at most 0.082 V) and
+       ``reports/hbt_vce.md``; the droop it costs, ``cml_xor2_hbt_droop``
+       (1.63 %), and the hand check of ``doc/measurements.md``, section
+       4.4.
+   * - H2
+     - Most of the HBT rival's current is not its tail: the B followers'
+       sinks draw 0.55 mA beside the 0.93 mA tail, so a hand check of
+       the energy against VDD x I_tail x T misses the bench by a factor of
+       1.7, and one loose enough to pass it would pass a factor of 2 too
+       (found by the fresh review of the amended plan).
+     - medium
+     - The hand check takes the sum of the DC branch currents (tail and
+       both sinks) and shows the bias cell's share apart.
+     - Now: ``doc/measurements.md``, section 4.4 (12925 fJ by hand,
+       12896 fJ from the bench).
+   * - H3
+     - Every rsil bar is a device to the extraction and carries its two
+       heads, 18 ohm, so a resistor drawn in n bars simulates higher than
+       the schematic's single device of the same length: R3 by 8 %, R1
+       and R2 by 5.5 %, so the swing's ratio R1 / R3 falls 2.4 %.
+     - medium
+     - The schematic's l is the drawn total, so lvs compares the right
+       length; the rows judge the extracted netlist, and R1 was set from
+       the extracted swing; the tail study, on the schematic, says so.
+     - Now: the datasheet of ``cml_xor2_hbt``, section 3;
+       ``cml_xor2_hbt_swing`` and ``cml_xor2_hbt_swing_max`` on the
+       extracted cell.
+   * - H4
+     - An extracted run of ``bench/cml_xor2_hbt.sp`` took 80 s with
+       ngspice's default sparse solver, 47 s of it factoring 1,012
+       equations whose coupling capacitors fill the matrix: the cell's 70
+       runs cost about 93 minutes of one core, over CI's hour on two.
+     - medium
+     - The HBT bench solves with KLU (15 s a run), which gave the same 69
+       row values to the printed digits. KLU does not solve every
+       circuit, as the kit warns: it failed the operating point of 5 of
+       280 runs of the tail study, on scaled schematics, and such a run
+       is voided by signoff, never passed.
+     - Now: every one of the 70 runs on the extracted cell converges
+       (``signoff run``); the tail study's table lists each row that a
+       failed run left unmeasured. No fallback to the sparse solver
+       exists in one ngspice run.
+   * - H5
+     - The HBT rival's swing is a fixed voltage, so in share of VDD it
+       falls at 3.6 V: 13.3 % to 15 % at 3.6 V and 125 C in the fresh
+       review's probe, under the 15 % that a receiver is checked with,
+       where no row runs.
+     - low
+     - None in this cell: the specification's swing rows run at the two
+       corners, and the breakdown rows at 3.6 V judge Vce only; the
+       datasheet states it.
+     - Now: the datasheet of ``cml_xor2_hbt``, section 5.
+   * - H6
+     - The largest swing has little margin towards fast resistors and a
+       fast process: the fresh review's rebuild gave 20.4 % at the fast
+       I/O corner (ff, 3.6 V, -40 C), over the 20 % row, where no row of
+       the specification runs.
+     - medium
+     - None yet: the specification's corners are the typical and slow
+       ones; a fast corner comes with the plan's later steps.
+     - Not yet: no row at a fast corner; named in the closing note of
+       issue 11.
+   * - H7
+     - The comparison's compass, delay at 10 fF against energy, rested on
+       one tail and one follower current, and the followers draw 40 % of
+       the supply.
+     - low
+     - The tail study (``make tail-study``) prints energy, delay and
+       their product at three tail currents and at half the follower
+       current; the drawn cell is the point of least energy-delay product
+       that meets every row.
+     - Now: the datasheet of ``cml_xor2_hbt``, section 4.
 
 3. Notes
 ========

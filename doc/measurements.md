@@ -209,7 +209,16 @@ is taken; energy is the mean over the eight steps, in which each pair
 counts twice.
 
 `bench/cml_xor2_hbt.sp` is the same deck for the HBT rival: the same
-steps, reads and errors, with `cml_xor2_hbt` on `VBQ`. It adds the
+steps, reads and errors, with `cml_xor2_hbt` on `VBQ`. It solves with
+KLU: on the extracted cell ngspice's default sparse solver spent 47 s of
+an 80 s run factoring the 1,012 equations, whose coupling capacitors
+fill its matrix, where KLU took 15 s; all 69 row values of the extracted
+cell were equal to the printed digits with either solver (commit
+6bb347c). The kit warns that KLU does not solve every circuit: in the
+tail study it failed the operating point of 5 of 280 runs on scaled
+schematics, and those runs are voided, never passed; on the signed-off
+cell every run converges. Without it the cell's 70 runs cost about 93
+minutes of one core, more than CI's hour on two. It adds the
 figures of sections 2.6 to 2.8 and 2.11 from the nets of the schematic
 (Y, Y_b, the inputs, and the inner nets eu1, eu2, el, et, fc, bs and
 bs_b, probed as `xdut.eu1` ...), over the whole transient from the
@@ -386,6 +395,74 @@ the rising output takes from VDD (10 fF x 0.64 V at 10 fF) is what the
 falling output gives to the tail, which draws the same current
 throughout.
 
+### 4.4 HBT rival against hand values
+
+The figures of `bench/cml_xor2_hbt.sp` were compared once with a hand
+calculation from a DC operating point of the extracted cells (`signoff
+extract signoff/fulldiff.toml cml_xor2_hbt bias_hbt`, layouts of commit
+6bb347c; a one-off ngspice deck of the typical corner with the kit's
+models, pair 01 at full inputs, not kept). The bench figures are those of
+signoff's deck of the typical corner at 10 fF (`signoff run
+signoff/fulldiff.toml`, folder `typ_3p3V_25C_cl_10f`, the same layout).
+The rsil values are those of the kit's model for the drawn bars: 7 ohm x
+l / 0.52 um + 18 ohm a bar, times 1 - 0.0031 x 2 K from the model's 27 C
+(the datasheet of `cml_xor2_hbt`, section 3).
+
+The operating point gave the values of the first table.
+
+| Quantity | Value |
+|---|---|
+| V(Y), V(Y_b) | 3.2748 V, 2.6885 V |
+| V(eu1), V(eu2) | 2.4222 V, 2.5362 V |
+| V(el), V(et) | 1.5958 V, 0.8828 V |
+| V(fc), V(bs), V(bs_b) | 2.8849 V, 2.4711 V, 1.9854 V |
+| current from the cell's VDD | 1470.2 uA |
+| current from the bias cell's VDD | 93.04 uA |
+
+The second table sets each hand value beside the bench's figure.
+
+| Figure | Hand value | Bench |
+|---|---|---|
+| Tail current: V(et) / R3, 5 bars of 12.9 um, 952.3 ohm | 927.0 uA | |
+| Bleed through the idle pair: (V(eu2) - V(eu1)) / R7, 3119 ohm | 36.5 uA | |
+| Swing: (I_tail - I_bleed) x R1, 690 ohm (the base currents, about 1 %, left out) | 0.6144 V, 18.62 % | 18.51 % (`swing_pct_min`) |
+| Droop: I_bleed x R2 | 25.2 mV, 0.76 % | 0.78 % (`droop_pct_max`) |
+| Follower sinks: V(bs) / R5 and V(bs_b) / R6, 8153 ohm each | 303.1 uA, 243.5 uA | |
+| Cell current: tail and both sinks | 1473.6 uA | 1470.2 uA (operating point) |
+| Energy: 3.3 V x (1473.6 + 93.04) uA x 2.5 ns | 12925 fJ | 12896 fJ (`energy_fj`) |
+| bias share: 3.3 V x 93.04 uA x 2.5 ns | 767.6 fJ | 767.6 fJ (`energy_bias_fj`) |
+
+The swing agrees within 0.6 %, the energy within 0.2 %; a hand value
+from the tail alone, VDD x I_tail x T = 7648 fJ, would miss the bench by
+a factor of 1.7, because the followers draw 0.55 mA beside the 0.93 mA
+tail (design review H2). The droop is the bleed's current in the high
+output's load.
+
+Each device's Vce was compared the same way: the deck was run once more
+with a `meas ... find` of each device's Vce expression at 4.99 ns, the
+settled end of step 1, which holds pair 01, and set beside V(c) - V(e)
+from the operating point's node voltages. The table gives both, in V.
+
+| Device | C, E | Operating point | Bench expression at 4.99 ns | Bench largest over the run |
+|---|---|---|---|---|
+| Q1 | Y, eu1 | 0.8526 | 0.8534 | 1.0605 |
+| Q2 | Y_b, eu1 | 0.2663 | 0.2683 | 1.0580 |
+| Q3 | Y_b, eu2 | 0.1523 | 0.1515 | 1.0575 |
+| Q4 | Y, eu2 | 0.7386 | 0.7366 | 1.0595 |
+| Q5 | eu1, el | 0.8264 | 0.8297 | 1.1216 |
+| Q6 | eu2, el | 0.9404 | 0.9465 | 1.1235 |
+| Q7 | el, et | 0.7130 | 0.7083 | 0.7340 |
+| Q8 | fc, bs | 0.4138 | 0.4131 | 0.9389 |
+| Q9 | fc, bs_b | 0.8996 | 0.9004 | 0.9362 |
+
+The settled values agree within 6 mV, the rest of the tail and bias
+still settling at 4.99 ns; a swapped collector and emitter would change
+the sign, a wrong net the value by tenths of a volt. The largest values
+over the run are those of the other pairs and of the input crossings:
+the off device of the upper quad gains 0.21 V at an A crossing, about
+0.42 times the 0.495 V input swing (the fulldiff architecture, section
+3, gives 0.46).
+
 ## 5. Tests of the measuring code
 
 `tests/bench.test` tests the measuring and worst-case picking of the
@@ -457,6 +534,31 @@ device, with unequal values in all three. The table lists them.
 | `no_p.sp` | no net `p` to probe | the bench error of a device voltage not measured |
 
 The tolerances are 1 mV and 0.05 uA besides those above.
+
+The stand-ins of `bench/cml_xor2_hbt.sp` (section 8 of
+`tests/bench.test`) replace `Xdut` with a subcircuit whose sources drive
+Y, Y_b and the inner nets eu1, eu2, el, et, fc, bs and bs_b, whose
+current sources load the input pins, and a stand-in `bias_hbt` that sets
+`VBQ` to 1.8 V and draws 100 uA. The table lists them.
+
+| Case file | Stand-in | Checked |
+|---|---|---|
+| `nominal.sp` | Y and Y_b of the MCML `nominal.sp`; one dip of eu1 and one peak of bs_b | every figure: 24 of the MCML bench, 27 per device, the three worst, five of input current; worst Vce in Q1 (the first), worst reverse VBE in Q9 (the last), worst pin B_b (the last) |
+| `reversed.sp` | other peaks and pin currents | worst Vce and forward VBC in Q9, worst reverse VBE in Q1, worst pin A |
+| `past_limits.sp` | each gated figure just past its row: swing 14.9 and 20.1 %, droop 5.1 %, delay 601 ps, Vce 1.41 V (Q7), reverse VBE 1.01 V (Q8), 20.1 uA out of A_b | each figure and all seven rows past |
+| `vbc_0p31.sp` | outputs swinging 0.29 V; Q7's forward VBC 0.31 V | `vbc_forward_max_v` 0.31, over the printed 0.3 V |
+| `no_el.sp` | no net el to probe | the bench error of Q5 |
+| `garbled.sp` | a source line that ngspice cannot read | the run fails |
+
+A stand-in file that does not exist fails its test too. The breakdown
+report's code has tests of its own (`tests/breakdown.test`): a Vce of
+1.401 V and a reverse VBE of 1.001 V are marked and fail the command, 1.4
+and 1.0 do not; the worst is picked with unequal values in the first and
+in the last device, condition and input low; a missing device,
+condition or run and a value that is not a number fail; the limits
+reader and the rewrite of `.param` values fail on a missing row or name.
+The tail study's netlist scaling and table reading are tested in
+`tests/tail_study.test`.
 
 ## 6. Liberty characterisation
 
