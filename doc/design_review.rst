@@ -356,8 +356,8 @@ afa057c, as in their datasheets, section 5.
        rows judge the result.
      - Now, for ``cml_xor2_hbt`` at the 20 % largest swing: every
        breakdown row holds with the input low at 85 % and 80 % of VDD;
-       the upper quad reaches 1.06 V typical and the lower pair 1.12 V
-       (typical) and at most 1.30 V at 3.6 V and -40 C, all in
+       the upper quad reaches 1.14 V typical and 1.24 V at 3.6 V and
+       -40 C, the lower pair 1.20 V and 1.30 V, all in
        ``reports/hbt_vce.md``. Not yet: ``cmos2diff_swing_max``, with
        ``cmos2diff_hv`` (plan step 11), listed as
        ``fulldiff:spec:cmos2diff_swing_max``.

@@ -169,16 +169,16 @@ followers' Vce at 3.6 V and -40 C.
 - The tail's Vce. The tail sits two VBE under VDD, so its Vce is largest
   at 3.6 V and 125 C; the drop over R3 is set from that case (design
   review R13): 1.331 V there at the slow process, against 1.4 V. A larger
-  drop would push the tail into saturation at the typical corner with
-  weak inputs, where its forward VBC is already 0.3 V.
+  drop would push the tail further into saturation at the typical
+  corner, where its forward VBC is already 0.39 V (`reports/hbt_vce.md`).
 - The followers' Vce. With B low at 80 % of 3.6 V a follower's Vce is
   about VDD - 0.8 VDD + VBE less the drop over R4; R4 carries both
-  followers' current, which does not depend on B, and its 0.44 V keeps
-  the followers at 1.30 V (section 5).
+  followers' current, which does not depend on B, and its 0.41 V keeps
+  the followers at 1.22 V at most (`reports/hbt_vce.md`).
 - The bleed R7 (section 1) carries about 37 uA at the typical corner:
   its current flows through the idle pair into the output that is high,
   so it sets most of the droop (0.78 % of VDD at 10 fF with no load
-  current) and takes 0.6 % of VDD from the swing.
+  current) and takes 0.8 % of VDD from the swing.
 - The followers' sinks carry about 0.3 mA each. Half that current (the
   study's fourth point) slowed the B path by 80 % and saved 30 % of the
   energy, a worse energy-delay product.
