@@ -17,9 +17,10 @@ This table lists what is built so far.
 | `inv_hv` | schematic, symbol, layout, LEF, Liberty at both corners, Verilog with specify delays; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass in signoff; datasheet `doc/inv_hv.md` |
 | `dycml_xor2_hv` | schematic, symbol, layout (block of two rows), LEF, Verilog, bench `bench/dycml_xor2.sp`; drc, lvs, pex, lef, original and logic pass, and its swing, droop and delay rows hold at both corners; datasheet `doc/dycml_xor2_hv.md` |
 | `mcml_xor2_hv` | schematic, symbol, layout (block of two rows), LEF, Verilog, bench `bench/mcml_xor2.sp` with `bias_hbt` in the deck; drc, lvs, pex, lef, original and logic (with `bias_hbt` as fixture) pass, and its swing, droop and delay rows hold at both corners; datasheet `doc/mcml_xor2_hv.md` |
+| `cml_xor2_hbt` | npn13G2 Gilbert XOR2 with rsil loads, tail at 1.03 mA; schematic, symbol, layout (block of six rows, the kit's npn13G2, rsil in bars, ThickGateOx off every npn13G2), LEF, Verilog, bench `bench/cml_xor2_hbt.sp` with `bias_hbt` in the deck; drc, lvs, pex, lef, original and logic (with `bias_hbt` as fixture) pass, and its eleven rows hold, breakdown at 3.6 V cold and hot included; every npn13G2 in `reports/hbt_vce.md`; datasheet `doc/cml_xor2_hbt.md` |
 | `bias_hbt` | PTAT plus CTAT reference, every resistor rppd; schematic, symbol, layout (block of four rows, ThickGateOx over its MOS only, the kit's npn13G2 in a 3 x 3 array about Q1), LEF, Verilog ports, bench `bench/bias.sp`; drc, lvs, pex, lef and original pass, and its Vce and reverse VBE rows hold at both corners and at 3.6 V cold and hot; datasheet `doc/bias_hbt.md` |
 | Characteriser (`fulldiff char`, `char/`) | Liberty of the row cells with a char file, `lib/fulldiff_hv_typ_3p3V_25C.lib` and `lib/fulldiff_hv_slow_3p0V_125C.lib`, from the extracted netlists (`doc/measurements.md`, section 6) |
-| Faults | A and A_b swapped, and C1's only contact removed, in `dycml_xor2_hv`: both caught by signoff's lvs; load and transition axes swapped in a Liberty table: caught by signoff's arcs |
+| Faults | A and A_b swapped, and C1's only contact removed, in `dycml_xor2_hv`, and the HBT tail resistor drawn 0.51 um wide in `cml_xor2_hbt`: all caught by signoff's lvs; load and transition axes swapped in a Liberty table: caught by signoff's arcs |
 | Routed block (`block/`, `doc/block.md`) | 34 `inv_hv` placed and routed by OpenROAD and streamed by Magic; signoff's routed drc, lvs and use of `inv_hv` pass; the six row cells not drawn yet stand in `signoff/pending` |
 | Every other cell, their benches and Liberty | not built yet; each stands in `signoff/pending` |
 
@@ -69,6 +70,14 @@ FILE`), marks every value past its limit, and exits 1 after writing it
 when a Vce is over 1.4 V or a reverse VBE over 1.0 V; forward VBC over
 0.3 V is marked only. `make breakdown` runs it.
 
+`make tail-study` runs `signoff sim` on `cml_xor2_hbt`'s schematic
+netlist with its loads, tail and bleed resistors scaled (other tail
+currents) or its followers' resistors doubled (half their current),
+through the configuration variable `hbt_netlist` (`-D`), and writes the
+energy, delay at 10 fF, their product and every row that a point misses
+to `build/study/tail_study.md` (`tcl/tail_study.tcl`; datasheet of
+`cml_xor2_hbt`, section 4).
+
 Other targets: `make block` places and routes the block of row cells with
 OpenROAD (`block/route.tcl`) and streams its GDS with Magic
 (`block/stream.tcl`) into `build/block/`, printing its figures;
@@ -81,7 +90,7 @@ MOS capacitor C1 against its voltage at both corners (`bench/c1_charge.sp`).
 The benches under `bench/` are plain ngspice decks that signoff runs on the
 extracted cells for the rows of the specification; to print one while
 designing, `signoff sim signoff/fulldiff.toml dycml_xor2 --corner
-typ_3p3V_25C` (likewise `mcml_xor2` and `bias`). Their figures are defined
+typ_3p3V_25C` (likewise `mcml_xor2`, `cml_xor2_hbt` and `bias`). Their figures are defined
 once in `doc/measurements.md`.
 
 ## 3. Tools
@@ -103,7 +112,7 @@ No release is cut while that list holds a row.
 budget of 300 s) and the routed block, then runs the
 tcltest suites in `tests/` (`tclsh tests/all.tcl`): `tests/fulldiff.test`
 for the command, `tests/bench.test` for the benches' measuring code with
-its stand-ins in `tests/cases/` (`dycml_xor2/`, `mcml_xor2/`, `bias/`), `tests/char.test` for the characteriser,
+its stand-ins in `tests/cases/` (`dycml_xor2/`, `mcml_xor2/`, `cml_xor2_hbt/`, `bias/`), `tests/breakdown.test` for the breakdown report, `tests/tail_study.test` for the tail study, `tests/char.test` for the characteriser,
 the Liberty reader and the specify generator with their cases in
 `tests/cases/char/`, and `tests/block.test` for the block's
 scripts with their cases in `tests/cases/block/`. It then runs pytest
@@ -131,6 +140,10 @@ Each figure names the command and commit that made it.
 | `mcml_xor2_hv` area | 346.9 um2 as signoff's figure (ThickGateOx counted); LEF size 31.68 x 10.08 (319.3 um2) | `signoff run signoff/fulldiff.toml`, figure `mcml_xor2_hv.area_um2`, commit 189cf6b |
 | `mcml_xor2_hv` with `bias_hbt`, 30 fF | least swing 17.22 % typical, 21.73 % slow (weak inputs); droop 1.28 %, 4.63 % (weak); delay 328 ps, 520 ps (the B edges) | `signoff run signoff/fulldiff.toml`, commit afa057c (`doc/mcml_xor2_hv.md`, section 5) |
 | `mcml_xor2_hv`, 10 fF, full inputs | delay 255 ps typical, 396 ps slow; energy 2704 fJ, 1994 fJ per 2.5 ns, of which `bias_hbt` 768 fJ, 579 fJ | the same |
+| `cml_xor2_hbt` area | 1870.3 um2 as signoff's figure; LEF size 60.48 x 30.24 (1828.9 um2) | `signoff run signoff/fulldiff.toml`, figure `cml_xor2_hbt.area_um2`, commit dce69c3 |
+| `cml_xor2_hbt` with `bias_hbt` | least swing 16.16 % (slow, 20 uA pushed in), largest 18.95 % (typical, 20 uA drawn); droop 1.63 %; delay at 30 fF 28.3 ps typical, 46.2 ps slow; at 10 fF 19.9 ps and 30.1 ps, energy 12896 fJ and 7032 fJ per 2.5 ns (bias 768 fJ, 580 fJ); worst Vce 1.331 V (tail, 3.6 V, 125 C), reverse VBE 0.082 V, input current 2.18 uA | the same (`doc/cml_xor2_hbt.md`, section 5) |
+| `cml_xor2_hbt`, every npn13G2 | worst Vce 1.331 V (Q7, slow process, 3.6 V, 125 C), reverse VBE 0.082 V (Q2, typical process, 3.6 V, 125 C), forward VBC 0.743 V (Q1, typical process, 3.6 V, -40 C) | `make breakdown`, commit 3db1f32 (`reports/hbt_vce.md`) |
+| One run of `bench/cml_xor2_hbt.sp` on the extracted cell | 15 s on one thread with KLU, 80 s with ngspice's default solver | one-off timing of signoff's deck of the typical corner, 10 fF, commit 7788fcf (`doc/measurements.md`, section 3.1) |
 | `bias_hbt` area | 1139 um2 as signoff's figure; LEF size 54.72 x 20.16 (1103.2 um2) | `signoff run signoff/fulldiff.toml`, figure `bias_hbt.area_um2`, commit afa057c |
 | `bias_hbt` | Vce at most 0.826 V (3.6 V, -40 C), reverse VBE at most 0 V; replica tails 138 uA (MCML) and 596 uA (HBT) typical, 115 uA and 345 uA slow; started at every condition and in 20 mismatch samples | the same, and `signoff sim signoff/fulldiff.toml bias --samples 20` (`doc/bias_hbt.md`, section 5) |
 | `dycml_xor2_hv`, 10 fF, full inputs | delay 169 ps typical, 324 ps slow; energy 631 fJ, 496 fJ (clock 331 fJ, 262 fJ) | `signoff run signoff/fulldiff.toml`, commit 189cf6b |

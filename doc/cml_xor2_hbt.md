@@ -136,7 +136,7 @@ drop over R3, so it follows the ratio R1 / R3, which the bars lower by
 2.4 % against the schematic's single devices; every row is judged on the
 extracted netlist, and the tail study (section 4) on the schematic. The
 extracted wiring capacitance is 312.6 fF in all (`signoff run
-signoff/fulldiff.toml`, pex), most of it on the links between bars; the
+signoff/fulldiff.toml`, pex, commit dce69c3), most of it on the links between bars; the
 table gives the signal nets.
 
 | Net | Wiring capacitance |
@@ -189,3 +189,107 @@ hbt_netlist=...`, `signoff/fulldiff.toml`), and lists for each point the
 energy per 2.5 ns and the worst delay at 10 fF, their product, and every
 row that the point misses. Each point keeps the drawn swing: R1, R3 and R7
 scale together.
+The table gives the study's points (`make tail-study`, commit 50f56a8):
+energy in fJ per 2.5 ns and delay in ps at 10 fF with full inputs, their
+product in fJ x ns. Tail currents are nominal, from the schematic's R3.
+
+| Point | Tail | Each follower | Energy, delay, product, typical | Energy, delay, product, slow | Rows not met |
+|---|---|---|---|---|---|
+| R1, R3, R7 x 2 | 0.52 mA | 0.3 mA | 9990, 27.5, 275 | 5591, 47.1, 263 | `cml_xor2_hbt_swing_max` not measured (one run failed its operating point) |
+| R1, R3, R7 x 4/3 | 0.77 mA | 0.3 mA | 11926, 20.5, 245 | 6544, 34.1, 223 | `cml_xor2_hbt_swing` not measured (two runs) |
+| drawn | 1.03 mA | 0.3 mA | 13705, 17.7, 243 | 7388, 29.3, 217 | `cml_xor2_hbt_vce_hot` and `_vbe_reverse_hot` not measured (one run) |
+| R4, R5, R6 x 2 | 1.03 mA | 0.15 mA | 11343, 33.8, 383 | 6075, 57.1, 347 | none |
+
+Every row that was measured at every point is met. The unmeasured rows
+are runs whose operating point KLU did not solve (design review H4); the
+drawn cell's rows are all measured and met on its extracted netlist
+(section 5). An earlier run of the same study with the sparse solver, on
+the first drawn cell (0.77 mA) and the bias of commit afa057c, measured
+every row at four points and found them all met, with the 1.03 mA point
+again the least product (237 typical, 211 slow, against 245 and 223 at
+0.77 mA). The product falls from 0.52 mA to 1.03 mA by 12 % (typical)
+and 17 % (slow), more slowly at each step, while the tail's Vce at 3.6 V
+and 125 C rises with the current; halving the followers' current costs
+58 % more product. The drawn cell is the 1.03 mA point: the least
+energy-delay product that meets every row.
+
+## 5. Figures
+
+The figures below were printed by signoff on the netlists that `signoff
+extract` writes for `cml_xor2_hbt` and `bias_hbt`, at both corners of the
+specification and at 3.6 V cold and hot (`signoff run
+signoff/fulldiff.toml`, commit dce69c3; the same runs as `signoff sim
+signoff/fulldiff.toml cml_xor2_hbt`). Swing and droop are in % of VDD,
+the worst of the eight steps; delay in ps, the worst edge. Weak inputs
+have their high at 95 % of VDD.
+
+| Row | Condition of the worst value | Worst | Limit |
+|---|---|---|---|
+| `cml_xor2_hbt_swing`, 20 uA pushed in | slow, 30 fF, weak | 16.16 | at least 15 |
+| `cml_xor2_hbt_swing_max`, 20 uA drawn | typical, 5 fF, input low 80 % | 18.95 | at most 20 |
+| `cml_xor2_hbt_droop`, 20 uA drawn | slow, 30 fF, weak | 1.63 | at most 5 |
+| `cml_xor2_hbt_delay`, 30 fF | slow, weak | 46.2 | at most 600 |
+| `cml_xor2_hbt_vce` | typical, input low 80 % (Q5) | 1.200 V | at most 1.4 V |
+| `cml_xor2_hbt_vce_cold`, 3.6 V, -40 C | slow process (Q5) | 1.295 V | at most 1.4 V |
+| `cml_xor2_hbt_vce_hot`, 3.6 V, 125 C | slow process (Q7) | 1.331 V | at most 1.4 V |
+| `cml_xor2_hbt_vbe_reverse` | slow, input low 80 % | -0.043 V | at most 1.0 V |
+| `cml_xor2_hbt_vbe_reverse_cold` | typical process | -0.108 V | at most 1.0 V |
+| `cml_xor2_hbt_vbe_reverse_hot` | typical process (Q2) | 0.082 V | at most 1.0 V |
+| `cml_xor2_hbt_input_current` | slow, input low 80 % | 2.18 uA | at most 20 uA |
+
+The swing's range over the rows' conditions is 16.16 to 18.10 with 20 uA
+pushed in and 17.56 to 18.95 with 20 uA drawn; with no load current it is
+18.51 typical and 16.85 slow. The next table gives the delay of each edge
+with full inputs; the A edges and the B edges each agree within 8 %
+across the senses of Y.
+
+| Corner, load | A edges (4) | B edges (4) |
+|---|---|---|
+| typical, 10 fF | 11.9 to 12.5 | 19.0 to 19.9 |
+| slow, 10 fF | 16.5 to 17.3 | 29.5 to 30.1 |
+| typical, 30 fF | 19.6 to 20.8 | 27.3 to 28.3 |
+| slow, 30 fF | 27.1 to 29.2 | 42.5 to 44.2 |
+
+The table gives the printed figures, which gate nothing.
+
+| Figure | Typical | Slow |
+|---|---|---|
+| Least swing at 30 fF against the 20 % target (`cml_xor2_hbt_swing_target`, missed) | 18.51 % | 16.85 % |
+| Largest forward VBC, 5 fF (`cml_xor2_hbt_vbc`, missed) | 0.641 V (upper quad) | 0.518 V |
+| Delay at 10 fF, full inputs | 19.9 ps | 30.1 ps |
+| Energy per 2.5 ns at 10 fF, cell and bias (`cml_xor2_hbt_energy`) | 12896 fJ | 7032 fJ |
+| of which the bias cell's | 768 fJ | 580 fJ |
+| Energy-delay product at 10 fF | 257 fJ x ns | 212 fJ x ns |
+| Standard deviation of the least swing, 20 mismatch samples, 30 fF, weak inputs | 0.44 % | |
+| Area (signoff's figure) | 1870.3 um2 | |
+| Area of the LEF's size, 60.48 x 30.24 | 1828.9 um2 | |
+
+Every npn13G2 at every breakdown condition is in `reports/hbt_vce.md`
+(`fulldiff breakdown`, commit 3db1f32): the worst Vce is the tail's,
+1.331 V at the slow process, 3.6 V and 125 C; the worst reverse VBE
+0.082 V, on the upper quad at the typical process, 3.6 V and 125 C; the
+worst forward VBC 0.743 V, on the upper quad at the typical process,
+3.6 V and -40 C, against the printed 0.3 V. The swing, the energy and
+each device's Vce were compared with a hand calculation once
+(`doc/measurements.md`, section 4.4). The energy does not depend on the
+load: the cell draws its tail and its followers' current throughout.
+The swing is a fixed voltage, so in share of VDD it falls at 3.6 V, where
+no swing row runs (design review H5). A `bias_hbt` serves one tail
+(its datasheet); its share above is the whole bias cell's.
+
+## 6. Sign-off
+
+signoff's drc, lvs, pex, lef, original and logic checks pass for the
+cell, and its eleven rows hold at both corners, with full and weak
+inputs, 20 uA drawn from and pushed into each output, and at 3.6 V cold
+and hot. The logic check runs with `bias_hbt` as the fixture that drives
+`VBQ` (`signoff/fulldiff.toml`), so the bias that is signed off with the
+cell is the one that the comparison uses. The planted fault
+`hbt_tail_width` (`tests/faults/hbt_tail_width.patch`: R3 drawn 0.51 um
+wide, 2 % past the schematic) is caught by lvs. The cell has no Liberty:
+it is a block, and its rows are judged by the bench. The printed rows
+`cml_xor2_hbt_swing_target` and `cml_xor2_hbt_vbc` are missed: a 20 %
+swing at the slow corner would break the 20 % largest swing at the
+typical one, and an upper quad driven unshifted sits with its base over
+its collector by the output swing (the fulldiff architecture, section
+3).
