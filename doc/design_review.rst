@@ -843,7 +843,9 @@ afa057c, as in their datasheets, section 5.
      - Now: every one of the 70 runs on the extracted cell converges
        (``signoff run``); the tail study's table lists each row that a
        failed run left unmeasured. No fallback to the sparse solver
-       exists in one ngspice run.
+       exists in one ngspice run. A run still takes 15 s, over the 4 s
+       of the plan's section 10: listed as
+       ``plan:budget:hbt_bench_run``.
    * - H5
      - The HBT rival's swing is a fixed voltage, so in share of VDD it
        falls at 3.6 V: 13.3 % to 15 % at 3.6 V and 125 C in the fresh
@@ -862,8 +864,8 @@ afa057c, as in their datasheets, section 5.
      - medium
      - None yet: the specification's corners are the typical and slow
        ones; a fast corner comes with the plan's later steps.
-     - Not yet: no row at a fast corner; named in the closing note of
-       issue 11.
+     - Not yet: no row at a fast corner; listed as
+       ``plan:corner:fast_3p6V_m40C`` (plan step 12).
    * - H7
      - The comparison's compass, delay at 10 fF against energy, rested on
        one tail and one follower current, and the followers draw 40 % of

@@ -130,8 +130,8 @@ Each figure names the command and commit that made it.
 
 | Figure | Value | Command, commit |
 |---|---|---|
-| CI time, 8 cores | 230 s (install 7 s, views 6 s, char 9 s, block 4 s, tcltest 26 s, pytest 14 s, XOR 13 s, signoff 151 s); the signoff stage holds the benches of `mcml_xor2_hv` and `bias_hbt` and 20 mismatch samples each of the two XORs | `HOME=$(mktemp -d) bash .ci/run` in a fresh clone with shared/ beside it, commit c007424 |
-| CI time, 2 cores | 541 s (signoff 438 s), with layout helpers running beside it on the same machine | `taskset -c 0,1` on the same command, commit f9b7585 (before the last resizing of `mcml_xor2_hv`, same benches and stages) |
+| CI time, 8 cores | 329 s (install 6 s, views 10 s, char 8 s, block 3 s, tcltest 24 s, pytest 11 s, XOR 22 s, signoff 244 s); the signoff stage holds the benches of `mcml_xor2_hv`, `cml_xor2_hbt` and `bias_hbt` and 20 mismatch samples each of the three XORs | `HOME=$(mktemp -d) bash .ci/run` in a fresh clone with shared/ beside it, commit e3ea126 |
+| CI time, 2 cores | 926 s (signoff 841 s, over the 600 s that the Makefile prints as its stage budget; the whole run holds the plan's 45 minutes) | `taskset -c 0,1` on the same command, commit e3ea126 |
 | Site width | 1.44 um, 3 Metal2 tracks | `make site-probe`, commit 170ea5e (`doc/template.md`, section 3) |
 | Row height | 5.04 um, 12 Metal1 tracks, with DigiBnd; 5.46 um, 13 tracks, without | `make site-probe` and `make test`, commit 170ea5e (`doc/template.md`, section 4) |
 | `inv_hv` area | 14.515 um2 (2.88 x 5.04) | `signoff run signoff/fulldiff.toml`, figure `inv_hv.area_um2`, commit 0db6322 |
