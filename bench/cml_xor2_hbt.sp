@@ -188,11 +188,15 @@ while k < 8
   let i_a_b   = i_a_b_pin_$&k
   let i_b     = i_b_pin_$&k
   let i_b_b   = i_b_b_pin_$&k
+  * two tests, one message
+  let step_ok = 1
   if vy < 0 | vy_b < 0 | t_x_in < 0 | t_x_out < 0 | eq_cell < -1e8 | eq_bias < -1e8
-    echo "bench error: a measurement of step $&k (0 to 7: 01 11 10 00 10 11 01 00) failed"
-    let ok = 0
+    let step_ok = 0
   end
   if i_a < -1e8 | i_a_b < -1e8 | i_b < -1e8 | i_b_b < -1e8
+    let step_ok = 0
+  end
+  if step_ok = 0
     echo "bench error: a measurement of step $&k (0 to 7: 01 11 10 00 10 11 01 00) failed"
     let ok = 0
   end

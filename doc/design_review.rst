@@ -34,10 +34,10 @@ architecture. Findings M9 to M12 come from the work that made
 ``bias_hbt`` a current-summing (PTAT plus CTAT) reference of rppd alone,
 which changes the cell only. Findings H1 to H7 come from the work on
 ``cml_xor2_hbt`` (issue 11). Before that work settled its bias and its
-bleed, a helper that saw only the requirements and the plan reviewed the
-proposed changes (a loop of rppd and rhigh in ``bias_hbt``, one bleed
-between the lower collectors, the first sizes) with schematic probes of
-its own; its A1-1 refused the rhigh loop and led to M9 and M10, its
+bleed, a helper that saw only the requirements, the plan and the
+proposed changes with their probe figures (a loop of rppd and rhigh in
+``bias_hbt``, one bleed between the lower collectors, the first sizes)
+read them against the plan and ran schematic probes of its own; its A1-1 refused the rhigh loop and led to M9 and M10, its
 A1-2 is M11, its A1-6 led to the start-up check of M12, and H2, H5, H6
 and H7 are its A3-1, A3-2, A1-3 and A3-3. That work keeps the
 plan's data flow and departs from the plan's wording in two details, both

@@ -254,26 +254,21 @@ track [x_cb Q3] [x_cb Q2] $y_out_b
 foreach {qa qb} {Q4 Q3 Q1 Q2} {
     tpl::route m2 0.30 [dict get $x_q $qa] $y_npn [dict get $x_q $qb] $y_npn
 }
-lassign [head R7 first] x_r7a y_r7a
-lassign [head R7 last]  x_r7b y_r7b
-to_track [x_cb Q6] $y_c $y_eu
-to_track [x_e Q3] $y_e_pad_top $y_eu 0
-to_track $x_r7a $y_r7a $y_eu
-track [x_cb Q6] $x_r7a $y_eu
-to_track [x_cb Q5] $y_c $y_eu
-to_track [x_e Q1] $y_e_pad_top $y_eu 0
-to_track $x_r7b $y_r7b $y_eu
-track $x_r7b [x_cb Q5] $y_eu
+foreach {q_lower q_upper end} {Q6 Q3 first Q5 Q1 last} {
+    lassign [head R7 $end] x_r7 y_r7
+    to_track [x_cb $q_lower] $y_c $y_eu
+    to_track [x_e $q_upper] $y_e_pad_top $y_eu 0
+    to_track $x_r7 $y_r7 $y_eu
+    track [x_cb $q_lower] $x_r7 $y_eu
+}
 
 # bs_b: Q9 emitter up to R6; bs: Q8 emitter up to R5
-lassign [head R6 first] x_r6 y_r6
-lassign [head R5 first] x_r5 y_r5
-to_track [x_e Q9] $y_e_pad_top $y_eu 0
-to_track $x_r6 $y_r6 $y_eu
-track $x_r6 [x_e Q9] $y_eu
-to_track [x_e Q8] $y_e_pad_top $y_eu 0
-to_track $x_r5 $y_r5 $y_eu
-track [x_e Q8] $x_r5 $y_eu
+foreach {q r} {Q9 R6 Q8 R5} {
+    lassign [head $r first] x_r y_r
+    to_track [x_e $q] $y_e_pad_top $y_eu 0
+    to_track $x_r $y_r $y_eu
+    track $x_r [x_e $q] $y_eu
+}
 
 # et: Q7 emitter to R3
 lassign [head R3 first] x_r3 y_r3

@@ -171,6 +171,60 @@ proc bench::param_lines {lines} {
     return $names
 }
 
+# Replace each value where the deck sets it: ngspice keeps the last
+# .param of a name, so a header line would be lost.
+proc bench::set_params {deck_text values} {
+    set lines [split $deck_text \n]
+    dict for {name value} $values {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+            fail "\"$name\" is not a parameter name"
+        }
+        set found {}
+        set index 0
+        foreach line $lines {
+            if {[param_span $line $name] ne ""} { lappend found $index }
+            incr index
+        }
+        if {![llength $found]} {
+            fail "the deck has no .param $name"
+        }
+        # a second line would win
+        if {[llength $found] > 1} {
+            set numbers [lmap index $found {expr {$index + 1}}]
+            fail "the deck sets .param $name on lines [join $numbers {, }]"
+        }
+        set index [lindex $found 0]
+        set line  [lindex $lines $index]
+        lassign [param_span $line $name] first last
+        lset lines $index [string replace $line $first $last $value]
+    }
+    return [join $lines \n]
+}
+
+# span of NAME's value, or none
+proc bench::param_span {line name} {
+    if {![regexp -nocase {^\s*\.param\s} $line]} { return "" }
+    # comments cut off
+    set body $line
+    if {[regexp -indices {\s[$;]} $body comment]} {
+        set body [string range $body 0 [lindex $comment 0]]
+    }
+    # expressions masked
+    set masked $body
+    foreach span [regexp -all -inline -indices {\{[^\}]*\}} $body] {
+        lassign $span from to
+        set masked [string replace $masked $from $to \
+            [string repeat x [expr {$to - $from + 1}]]]
+    }
+    set pattern [format {\s%s\s*=\s*} $name]
+    if {![regexp -nocase -indices $pattern $masked equals]} { return "" }
+    set start [expr {[lindex $equals 1] + 1}]
+    if {![regexp -indices {^(\{[^\}]*\}|\S+)} [string range $body $start end] value]} {
+        fail "the .param line \"[string trim $line]\" gives $name no value"
+    }
+    return [list [expr {$start + [lindex $value 0]}] [expr {$start + [lindex $value 1]}]]
+}
+
 # ----------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------

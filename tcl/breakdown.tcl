@@ -26,7 +26,6 @@ namespace eval breakdown {
         q8 {B follower}  q9 {B follower}
     }
     variable number_pattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
-    variable name_pattern   {^[A-Za-z_][A-Za-z0-9_]*$}
 }
 
 # ----------------------------------------------------------------------
@@ -206,65 +205,10 @@ proc breakdown::model_sections {condition} {
 # ----------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------
-# Replace each value where the deck sets it: ngspice keeps the last
-# .param of a name, so a header line would be lost.
-proc breakdown::set_params {deck_text values} {
-    variable name_pattern
-    set lines [split $deck_text \n]
-    dict for {name value} $values {
-        if {![regexp $name_pattern $name]} {
-            fail "\"$name\" is not a parameter name"
-        }
-        set found {}
-        set index 0
-        foreach line $lines {
-            if {[param_span $line $name] ne ""} { lappend found $index }
-            incr index
-        }
-        if {![llength $found]} {
-            fail "the deck has no .param $name"
-        }
-        # a second line would win
-        if {[llength $found] > 1} {
-            set numbers [lmap index $found {expr {$index + 1}}]
-            fail "the deck sets .param $name on lines [join $numbers {, }]"
-        }
-        set index [lindex $found 0]
-        set line  [lindex $lines $index]
-        lassign [param_span $line $name] first last
-        lset lines $index [string replace $line $first $last $value]
-    }
-    return [join $lines \n]
-}
-
-# span of NAME's value, or none
-proc breakdown::param_span {line name} {
-    if {![regexp -nocase {^\s*\.param\s} $line]} { return "" }
-    # comments cut off
-    set body $line
-    if {[regexp -indices {\s[$;]} $body comment]} {
-        set body [string range $body 0 [lindex $comment 0]]
-    }
-    # expressions masked
-    set masked $body
-    foreach span [regexp -all -inline -indices {\{[^\}]*\}} $body] {
-        lassign $span from to
-        set masked [string replace $masked $from $to \
-            [string repeat x [expr {$to - $from + 1}]]]
-    }
-    set pattern [format {\s%s\s*=\s*} $name]
-    if {![regexp -nocase -indices $pattern $masked equals]} { return "" }
-    set start [expr {[lindex $equals 1] + 1}]
-    if {![regexp -indices {^(\{[^\}]*\}|\S+)} [string range $body $start end] value]} {
-        fail "the .param line \"[string trim $line]\" gives $name no value"
-    }
-    return [list [expr {$start + [lindex $value 0]}] [expr {$start + [lindex $value 1]}]]
-}
-
 # one run's deck
 proc breakdown::run_deck {deck_text condition in_lo models netlist_names} {
     variable cl
-    set text [set_params $deck_text [dict create \
+    set text [bench::set_params $deck_text [dict create \
         vdd [dict get $condition vdd] cl $cl in_lo $in_lo]]
     set head [list "* written by fulldiff breakdown: [dict get $condition name], in_lo $in_lo"]
     lappend head {*}$models ".temp [dict get $condition temp]"

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------
 # Usage: tclsh tcl/tail_study.tcl [-jobs N]   (make tail-study)
 
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+
 namespace eval tail_study {
     variable cell      cml_xor2_hbt
     variable netlist   build/netlist/cml_xor2_hbt.spice
@@ -25,13 +27,6 @@ namespace eval tail_study {
 # ----------------------------------------------------------------------
 proc tail_study::fail {msg} {
     return -code error -errorcode TAIL_STUDY "tail_study: $msg"
-}
-
-proc tail_study::read_file {path} {
-    if {[catch {open $path} fh]} { fail "cannot read $path" }
-    set text [read $fh]
-    close $fh
-    return $text
 }
 
 # ----------------------------------------------------------------------
@@ -101,13 +96,13 @@ proc tail_study::missed {rows} {
     return $names
 }
 
-# One figure of a run log, "name = value"
+# One figure of a run log, as the benches print it
 proc tail_study::figure {log name} {
-    if {![regexp -line "^$name = (\\S+)\$" $log -> value]
-        || ![string is double -strict $value]} {
+    set figures [bench::read_figures $log]
+    if {![dict exists $figures $name]} {
         fail "no number for $name in the run log"
     }
-    return $value
+    return [dict get $figures $name]
 }
 
 # ----------------------------------------------------------------------
@@ -122,7 +117,7 @@ proc tail_study::main {argv} {
     } elseif {[llength $argv]} {
         fail "usage: tclsh tcl/tail_study.tcl \[-jobs N\]"
     }
-    set base [read_file $netlist]
+    set base [bench::read_file $netlist]
     set lines {}
     dict for {point data} $points {
         set dir [file join $out_dir $point]
@@ -139,10 +134,10 @@ proc tail_study::main {argv} {
         # a run that failed leaves its row "not measured" in the table,
         # which the report lists as missed; no table at all fails
         catch {exec {*}$command 2>@1}
-        set rows [read_table [read_file [file join $dir sim spec table.md]]]
+        set rows [read_table [bench::read_file [file join $dir sim spec table.md]]]
         set row [list $point [dict get $data tail_ma] [dict get $data follower_ma]]
         foreach corner $corners {
-            set log [read_file [file join $dir sim spec $cell ${corner}_cl_10f run.log]]
+            set log [bench::read_file [file join $dir sim spec $cell ${corner}_cl_10f run.log]]
             set energy_fj [figure $log energy_fj]
             set delay_ps  [figure $log delay_ps_max]
             lappend row [format %.0f $energy_fj] [format %.1f $delay_ps] \

@@ -656,6 +656,10 @@ test bench-8.4 {hbt forward VBC just past the 0.3 V stretch row} -body {
     vbc_forward_max_v_q1 0.29  vbc_forward_max_v_q7 0.31  vbc_forward_max_v 0.31  over_0p3 1
 }
 
+test bench-8.4b {hbt outputs stuck after step 6: the measurement of step 7 fails} -body {
+    bx::error_of {bx::run_bench_case cml_xor2_hbt stuck.sp $bx::figures_hbt}
+} -result {bench: ngspice in <dir> printed "bench error: a measurement of step 6 (0 to 7: 01 11 10 00 10 11 01 00) failed" (exit status 1)}
+
 test bench-8.5 {hbt stand-in without the net el: its devices are not measured} -body {
     bx::error_of {bx::run_bench_case cml_xor2_hbt no_el.sp $bx::figures_hbt}
 } -result {bench: ngspice in <dir> printed "bench error: a voltage of Q5 was not measured" (exit status 1)}

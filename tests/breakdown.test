@@ -250,7 +250,7 @@ test breakdown-4.4 {six conditions: each corner, then at each row} -body {
 # 5. Decks
 # ----------------------------------------------------------------------
 test breakdown-5.1 {.param values replaced once, the rest of each line kept} -body {
-    breakdown::set_params [join {
+    bench::set_params [join {
         {* title}
         {.param vdd    = 3.3}
         {.param cl     = 10f           $ load on each output}
@@ -264,12 +264,12 @@ test breakdown-5.1 {.param values replaced once, the rest of each line kept} -bo
 .param v_lo   = {in_lo * vdd}}
 
 test breakdown-5.2 {a name the deck does not set fails} -body {
-    bt::error_of {breakdown::set_params ".param vdd = 3.3\n.param v_hi = {edge_ps}" {edge_ps 10}}
-} -result {breakdown: the deck has no .param edge_ps}
+    bt::error_of {bench::set_params ".param vdd = 3.3\n.param v_hi = {edge_ps}" {edge_ps 10}}
+} -result {bench: the deck has no .param edge_ps}
 
 test breakdown-5.3 {a name the deck sets twice fails} -body {
-    bt::error_of {breakdown::set_params "* title\n.param cl = 10f\n.param cl = 30f" {cl 5f}}
-} -result {breakdown: the deck sets .param cl on lines 2, 3}
+    bt::error_of {bench::set_params "* title\n.param cl = 10f\n.param cl = 30f" {cl 5f}}
+} -result {bench: the deck sets .param cl on lines 2, 3}
 
 test breakdown-5.4 {a run's deck: the bench's parameters, models, temperature and netlists} -body {
     set condition [dict create name slow_3p6V_125C vdd 3.6 temp 125]

@@ -547,6 +547,7 @@ current sources load the input pins, and a stand-in `bias_hbt` that sets
 | `reversed.sp` | other peaks and pin currents | worst Vce and forward VBC in Q9, worst reverse VBE in Q1, worst pin A |
 | `past_limits.sp` | each gated figure just past its row: swing 14.9 and 20.1 %, droop 5.1 %, delay 601 ps, Vce 1.41 V (Q7), reverse VBE 1.01 V (Q8), 20.1 uA out of A_b | each figure and all seven rows past |
 | `vbc_0p31.sp` | outputs swinging 0.29 V; Q7's forward VBC 0.31 V | `vbc_forward_max_v` 0.31, over the printed 0.3 V |
+| `stuck.sp` | no output edge after step 6 | the bench error of step 7, whose crossing is not found |
 | `no_el.sp` | no net el to probe | the bench error of Q5 |
 | `garbled.sp` | a source line that ngspice cannot read | the run fails |
 
