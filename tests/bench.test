@@ -60,6 +60,12 @@ namespace eval bx {
     variable picks_hbt {
         vce_max_v vbe_reverse_max_v vbc_forward_max_v iin_max_ua
     }
+    variable figures_d2c {
+        delay_lh_ps   delay_hl_ps   delay_ps_max
+        dcd_ps        dcd_signed_ps
+        istatic_ua_y0 istatic_ua_y1 istatic_ua_max
+        energy_fj
+    }
     # tolerance by unit: a factor of 2 or a 25 ps edge shift is far out
     variable tolerance {
         pct  0.02
@@ -103,6 +109,13 @@ proc bx::run_bench_case {bench name figures} {
     set standin [bench::read_file [file join $root tests cases $bench $name]]
     set text [bench::substitute [bench::read_file $deck] $standin]
     return [bench::run_deck $text [temp] $figures]
+}
+
+# text of a bench deck with .param values set where the deck sets them
+proc bx::read_deck_with {bench values} {
+    variable root
+    set deck [bench::read_file [file join $root bench $bench.sp]]
+    return [bench::set_params $deck $values]
 }
 
 # bench/c1_charge.sp with its two MOS capacitor lines replaced by a
@@ -169,6 +182,24 @@ proc bx::match_figures {expected actual} {
     return 1
 }
 customMatch figures bx::match_figures
+
+# Match mode "close": the same names, each within 0.01 of its value in
+# any unit; the converter's stand-ins cross at PWL corners, where
+# ngspice puts its steps, and it printed their hand values exactly
+proc bx::match_close {expected actual} {
+    if {[catch {dict size $actual} size] || $size != [dict size $expected]} {
+        return 0
+    }
+    dict for {name want} $expected {
+        if {![dict exists $actual $name]} { return 0 }
+        set got [dict get $actual $name]
+        if {![string is double -strict $got] || abs($got - $want) > 0.01} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch close bx::match_close
 
 # small ngspice deck: a resistor, and a .control section that solves
 # its operating point, then runs the lines given
@@ -671,6 +702,120 @@ test bench-8.6 {hbt garbled stand-in line} -body {
 test bench-8.7 {hbt missing stand-in file} -body {
     regsub {/\S+/tests/} [bx::error_of {bx::run_bench_case cml_xor2_hbt no_such.sp {}}] {<root>/tests/}
 } -result {bench: no file <root>/tests/cases/cml_xor2_hbt/no_such.sp}
+
+# ----------------------------------------------------------------------
+# 9. bench/diff2cmos.sp with stand-ins
+# ----------------------------------------------------------------------
+test bench-9.1 {diff2cmos deck: the cell's ports and the common parameters} -body {
+    set lines [split [bench::read_file [file join $bx::root bench diff2cmos.sp]] \n]
+    set result [list [lsearch -all -inline -regexp $lines {^Xdut\s}]]
+    foreach name {vdd cl in_hi in_lo iload} {
+        set line [lsearch -inline -regexp $lines "^\\.param\\s+$name\\s*="]
+        regexp {=\s*(\S+)} $line -> value
+        lappend result $name $value
+    }
+    return $result
+} -result {{{Xdut   A A_b Y VDD VSS diff2cmos_hv}} vdd 3.3 cl 10f in_hi 1.0 in_lo 0.85 iload 0}
+
+test bench-9.2 {diff2cmos nominal: every figure} -body {
+    bx::pick [bx::run_bench_case diff2cmos nominal.sp $bx::figures_d2c] $bx::figures_d2c
+} -match close -result {
+    delay_lh_ps   210  delay_hl_ps   240  delay_ps_max   240
+    dcd_ps         60  dcd_signed_ps  60
+    istatic_ua_y0 120  istatic_ua_y1 180  istatic_ua_max 180
+    energy_fj     1243.44
+}
+
+test bench-9.3 {diff2cmos rise slower than fall, more current at Y = 0} -body {
+    bx::pick [bx::run_bench_case diff2cmos rise_slower.sp $bx::figures_d2c] $bx::figures_d2c
+} -match close -result {
+    delay_lh_ps   320  delay_hl_ps   190  delay_ps_max   320
+    dcd_ps        260  dcd_signed_ps -260
+    istatic_ua_y0 250  istatic_ua_y1  90  istatic_ua_max 250
+    energy_fj     1471.14
+}
+
+test bench-9.4 {diff2cmos fall slower than rise, more current at Y = 1} -body {
+    bx::pick [bx::run_bench_case diff2cmos fall_slower.sp $bx::figures_d2c] $bx::figures_d2c
+} -match close -result {
+    delay_lh_ps   190  delay_hl_ps   320  delay_ps_max   320
+    dcd_ps        260  dcd_signed_ps  260
+    istatic_ua_y0  90  istatic_ua_y1 250  istatic_ua_max 250
+    energy_fj     1471.14
+}
+
+test bench-9.5 {diff2cmos rising delay of 600.5 ps reads over 600} -body {
+    set figures [bx::run_bench_case diff2cmos delay_600p5.sp $bx::figures_d2c]
+    set result [bx::pick $figures {delay_lh_ps delay_hl_ps delay_ps_max}]
+    dict set result over_600 [expr {[dict get $figures delay_ps_max] > 600}]
+    return $result
+} -match close -result {
+    delay_lh_ps 600.5  delay_hl_ps 599.5  delay_ps_max 600.5  over_600 1
+}
+
+test bench-9.6 {diff2cmos DCD of +20.5 ps reads over 20} -body {
+    set figures [bx::run_bench_case diff2cmos dcd_20p5.sp $bx::figures_d2c]
+    set result [bx::pick $figures {dcd_ps dcd_signed_ps}]
+    dict set result over_20 [expr {[dict get $figures dcd_ps] > 20}]
+    return $result
+} -match close -result {
+    dcd_ps 20.5  dcd_signed_ps 20.5  over_20 1
+}
+
+test bench-9.7 {diff2cmos DCD of -20.5 ps: magnitude over 20, sign apart} -body {
+    set figures [bx::run_bench_case diff2cmos dcd_minus_20p5.sp $bx::figures_d2c]
+    set result [bx::pick $figures {dcd_ps dcd_signed_ps}]
+    dict set result over_20 [expr {[dict get $figures dcd_ps] > 20}]
+    return $result
+} -match close -result {
+    dcd_ps 20.5  dcd_signed_ps -20.5  over_20 1
+}
+
+# the input differential crosses 0 mid-edge at any input level
+test bench-9.8 {diff2cmos weak inputs (in_hi 0.95, cl 30f): nominal figures} -body {
+    set deck [bx::read_deck_with diff2cmos {in_hi 0.95 cl 30f}]
+    set standin [bench::read_file [file join $bx::root tests cases diff2cmos nominal.sp]]
+    set figures [bench::run_deck [bench::substitute $deck $standin] [bx::temp] $bx::figures_d2c]
+    bx::pick $figures $bx::figures_d2c
+} -match close -result {
+    delay_lh_ps   210  delay_hl_ps   240  delay_ps_max   240
+    dcd_ps         60  dcd_signed_ps  60
+    istatic_ua_y0 120  istatic_ua_y1 180  istatic_ua_max 180
+    energy_fj     1243.44
+}
+
+test bench-9.9 {diff2cmos output stuck after edge 1: edge 2 not found} -body {
+    bx::error_of {bx::run_bench_case diff2cmos stuck.sp $bx::figures_d2c}
+} -result {bench: ngspice in <dir> printed "bench error: a crossing of edge 2 (0 to 2: A rises, falls, rises) was not found" (exit status 1)}
+
+test bench-9.10 {diff2cmos output stuck: no figure printed} -body {
+    set dir [bx::temp]
+    set deck [bench::read_file [file join $bx::root bench diff2cmos.sp]]
+    set standin [bench::read_file [file join $bx::root tests cases diff2cmos stuck.sp]]
+    catch {bench::run_deck [bench::substitute $deck $standin] $dir {}}
+    set log [bench::read_file [file join $dir $bench::log_name]]
+    lmap name $bx::figures_d2c {regexp -line "^$name\\s*=" $log}
+} -result {0 0 0 0 0 0 0 0 0}
+
+test bench-9.11 {diff2cmos output inverted (Y = A_b): wrong sense at edge 0} -body {
+    bx::error_of {bx::run_bench_case diff2cmos inverted.sp $bx::figures_d2c}
+} -result {bench: ngspice in <dir> printed "bench error: Y crosses VDD/2 in the wrong sense first at edge 0 (0 to 2: A rises, falls, rises)" (exit status 1)}
+
+test bench-9.12 {diff2cmos output crossing after the next input edge} -body {
+    bx::error_of {bx::run_bench_case diff2cmos late.sp $bx::figures_d2c}
+} -result {bench: ngspice in <dir> printed "bench error: Y crosses VDD/2 only after the next input edge at edge 0 (0 to 2: A rises, falls, rises)" (exit status 1)}
+
+test bench-9.13 {diff2cmos garbled stand-in, line dropped by ngspice} -body {
+    bx::error_of {bx::run_bench_case diff2cmos garbled_dropped.sp $bx::figures_d2c}
+} -result {bench: ngspice in <dir> reported an error: Warning: 'rleak y 0' is not a valid resistor instance line, ignored!}
+
+test bench-9.14 {diff2cmos garbled stand-in, run stopped by ngspice} -body {
+    bx::error_of {bx::run_bench_case diff2cmos garbled_stopped.sp $bx::figures_d2c}
+} -match glob -result {bench: ngspice in <dir> ended with exit status 1: Error on line * cleak y 0 ten_ff}
+
+test bench-9.15 {diff2cmos missing stand-in file} -body {
+    regsub {/\S+/tests/} [bx::error_of {bx::run_bench_case diff2cmos no_such.sp {}}] {<root>/tests/}
+} -result {bench: no file <root>/tests/cases/diff2cmos/no_such.sp}
 
 # ----------------------------------------------------------------------
 # Cleanup

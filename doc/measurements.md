@@ -3,8 +3,9 @@
 Definitions of the figures that the benches of the `fulldiff_hv` library
 print and that the sign-off rows of `signoff/fulldiff.limits.toml` bind.
 The supply is VDD = 3.3 V at the typical corner, the clock 400 MHz (period
-2.5 ns), and each cell is driven through the four input pairs (A B) = 00,
-01, 10, 11 after a warm-up period.
+2.5 ns), and each XOR cell is driven through the four input pairs (A B) =
+00, 01, 10, 11 after a warm-up period; the converter `diff2cmos_hv` holds
+each input state, then takes a 400 MHz square wave (section 3.4).
 
 ## 1. Output of a bench
 
@@ -26,17 +27,18 @@ section that defines it.
 | Swing | % of VDD | `swing_pct_min`, per pair `swing_pct_00` ... | 2.1 |
 | Largest swing | % of VDD | `swing_pct_max` | 2.2 |
 | Droop | % of VDD | `droop_pct_max`, per pair `droop_pct_00` ... | 2.3 |
-| Delay | ps | `delay_ps_max`, per pair `delay_ps_00` ...; static rivals also `delay_lh_ps_max`, `delay_hl_ps_max` | 2.4 |
+| Delay | ps | `delay_ps_max`, per pair `delay_ps_00` ...; static rivals also `delay_lh_ps_max`, `delay_hl_ps_max`; converter per edge `delay_lh_ps`, `delay_hl_ps` | 2.4 |
 | Energy | fJ | `energy_fj`, clock share `energy_clk_fj`, bias share `energy_bias_fj` | 2.5 |
 | Vce | V | `vce_max_v`, per device `vce_max_v_q1` ... | 2.6 |
 | Reverse VBE | V | `vbe_reverse_max_v`, per device `vbe_reverse_max_v_q1` ... | 2.7 |
 | Input current | uA | `iin_max_ua`, per pin `iin_max_ua_a` ... | 2.8 |
-| Duty-cycle distortion | ps | `dcd_ps` | 2.9 |
+| Duty-cycle distortion | ps | `dcd_ps`, with its sign `dcd_signed_ps` | 2.9 |
 | Bias current error | % | `i_err_pct_max` | 2.10 |
 | Forward VBC | V | `vbc_forward_max_v`, per device `vbc_forward_max_v_q1` ... | 2.11 |
+| Static current | uA | `istatic_ua_max`, per state `istatic_ua_y0`, `istatic_ua_y1` | 2.12 |
 
-The name of section 2.9 is that of the specification's rows; its bench
-does not exist yet (section 3).
+The name of section 2.9 is that of the specification's row
+`diff2cmos_dcd`; `bench/diff2cmos.sp` prints it (section 3.4).
 
 ### 2.1 Swing
 
@@ -72,6 +74,12 @@ bench steps through the pairs so that one input moves at a time (section
 that moved. tpLH is an edge where Y - Y_b rises (`delay_lh_ps_max`), tpHL
 one where it falls (`delay_hl_ps_max`).
 
+For the converter `diff2cmos_hv`, from the input differential A - A_b
+crossing 0 to the single-ended output Y crossing VDD/2, each in the
+sense of its edge, on one settled period of a 400 MHz square input
+(section 3.4): `delay_lh_ps` where Y rises (tpLH), `delay_hl_ps` where
+it falls (tpHL), and `delay_ps_max` the greater, the worst edge.
+
 ### 2.5 Energy
 
 Charge drawn from every supply over one 2.5 ns period times that supply's
@@ -82,7 +90,10 @@ an evaluation to the start of the next, so that it holds the precharge that
 restores the outputs. For a static rival the period is the 2.5 ns for which
 a pair is held, from its input edge to the next; `energy_fj` counts the
 bias cell in the deck, and `energy_bias_fj` is its share, from the bias
-cell's own VDD source.
+cell's own VDD source. For the converter, which has neither a bias cell
+nor a clock, `energy_fj` is the energy from VDD over one settled 2.5 ns
+period of its 400 MHz input, which holds one rising and one falling edge
+of Y (section 3.4).
 
 ### 2.6 Vce
 
@@ -115,6 +126,19 @@ for each pin (`iin_max_ua_a`, `_a_b`, `_b`, `_b_b`) and over the pins.
 
 For the converters: the difference between the output's high and low times
 minus the same difference at the input, over one 400 MHz period, in ps.
+`bench/diff2cmos.sp` takes it over the last full period of its input
+wave (section 3.4). Three input edges, A rising, falling and rising again,
+have the input differential A - A_b crossing 0 at t_r1, t_f and t_r2, and
+Y crosses VDD/2 after each, rising at y_r1, falling at y_f and rising at
+y_r2. Then
+
+    dcd_signed_ps = ((y_f - y_r1) - (y_r2 - y_f)) - ((t_f - t_r1) - (t_r2 - t_f))
+
+which is positive when Y's high time is the longer, against the input's.
+The row `diff2cmos_dcd` has a lone maximum, which a negative figure would
+meet by its sign alone, so the bench prints the magnitude as `dcd_ps`, the
+figure that the row reads, and the signed figure apart as
+`dcd_signed_ps`, which no row reads.
 
 ### 2.10 Bias current error
 
@@ -130,15 +154,28 @@ cell, in V: how far a device is driven into saturation. The printed row
 `cml_xor2_hbt_vbc` sets it against 0.3 V (the fulldiff architecture,
 section 3); it gates nothing.
 
+### 2.12 Static current
+
+The current drawn from VDD with the inputs held in one state, settled, in
+uA: `istatic_ua_y0` with the inputs low (A at `in_lo`, A_b at `in_hi`, so
+Y = 0), `istatic_ua_y1` with them high (Y = 1), and `istatic_ua_max` the
+greater. `bench/diff2cmos.sp` reads it 10 ps before the end of each 5 ns
+hold (section 3.4). It is all the current of the VDD source, so with
+`iload` set it holds the load's current while Y is high. No row of the
+specification binds it.
+
 ## 3. Benches
 
-The table lists the benches that exist now: `bench/dycml_xor2.sp`,
-`bench/mcml_xor2.sp`, `bench/cml_xor2_hbt.sp` and `bench/bias.sp`, which
-signoff runs for the rows of `dycml_xor2_hv`, `mcml_xor2_hv`,
-`cml_xor2_hbt` and `bias_hbt`, and `bench/c1_charge.sp`,
-which instantiates no cell and is run by `make c1-charge`. The benches of
-the other cells come with their cells, and their rows stand in
-`signoff/pending` until then.
+The table lists the benches that exist now. signoff runs
+`bench/dycml_xor2.sp`, `bench/mcml_xor2.sp`, `bench/cml_xor2_hbt.sp` and
+`bench/bias.sp` for the rows of `dycml_xor2_hv`, `mcml_xor2_hv`,
+`cml_xor2_hbt` and `bias_hbt`. `bench/diff2cmos.sp` is the deck of the
+rows `diff2cmos_delay` and `diff2cmos_dcd`; `diff2cmos_hv` is not drawn
+yet, `signoff/fulldiff.toml` has no `[[bench]]` entry for the deck, the
+rows stand in `signoff/pending`, and `tests/bench.test` runs the deck on
+stand-ins (section 5). `bench/c1_charge.sp` instantiates no cell and is
+run by `make c1-charge`. The benches of the other cells come with their
+cells, and their rows stand in `signoff/pending` until then.
 
 | Bench file | Cell | Figures it prints |
 |---|---|---|
@@ -146,6 +183,7 @@ the other cells come with their cells, and their rows stand in
 | `bench/mcml_xor2.sp` | `mcml_xor2_hv` with `bias_hbt` | `swing_pct_01` `_11` `_10` `_00`, `droop_pct_01` ... `_00`, `delay_ps_01` ... `_00`, `swing_pct_min`, `swing_pct_max`, `droop_pct_max`, `delay_ps_max`, `delay_lh_ps_max`, `delay_hl_ps_max`, `energy_fj`, `energy_bias_fj` |
 | `bench/cml_xor2_hbt.sp` | `cml_xor2_hbt` with `bias_hbt` | those of `bench/mcml_xor2.sp`, and `vce_max_v`, `vbe_reverse_max_v`, `vbc_forward_max_v` with their per-device figures for Q1 to Q9, `iin_max_ua` with its per-pin figures |
 | `bench/bias.sp` | `bias_hbt` with two replica tails | `vce_q1_v`, `vce_q2_v`, `vce_q3_v`, `vbe_reverse_q1_v`, `vbe_reverse_q2_v`, `vbe_reverse_q3_v`, `vbn_v`, `vbq_v`, `i_mcml_ua`, `i_hbt_ua`, `vce_max_v`, `vbe_reverse_max_v`, `i_err_pct_max` |
+| `bench/diff2cmos.sp` | `diff2cmos_hv` | `delay_lh_ps`, `delay_hl_ps`, `delay_ps_max`, `dcd_ps`, `dcd_signed_ps`, `istatic_ua_y0`, `istatic_ua_y1`, `istatic_ua_max`, `energy_fj` |
 | `bench/c1_charge.sp` | C1 of `dycml_xor2_hv` alone, both orientations | `q_gate_fc_1p6` ... `_2p4`, `c_gate_ff_*`, `q_chan_fc_*`, `c_chan_ff_*`, and the 10 fF reference `q_ref_fc_*`, `c_ref_ff_*` |
 
 Every bench of a cell takes the common parameters of the table below,
@@ -267,6 +305,44 @@ missing from the results, a value that is not a number, or a worst figure
 of a run that is not the greatest of its devices stops the command
 without a report; a Vce over 1.4 V or a reverse VBE over 1.0 V makes it
 exit 1 after the report is written.
+
+### 3.4 The converter bench
+
+`bench/diff2cmos.sp` drives `diff2cmos_hv` (ports `A A_b Y VDD VSS`)
+with A and A_b complementary between `in_lo` x VDD and `in_hi` x VDD,
+with 50 ps edges, and loads Y with `cl` and `iload`. A holds each state
+for 5 ns, then toggles as a 400 MHz square wave whose high and low times
+are 1.25 ns each between crossings of the input differential; the PWL
+sources write one period and repeat it (`r=10n`). The table lists the
+sequence.
+
+| Time (ns) | Input | Y | Read |
+|---|---|---|---|
+| 0 to 5 | A low, from the operating point | 0 | `istatic_ua_y0` at 4.99 ns |
+| 5 to 10 | A high | 1 | `istatic_ua_y1` at 9.99 ns |
+| 10 to 26.25 | A falls at 10 + 2.5 k ns and rises at 11.25 + 2.5 k ns | toggles | nothing: 6.5 periods before the read |
+| 26.25 to 28.75 | the last full period: A rises at 26.25, falls at 27.5 and rises at 28.75 ns | toggles | delays, DCD and energy |
+| 28.75 to 30 | A high | rises | the crossing of Y after the last edge |
+
+Each edge of the read period has the input differential's crossing of 0
+and Y's crossing of VDD/2, VDD being the supply read at 1 ns, each taken
+in the sense of the edge (Y rising after A rises, falling after A falls)
+and searched from the start of the edge. `delay_lh_ps` is that of the
+first rising edge and `delay_hl_ps` that of the falling edge; the three
+crossing pairs give the DCD of section 2.9. `energy_fj` is the integral
+of -v(VDD) x i(Vvdd) from 26.25 ns to 28.75 ns. The deck steps by at
+most 5 ps and runs on one thread.
+
+The run ends with a line `bench error: ...`, exit status 1 and no figure
+when the supply, a static current or the energy is not measured; when
+the input or Y has no crossing after an edge of the read period (Y
+stuck); when the first crossing of Y after an edge is of the other sense
+(Y inverted, or a crossing left over from an earlier edge); or when Y's
+crossing comes only after the next input edge has started, 1.25 ns
+later, where it would belong to that edge. None of these reads as a short
+delay. With the stand-ins of section 5 every period of the wave is the
+same; the settling of the extracted cell over the 6.5 periods before the
+read is shown with the cell.
 
 ## 4. Checks against a second source
 
@@ -463,6 +539,32 @@ the off device of the upper quad gains 0.21 V at an A crossing, about
 0.42 times the 0.495 V input swing (the fulldiff architecture, section
 3, gives 0.46).
 
+### 4.5 Duty-cycle distortion against the delays
+
+A square input of 50 % duty has equal high and low times, so the input
+term of section 2.9 is zero. Y rises tpLH after the input's rising
+crossing and falls tpHL after its falling one, so over a period T its
+high time is T/2 + tpHL - tpLH and its low time T/2 - tpHL + tpLH:
+
+    DCD = (T/2 + tpHL - tpLH) - (T/2 - tpHL + tpLH) = 2 (tpHL - tpLH)
+
+The table sets the hand check beside the bench's figures on the nominal
+stand-in, `tests/cases/diff2cmos/nominal.sp` (test 9.2), whose Y crosses
+VDD/2 235 ps after a rising input edge starts and 265 ps after a falling
+one, the input differential crossing 0 at 25 ps.
+
+| Quantity | Hand value | Bench |
+|---|---|---|
+| tpLH | 235 - 25 = 210 ps | `delay_lh_ps` 210 |
+| tpHL | 265 - 25 = 240 ps | `delay_hl_ps` 240 |
+| Y high and low time, T = 2500 ps | 1250 + 30 = 1280 ps, 1250 - 30 = 1220 ps | |
+| DCD: 2 (tpHL - tpLH) | 2 (240 - 210) = +60 ps | `dcd_signed_ps` 60, `dcd_ps` 60 |
+
+A factor of 2 (30 ps, the difference of the delays alone) or a swapped
+sign (-60 ps, high and low times exchanged) would be far from the bench's
+60 ps, which the test holds within 0.01 ps. The same check on the
+extracted `diff2cmos_hv`, with its own delays, is added with the cell.
+
 ## 5. Tests of the measuring code
 
 `tests/bench.test` tests the measuring and worst-case picking of the
@@ -475,8 +577,9 @@ limit). Section 4 runs `bench/dycml_xor2.sp` with its `Xdut` line replaced
 by a stand-in from `tests/cases/dycml_xor2/`, in which PWL sources drive Y
 and Y_b and no kit model is loaded; each case file holds its hand values.
 Sections 6 and 7 do the same for `bench/mcml_xor2.sp` and `bench/bias.sp`
-with the stand-ins of `tests/cases/mcml_xor2/` and `tests/cases/bias/`
-(tables below).
+with the stand-ins of `tests/cases/mcml_xor2/` and `tests/cases/bias/`,
+and section 9 for `bench/diff2cmos.sp` with those of
+`tests/cases/diff2cmos/` (tables below).
 
 The table lists the stand-ins and what their tests compare.
 
@@ -551,15 +654,42 @@ current sources load the input pins, and a stand-in `bias_hbt` that sets
 | `no_el.sp` | no net el to probe | the bench error of Q5 |
 | `garbled.sp` | a source line that ngspice cannot read | the run fails |
 
-A stand-in file that does not exist fails its test too. The breakdown
-report's code has tests of its own (`tests/breakdown.test`): a Vce of
-1.401 V and a reverse VBE of 1.001 V are marked and fail the command, 1.4
-and 1.0 do not; the worst is picked with unequal values in the first and
-in the last device, condition and input low; a missing device,
-condition or run and a value that is not a number fail; the limits
-reader and the rewrite of `.param` values fail on a missing row or name.
-The tail study's netlist scaling and table reading are tested in
-`tests/tail_study.test`.
+A stand-in file that does not exist fails its test too.
+
+The stand-ins of `bench/diff2cmos.sp` (section 9 of `tests/bench.test`)
+replace `Xdut` with a PWL source on Y, whose linear ramps cross VDD/2 at
+set times after each input edge, and a current from VDD that follows Y
+(`Bcell`, linear in v(Y)) or is constant (`Icell`). Most repeat one
+period with `r=`, as the deck's inputs do. ngspice steps on their PWL
+corners and printed every hand value exactly, so the tests hold each
+figure within 0.01 of it. The table lists them.
+
+| Case file | Stand-in | Checked |
+|---|---|---|
+| `nominal.sp` | tpLH 210 ps, tpHL 240 ps; 120 uA at Y = 0, 180 uA at Y = 1 | all 9 figures: `delay_ps_max` 240, DCD +60 ps, `energy_fj` 1243.44; the same with `in_hi` 0.95 and `cl` 30 fF (test 9.8) |
+| `rise_slower.sp` | tpLH 320 ps, tpHL 190 ps; 250 uA at Y = 0, 90 uA at Y = 1 | all 9 figures: worst edge the rising one, `dcd_ps` 260 with `dcd_signed_ps` -260, greater current at Y = 0 |
+| `fall_slower.sp` | the delays and currents of `rise_slower.sp` the other way round | all 9 figures: worst edge the falling one, DCD +260 ps, greater current at Y = 1 |
+| `delay_600p5.sp` | tpLH 600.5 ps, tpHL 599.5 ps | `delay_ps_max` 600.5 from the rising edge, over the 600 ps row |
+| `dcd_20p5.sp` | tpHL 10.25 ps longer than tpLH | `dcd_ps` and `dcd_signed_ps` 20.5, over the 20 ps row |
+| `dcd_minus_20p5.sp` | tpLH 10.25 ps longer than tpHL | `dcd_ps` 20.5, over the 20 ps row, and `dcd_signed_ps` -20.5 |
+| `stuck.sp` | Y stays at 0 after edge 1 of the read period | the bench error of edge 2, whose crossing is not found; no figure printed |
+| `inverted.sp` | Y = A_b | the wrong-sense bench error of edge 0 |
+| `late.sp` | Y rises 1300 ps after the input, after the next input edge | the late-crossing bench error of edge 0 |
+| `garbled_dropped.sp` | a resistor line without a value | ngspice's warning fails the run |
+| `garbled_stopped.sp` | a capacitor value written as a word | exit status 1 fails the run |
+
+A stand-in file that does not exist fails its test too, and test 9.1
+holds the deck's `Xdut` line to the port order `A A_b Y VDD VSS` and its
+common parameters to their defaults.
+
+The breakdown report's code has tests of its own
+(`tests/breakdown.test`): a Vce of 1.401 V and a reverse VBE of 1.001 V
+are marked and fail the command, 1.4 and 1.0 do not; the worst is picked
+with unequal values in the first and in the last device, condition and
+input low; a missing device, condition or run and a value that is not a
+number fail; the limits reader and the rewrite of `.param` values fail on
+a missing row or name. The tail study's netlist scaling and table
+reading are tested in `tests/tail_study.test`.
 
 ## 6. Liberty characterisation
 
