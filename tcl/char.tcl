@@ -2,27 +2,18 @@
 # char.tcl -- Liberty characterisation of the row cells
 # ----------------------------------------------------------------------
 # Sourced by tcl/fulldiff.tcl ('fulldiff char') and by tests. Errors are
-# raised as one line "char: ..." with the error code CHAR.
-#
-#   char::read_cell PATH GRID_PATH        arcs, pins, states and grid
-#   char::read_corners TEXT               [[corner]] tables of the limits
-#   char::arc_deck ...                    one ngspice session of an arc
-#   char::static_deck ...                 leakage and levels, one session
-#   char::arc_results FIGURES ...         measured points of an arc
-#   char::interpolate XS YS ROWS X Y      bilinear, inside the grid only
-#   char::liberty_cell ...                the cell group of a library
-#   char::liberty_library ...             header and cell groups
-#
-# Definitions of every figure: doc/measurements.md, section 6.
+# raised as one line "char: ..." with the error code CHAR. Definitions
+# of every figure: doc/measurements.md, section 6.
 
 package provide char 1.0
 
 namespace eval char {
-    # thresholds, % of VDD; the library header declares the same
+    # thresholds, % of VDD at outputs and of the swing at inputs;
+    # the library header declares the same
     variable delay_pct       50
     variable slew_lower_pct  20
     variable slew_upper_pct  80
-    # input ramp: straight, from 0 to VDD in transition / 0.6
+    # input ramp: straight, low to high level in transition / 0.6
     variable t0_ps           50
     # settling after the ramp; a run whose output is not within
     # settle_pct of its rail at the end fails
@@ -41,6 +32,9 @@ namespace eval char {
     variable energy_unit     1e-12
     variable leak_unit       1e-12
     variable senses          {positive_unate negative_unate non_unate}
+    # levels up to 1 uV past a rail pass: the rounding of an
+    # expression such as vdd - 0.1 + 0.1
+    variable rail_slack_v    1e-6
 }
 
 # ----------------------------------------------------------------------
@@ -269,6 +263,273 @@ proc char::read_corners {text} {
     return $corners
 }
 
+# ----------------------------------------------------------------------
+# Levels of the limits
+# ----------------------------------------------------------------------
+# The [[cell]] table of CELL: its levels = {PIN = [LOW, HIGH], ...}, each
+# level a string or a number. Returns a dict pin -> {low high} of the
+# expressions, empty when the cell has no table or no levels. Every line
+# of every [[cell]] table must be key = value.
+proc char::read_levels {text cell} {
+    set tables {}
+    set current ""
+    set in_cell 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^\[\[?([A-Za-z_.]+)\]\]?} $line]} {
+            if {$in_cell} { lappend tables $current }
+            set in_cell [expr {$line eq {[[cell]]}}]
+            set current [dict create]
+            continue
+        }
+        if {!$in_cell || $line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^([A-Za-z_]+)\s*=\s*(.*)$} $line -> key value]} {
+            fail "cell line \"$line\" is not key = value"
+        }
+        if {[dict exists $current $key]} {
+            fail "a \[\[cell\]\] gives $key twice"
+        }
+        dict set current $key $value
+    }
+    if {$in_cell} { lappend tables $current }
+
+    set found {}
+    foreach table $tables {
+        if {![dict exists $table name]} {
+            fail "a \[\[cell\]\] has no name"
+        }
+        if {![regexp {^"([A-Za-z0-9_]+)"\s*(#.*)?$} [dict get $table name] -> name]} {
+            fail "a \[\[cell\]\] has the name [dict get $table name], not a quoted cell name"
+        }
+        if {$name eq $cell} { lappend found $table }
+    }
+    if {[llength $found] > 1} {
+        fail "[llength $found] \[\[cell\]\] tables name $cell"
+    }
+    if {![llength $found] || ![dict exists [lindex $found 0] levels]} {
+        return [dict create]
+    }
+    return [parse_levels [dict get [lindex $found 0] levels] $cell]
+}
+
+# Inline table {PIN = [LOW, HIGH], ...}; each expression checked
+proc char::parse_levels {value cell} {
+    if {![regexp {^\{(.*)\}\s*(#.*)?$} $value -> body]} {
+        fail "levels of $cell: not an inline table {PIN = \[LOW, HIGH\], ...} on one line"
+    }
+    set levels [dict create]
+    set rest [string trim $body]
+    if {$rest eq ""} {
+        fail "levels of $cell: the table is empty"
+    }
+    while {$rest ne ""} {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*\[([^][]*)\]\s*(.*)$} \
+                $rest -> pin items after]} {
+            fail "levels of $cell: \"$rest\" is not PIN = \[LOW, HIGH\]"
+        }
+        set rest ""
+        if {$after ne "" && ![regexp {^,\s*(\S.*)$} $after -> rest]} {
+            fail "levels of $cell: \"$after\" follows pin $pin, not a comma and a pin"
+        }
+        set parts [expr {[string trim $items] eq "" ? {} : [split $items ,]}]
+        # a trailing comma in an array is TOML
+        if {[llength $parts] > 1 && [string trim [lindex $parts end]] eq ""} {
+            set parts [lrange $parts 0 end-1]
+        }
+        set values {}
+        foreach part $parts {
+            set part [string trim $part]
+            if {[regexp {^"([^"]*)"$} $part -> inner]} {
+                lappend values $inner
+            } elseif {[regexp {^[-+0-9.eE]+$} $part]} {
+                lappend values $part
+            } else {
+                fail "levels of $cell, pin $pin: $part is neither a string nor a number"
+            }
+        }
+        if {[llength $values] != 2} {
+            fail "levels of $cell, pin $pin: [llength $values] levels, not 2 (low, high)"
+        }
+        if {[dict exists $levels $pin]} {
+            fail "levels of $cell: pin $pin is given twice"
+        }
+        foreach expression $values {
+            if {[catch {level_program $expression} msg]} {
+                fail "levels of $cell, pin $pin: $msg"
+            }
+        }
+        dict set levels $pin $values
+    }
+    return $levels
+}
+
+# Tokens of a level: numbers, vdd, + - * / ( ); anything else fails
+proc char::level_tokens {expression} {
+    set tokens {}
+    set rest [string trim $expression]
+    if {$rest eq ""} {
+        error "a level is empty"
+    }
+    while {$rest ne ""} {
+        if {[regexp {^(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?} $rest token]} {
+            lappend tokens number $token
+        } elseif {[regexp {^vdd(?![A-Za-z0-9_.])} $rest token]} {
+            lappend tokens vdd $token
+        } elseif {[regexp {^[-+*/()]} $rest token]} {
+            lappend tokens $token $token
+        } else {
+            regexp {^[^-+*/()[:space:]]+|^.} $rest bad
+            error "\"$expression\" uses \"$bad\", not a number, vdd, + - * / ( ) or a space"
+        }
+        set rest [string trimleft [string range $rest [string length $token] end]]
+    }
+    return $tokens
+}
+
+# A level as postfix steps, by recursive descent:
+#   sum := product {+|- product}   product := unary {*|/ unary}
+#   unary := +|- unary | number | vdd | ( sum )
+proc char::level_program {expression} {
+    variable parse_tokens [level_tokens $expression]
+    variable parse_at 0
+    set program [parse_sum $expression]
+    if {$parse_at < [llength $parse_tokens]} {
+        error "\"$expression\" is not one expression: \"[lindex $parse_tokens $parse_at+1]\" is left over"
+    }
+    return $program
+}
+
+proc char::parse_kind {} {
+    variable parse_tokens; variable parse_at
+    return [lindex $parse_tokens $parse_at]
+}
+
+proc char::parse_sum {expression} {
+    variable parse_at
+    set program [parse_product $expression]
+    while {[parse_kind] in {+ -}} {
+        set op [parse_kind]
+        incr parse_at 2
+        lappend program {*}[parse_product $expression] $op
+    }
+    return $program
+}
+
+proc char::parse_product {expression} {
+    variable parse_at
+    set program [parse_unary $expression]
+    while {[parse_kind] in {* /}} {
+        set op [parse_kind]
+        incr parse_at 2
+        lappend program {*}[parse_unary $expression] $op
+    }
+    return $program
+}
+
+proc char::parse_unary {expression} {
+    variable parse_tokens; variable parse_at
+    set kind [parse_kind]
+    set token [lindex $parse_tokens $parse_at+1]
+    incr parse_at 2
+    switch -- $kind {
+        + { return [parse_unary $expression] }
+        - { return [list {*}[parse_unary $expression] negate] }
+        number { return [list [expr {double($token)}]] }
+        vdd { return [list vdd] }
+        ( {
+            set program [parse_sum $expression]
+            if {[parse_kind] ne ")"} {
+                error "\"$expression\" has a ( without its )"
+            }
+            incr parse_at 2
+            return $program
+        }
+        "" { error "\"$expression\" ends where a number, vdd or ( is due" }
+        default { error "\"$expression\" has \"$token\" where a number, vdd or ( is due" }
+    }
+}
+
+# Value of a level at VDD, V: the postfix steps on a stack of doubles
+proc char::level_value {expression vdd} {
+    set stack {}
+    foreach step [level_program $expression] {
+        switch -- $step {
+            vdd    { lappend stack [expr {double($vdd)}] }
+            negate { lset stack end [expr {-[lindex $stack end]}] }
+            + - - - * - / {
+                set b [lindex $stack end]
+                set a [lindex $stack end-1]
+                set stack [lrange $stack 0 end-2]
+                switch -- $step {
+                    + { lappend stack [expr {$a + $b}] }
+                    - { lappend stack [expr {$a - $b}] }
+                    * { lappend stack [expr {$a * $b}] }
+                    / {
+                        if {$b == 0} {
+                            error "\"$expression\" divides by zero at vdd = $vdd"
+                        }
+                        lappend stack [expr {$a / $b}]
+                    }
+                }
+            }
+            default { lappend stack $step }
+        }
+    }
+    return [lindex $stack 0]
+}
+
+# Levels of the input pins that EXPRESSIONS (from read_levels) names, at
+# a corner: dict pin -> {low_v high_v}. Output pins' levels are the
+# swing they must reach, not a drive: left out. Each level lies in 0 to
+# VDD and the low below the high.
+proc char::input_levels {data expressions corner} {
+    variable rail_slack_v
+    set cell [dict get $data cell]
+    set vdd  [dict get $corner vdd]
+    set where "[dict get $corner name], vdd $vdd V"
+    set levels [dict create]
+    dict for {pin pair} $expressions {
+        set found [lsearch -inline -index 0 [dict get $data pins] $pin]
+        if {$found eq ""} {
+            fail "the limits give levels of $cell's pin $pin, no pin of its char file"
+        }
+        if {[lindex $found 1] ne "input"} { continue }
+        set values {}
+        foreach expression $pair side {low high} {
+            if {[catch {level_value $expression $vdd} value]} {
+                fail "levels of $cell, pin $pin: $value"
+            }
+            if {$value < -$rail_slack_v || $value > $vdd + $rail_slack_v} {
+                fail "levels of $cell, pin $pin at $where: $side \"$expression\"\
+                    is [format %.6g $value] V, outside 0 to $vdd V"
+            }
+            lappend values $value
+        }
+        lassign $values low high
+        if {$low >= $high} {
+            fail "levels of $cell, pin $pin at $where: low \"[lindex $pair 0]\"\
+                ([format %.6g $low] V) is not below high \"[lindex $pair 1]\" ([format %.6g $high] V)"
+        }
+        dict set levels $pin $values
+    }
+    return $levels
+}
+
+# Low and high level of an input: its levels, else 0 and VDD
+proc char::pin_swing {levels pin vdd} {
+    if {[dict exists $levels $pin]} {
+        return [dict get $levels $pin]
+    }
+    return [list 0 $vdd]
+}
+
+# A level in a deck, V
+proc char::volts {value} {
+    return [format %.10g $value]
+}
+
 # The kit's model sections of a corner, by absolute path
 proc char::model_lines {corner models_dir} {
     set process [dict get $corner process]
@@ -383,8 +644,9 @@ proc char::check_ports {data ports} {
     }
 }
 
-# One arc, every point of POINTS: returns {deck expected}
-proc char::arc_deck {data corner arc points models netlist_name ports} {
+# One arc, every point of POINTS: returns {deck expected}. LEVELS, from
+# input_levels: each input between its low and high, others 0 and VDD.
+proc char::arc_deck {data corner levels arc points models netlist_name ports} {
     variable delay_pct; variable slew_lower_pct; variable slew_upper_pct
     variable t0_ps
     set cell [dict get $data cell]
@@ -401,17 +663,23 @@ proc char::arc_deck {data corner arc points models netlist_name ports} {
     dict for {pin edge} [dict get $arc with] { dict set drive $pin $edge }
     set t0 [expr {$t0_ps * 1e-12}]
     dict for {pin edge} $drive {
-        lassign [expr {$edge eq "rise" ? {0 vdd} : {vdd 0}}] from to
+        lassign [pin_swing $levels $pin $vdd] low high
+        lassign [expr {$edge eq "rise" ? [list $low $high] : [list $high $low]}] from to
+        set from [volts $from]
+        set to   [volts $to]
         set n [node $pin]
         lappend lines "v$n $n 0 pwl(0 {$from} $t0 {$from} {$t0 + tr_ns*1e-9/0.6} {$to})"
     }
     dict for {pin level} [dict get $arc side] {
         set n [node $pin]
-        lappend lines "v$n $n 0 {[expr {$level ? "vdd" : "0"}]}"
+        lappend lines "v$n $n 0 {[volts [lindex [pin_swing $levels $pin $vdd] $level]]}"
     }
     set n_out [node $out]
     lappend lines "cload $n_out 0 {cl_pf*1e-12}"
 
+    # input threshold: the middle of the related pin's swing
+    lassign [pin_swing $levels $rel $vdd] low high
+    set in_mid [volts [expr {$low + ($high - $low) * $delay_pct / 100.0}]]
     set mid    [expr {$vdd * $delay_pct / 100.0}]
     set s_low  [expr {$vdd * $slew_lower_pct / 100.0}]
     set s_high [expr {$vdd * $slew_upper_pct / 100.0}]
@@ -437,7 +705,7 @@ proc char::arc_deck {data corner arc points models netlist_name ports} {
         lappend lines "* point $tag: $tr ns, $cl pF" \
             "alterparam tr_ns = $tr" "alterparam cl_pf = $cl" "reset" \
             [format "tran %.4gp %.6gp" $step_ps $stop_ps] \
-            "meas tran delay_$tag trig v($n_rel) val=$mid $in_edge=1 targ v($n_out) val=$mid $out_edge=1" \
+            "meas tran delay_$tag trig v($n_rel) val=$in_mid $in_edge=1 targ v($n_out) val=$mid $out_edge=1" \
             "meas tran slew_$tag trig v($n_out) val=$s_from $out_edge=1 targ v($n_out) val=$s_to $out_edge=1" \
             [format "meas tran charge_%s integ i(vvdd) from=0 to=%.6gp" $tag $stop_ps] \
             [format "meas tran final_%s find v(%s) at=%.6gp" $tag $n_out $end_ps]
@@ -457,9 +725,12 @@ proc char::arc_deck {data corner arc points models netlist_name ports} {
     return [list [join $lines \n] $expected]
 }
 
-# Leakage states: one operating point each, supply power and outputs
-proc char::static_deck {data corner models netlist_name ports} {
+# Leakage states: one operating point each, supply power and outputs.
+# Each input at its low or high level (LEVELS, from input_levels) for
+# its state's 0 or 1.
+proc char::static_deck {data corner levels models netlist_name ports} {
     set cell [dict get $data cell]
+    set vdd  [dict get $corner vdd]
     set title "$cell: leakage states, [dict get $corner name] (written by fulldiff char)"
     set lines [deck_head $title $models $corner $cell $ports $netlist_name]
     set inputs  {}
@@ -471,16 +742,17 @@ proc char::static_deck {data corner models netlist_name ports} {
     set params {}
     foreach pin $inputs {
         set n [node $pin]
-        lappend params "level_$n = 0"
-        lappend lines "v$n $n 0 {level_$n * vdd}"
+        lappend params "drive_${n}_v = 0"
+        lappend lines "v$n $n 0 {drive_${n}_v}"
     }
     lappend lines ".param [join $params { }]" ".control" "set num_threads = 1"
     set expected {}
     set k 0
-    foreach levels [dict get $data states] {
-        lappend lines "* state $k: $levels"
+    foreach state [dict get $data states] {
+        lappend lines "* state $k: $state"
         foreach pin $inputs {
-            lappend lines "alterparam level_[node $pin] = [dict get $levels $pin]"
+            set level [lindex [pin_swing $levels $pin $vdd] [dict get $state $pin]]
+            lappend lines "alterparam drive_[node $pin]_v = [volts $level]"
         }
         lappend lines "reset" "op" \
             "let leakage_$k = -v(vdd) * i(vvdd)" "print leakage_$k"
@@ -539,18 +811,22 @@ proc char::arc_results {figures points corner arc} {
     return $results
 }
 
-# Input capacitance from the charge of a driven pin's source: a rising
-# input takes charge (its source current is negative), a falling one
-# gives it back. Returns farads.
-proc char::pin_capacitance {charge edge vdd} {
+# Input capacitance from the charge of a driven pin's source over its
+# swing, V (high less low level): a rising input takes charge (its
+# source current is negative), a falling one gives it back. Returns
+# farads.
+proc char::pin_capacitance {charge edge swing_v} {
     if {![string is double -strict $charge]} {
         fail "input charge \"$charge\" is not a number"
+    }
+    if {![string is double -strict $swing_v] || $swing_v <= 0} {
+        fail "input swing \"$swing_v\" V is not a positive number"
     }
     set taken [expr {$edge eq "rise" ? -$charge : $charge}]
     if {$taken <= 0} {
         fail "input charge of a $edge edge has the wrong sign ($charge C)"
     }
-    return [expr {$taken / $vdd}]
+    return [expr {$taken / $swing_v}]
 }
 
 # Greater of two values, each a number
@@ -689,9 +965,11 @@ proc char::table_group {name template xs ys rows scale indent} {
     return [join $lines \n]
 }
 
-# The cell group. ARCS: list of {arc results energy_rows}; CAPS: dict
-# pin -> {rise F fall F}; LEAKAGE: list of {levels W}; AREA in um2
-proc char::liberty_cell {data arcs caps leakage area} {
+# The cell group. LEVELS: dict pin -> {low_v high_v} of the inputs that
+# the limits give levels, each noted in its pin group; ARCS: list of
+# {arc results energy_rows}; CAPS: dict pin -> {rise F fall F};
+# LEAKAGE: list of {state W}; AREA in um2
+proc char::liberty_cell {data levels arcs caps leakage area} {
     variable time_unit; variable cap_unit; variable energy_unit; variable leak_unit
     set cell [dict get $data cell]
     set xs [dict get $data transition_ns]
@@ -706,9 +984,9 @@ proc char::liberty_cell {data arcs caps leakage area} {
     }
     lappend lines "    cell_leakage_power : [number [expr {$total / [llength $leakage] / $leak_unit}]];"
     foreach state $leakage {
-        lassign $state levels power
+        lassign $state inputs power
         set terms {}
-        dict for {pin level} $levels {
+        dict for {pin level} $inputs {
             lappend terms [expr {$level ? $pin : "!$pin"}]
         }
         lappend lines "    leakage_power () \{" \
@@ -719,6 +997,10 @@ proc char::liberty_cell {data arcs caps leakage area} {
     foreach pin [dict get $data pins] {
         lassign $pin name direction function
         lappend lines "    pin ($name) \{" "      direction : $direction;"
+        if {$direction eq "input" && [dict exists $levels $name]} {
+            lassign [dict get $levels $name] low high
+            lappend lines "      /* driven from [number $low] V to [number $high] V */"
+        }
         if {$direction eq "input"} {
             if {![dict exists $caps $name]} {
                 fail "input $name of $cell has no measured capacitance"
@@ -783,8 +1065,10 @@ proc char::liberty_library {corner library_name cells xs ys command} {
         "/* Corner $name: process [dict get $corner process], res [dict get $corner res],\
             cap [dict get $corner cap], hbt [dict get $corner hbt],\
             [dict get $corner vdd] V, [dict get $corner temp] C. */" \
-        "/* Extracted netlists (signoff extract); input a straight ramp from rail\
-            to rail, indexed by its $slew_lower_pct-$slew_upper_pct % time. */" \
+        "/* Extracted netlists (signoff extract); each input a straight ramp from\
+            rail to rail, or between the levels that the limits give its pin (noted\
+            in the pin group), indexed by its $slew_lower_pct-$slew_upper_pct % time;\
+            input thresholds are % of that swing. */" \
         "library ($library_name) \{" \
         "  technology (cmos);" \
         "  delay_model : table_lookup;" \

@@ -382,8 +382,10 @@ proc fulldiff::cmd_lvs {args} {
 # char [-jobs N] [CELL ...]
 # ----------------------------------------------------------------------
 # Each cell with a file char/CELL.tcl, at every corner of the locked
-# limits: one ngspice session an arc for the grid, one for its
-# midpoints and one for the leakage states, spread over N workers.
+# limits, its inputs driven at the levels of its [[cell]] table there
+# (0 and VDD where none): one ngspice session an arc for the grid, one
+# for its midpoints and one for the leakage states, spread over N
+# workers.
 # Writes build/char/CORNER/CELL.lib, then build/lib/LIBRARY_CORNER.lib
 # from the fragments of every cell with a char file. When a run fails,
 # after its arguments and tools were found good, no library of
@@ -425,12 +427,14 @@ proc fulldiff::cmd_char {args} {
     if {$jobs eq ""} { set jobs [core_count] }
 
     set limits [file join $root signoff fulldiff.limits.toml]
-    set corners [char::read_corners [bench::read_file $limits]]
+    set limits_text [bench::read_file $limits]
+    set corners [char::read_corners $limits_text]
     set outputs [lmap corner $corners {
         file join $build lib ${library}_[dict get $corner name].lib
     }]
     set started [clock milliseconds]
-    if {[catch {char_run $kit_dir $cells $char_cells $corners $jobs} msg opts]} {
+    if {[catch {char_run $kit_dir $cells $char_cells $limits_text $corners $jobs} \
+            msg opts]} {
         # a stale library would pass for this run's
         foreach path $outputs { file delete -force $path }
         return -options $opts $msg
@@ -451,24 +455,25 @@ proc fulldiff::core_count {} {
     return $count
 }
 
-proc fulldiff::char_run {kit_dir cells char_cells corners jobs} {
+proc fulldiff::char_run {kit_dir cells char_cells limits_text corners jobs} {
     variable root; variable build; variable library
     set models_dir [file join $kit_dir libs.tech ngspice models]
     set spiceinit  [bench::read_file [file join $kit_dir libs.tech ngspice .spiceinit]]
     set grid_path  [file join $root char grid.tcl]
 
-    # cells: arcs, extracted netlist, area
+    # cells: arcs, levels, extracted netlist, area
     set cell_data [dict create]
     foreach cell $cells {
         set data [char::read_cell [file join $root char $cell.tcl] $grid_path]
         if {[dict get $data cell] ne $cell} {
             fail "char/$cell.tcl names the cell [dict get $data cell]"
         }
+        set expressions [char::read_levels $limits_text $cell]
         set netlist [extract $cell]
         set ports [char::subckt_ports $netlist $cell]
         char::check_ports $data $ports
-        dict set cell_data $cell [dict create data $data netlist $netlist \
-            ports $ports area [lef_area $cell]]
+        dict set cell_data $cell [dict create data $data expressions $expressions \
+            netlist $netlist ports $ports area [lef_area $cell]]
     }
 
     # sessions: grid and midpoints of each arc, leakage states
@@ -480,6 +485,7 @@ proc fulldiff::char_run {kit_dir cells char_cells corners jobs} {
         foreach corner $corners {
             set cname  [dict get $corner name]
             set models [char::model_lines $corner $models_dir]
+            set levels [char::input_levels $data $expressions $corner]
             set files  [dict create .spiceinit $spiceinit $cell.spice $netlist]
             set dir [file join $run_root $cell $cname]
             file delete -force $dir
@@ -487,14 +493,15 @@ proc fulldiff::char_run {kit_dir cells char_cells corners jobs} {
             foreach arc [dict get $data arcs] {
                 foreach {part points} [list grid [char::grid_points $data] \
                                             mid  [char::mid_points $data]] {
-                    lassign [char::arc_deck $data $corner $arc $points $models \
+                    lassign [char::arc_deck $data $corner $levels $arc $points $models \
                         $cell.spice $ports] deck expected
                     lappend jobs_list [list $deck [file join $dir arc$k-$part] $expected $files]
                     lappend keys [list $cell $cname arc $k $part]
                 }
                 incr k
             }
-            lassign [char::static_deck $data $corner $models $cell.spice $ports] deck expected
+            lassign [char::static_deck $data $corner $levels $models $cell.spice $ports] \
+                deck expected
             lappend jobs_list [list $deck [file join $dir static] $expected $files]
             lappend keys [list $cell $cname static]
         }
@@ -510,7 +517,8 @@ proc fulldiff::char_run {kit_dir cells char_cells corners jobs} {
         dict with cell_data $cell {}
         foreach corner $corners {
             set cname [dict get $corner name]
-            set fragment [char_cell $data $corner $area \
+            set levels [char::input_levels $data $expressions $corner]
+            set fragment [char_cell $data $corner $levels $area \
                 [dict filter $figures script {key value} {
                     expr {[lindex $key 0] eq $cell && [lindex $key 1] eq $cname}
                 }]]
@@ -542,8 +550,9 @@ proc fulldiff::char_run {kit_dir cells char_cells corners jobs} {
     }
 }
 
-# One cell at one corner from its sessions' figures: the cell group
-proc fulldiff::char_cell {data corner area figures} {
+# One cell at one corner from its sessions' figures: the cell group.
+# LEVELS: the inputs' levels at the corner (char::input_levels).
+proc fulldiff::char_cell {data corner levels area figures} {
     set cell  [dict get $data cell]
     set cname [dict get $corner name]
     set vdd   [dict get $corner vdd]
@@ -553,25 +562,25 @@ proc fulldiff::char_cell {data corner area figures} {
     set leakage {}
     set leak_total 0.0
     set k 0
-    foreach levels [dict get $data states] {
+    foreach state [dict get $data states] {
         set power [dict get $static leakage_$k]
-        lappend leakage [list $levels $power]
+        lappend leakage [list $state $power]
         set leak_total [expr {$leak_total + $power}]
         foreach pin [dict get $data pins] {
             lassign $pin name direction function
             if {$direction ne "output"} { continue }
-            set want [eval_function $function $levels]
+            set want [eval_function $function $state]
             set level [dict get $static level_[char::node $name]_$k]
             if {abs($level - ($want ? $vdd : 0.0)) > 0.1 * $vdd} {
                 fail "$cell at $cname: $name is at [format %.4g $level] V with inputs\
-                    {$levels}, where $function gives $want"
+                    {$state}, where $function gives $want"
             }
         }
         incr k
     }
     set leak_mean [expr {$leak_total / [llength $leakage]}]
 
-    # arcs: grid tables, midpoints, input charge
+    # arcs: grid tables, midpoints, input charge over the swing
     set arcs {}
     set caps [dict create]
     set errors {}
@@ -587,8 +596,9 @@ proc fulldiff::char_cell {data corner area figures} {
         set drive [dict create [dict get $arc related] [dict get $arc edge]]
         dict for {pin edge} [dict get $arc with] { dict set drive $pin $edge }
         dict for {pin edge} $drive {
+            lassign [char::pin_swing $levels $pin $vdd] low high
             set cap [char::pin_capacitance \
-                [dict get $grid_figures qin_[char::node $pin]] $edge $vdd]
+                [dict get $grid_figures qin_[char::node $pin]] $edge [expr {$high - $low}]]
             if {[dict exists $caps $pin $edge]} {
                 set cap [char::worst $cap [dict get $caps $pin $edge]]
             }
@@ -611,7 +621,7 @@ proc fulldiff::char_cell {data corner area figures} {
             }
         }
     }
-    return [char::liberty_cell $data $arcs $caps $leakage $area]
+    return [char::liberty_cell $data $levels $arcs $caps $leakage $area]
 }
 
 # Value of a Liberty function of single pins with ! & | ^ ( )

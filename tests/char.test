@@ -4,9 +4,11 @@
 # Run: tclsh tests/all.tcl   (or tclsh tests/char.test alone)
 #
 # Sections 1 to 5 call the procedures of tcl/char.tcl on small inputs;
-# section 6 runs its decks in ngspice on stand-in inverters from
-# tests/cases/char/, with no kit model; section 7 reads Liberty and
-# writes specify blocks and tables; section 8 runs bin/fulldiff char on bad input.
+# section 6 runs its decks in ngspice on stand-ins from tests/cases/char/
+# (inverters and a differential buffer), with no kit model; section 7
+# reads Liberty and writes specify blocks and tables; section 8 runs
+# bin/fulldiff char on bad input; section 9 reads the input levels of
+# the limits and writes them into decks and Liberty.
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -90,14 +92,74 @@ proc ct::standin_run {netlist} {
     set jobs   {}
     set k 0
     foreach arc [dict get $data arcs] {
-        lassign [char::arc_deck $data $corner $arc [char::grid_points $data] {} \
+        lassign [char::arc_deck $data $corner {} $arc [char::grid_points $data] {} \
             cell.spice $ports] deck expected
         lappend jobs [list $deck [file join $dir arc$k] $expected $files]
         incr k
     }
-    lassign [char::static_deck $data $corner {} cell.spice $ports] deck expected
+    lassign [char::static_deck $data $corner {} {} cell.spice $ports] deck expected
     lappend jobs [list $deck [file join $dir static] $expected $files]
     return [bench::run_decks $jobs 3]
+}
+
+proc ct::limits_text {} {
+    variable root
+    return [bench::read_file [file join $root signoff fulldiff.limits.toml]]
+}
+
+# the differential stand-in's arcs on the small grid
+proc ct::small_diff {} {
+    return [char::read_cell [case switch_diff.tcl] [case small_grid.tcl]]
+}
+
+# diff2cmos_hv's input levels in the locked limits, at CORNER
+proc ct::diff_levels {corner} {
+    return [char::input_levels [small_diff] \
+        [char::read_levels [limits_text] diff2cmos_hv] $corner]
+}
+
+# Stand-in runs of switch_diff.spice at the typical corner and the
+# locked levels: each arc's grid and midpoints and the leakage states,
+# keyed as fulldiff::char_cell takes them. Run once, then kept.
+proc ct::diff_run {} {
+    variable diff_figures
+    if {[info exists diff_figures]} { return $diff_figures }
+    set data   [small_diff]
+    set corner [typ_corner]
+    set cname  [dict get $corner name]
+    set levels [diff_levels $corner]
+    set text   [bench::read_file [case switch_diff.spice]]
+    set ports  [char::subckt_ports $text diff2cmos_hv]
+    set files  [dict create cell.spice $text]
+    set dir    [temp]
+    set jobs   {}
+    set keys   {}
+    set k 0
+    foreach arc [dict get $data arcs] {
+        foreach {part points} [list grid [char::grid_points $data] \
+                                    mid  [char::mid_points $data]] {
+            lassign [char::arc_deck $data $corner $levels $arc $points {} \
+                cell.spice $ports] deck expected
+            lappend jobs [list $deck [file join $dir arc$k-$part] $expected $files]
+            lappend keys [list diff2cmos_hv $cname arc $k $part]
+        }
+        incr k
+    }
+    lassign [char::static_deck $data $corner $levels {} cell.spice $ports] deck expected
+    lappend jobs [list $deck [file join $dir static] $expected $files]
+    lappend keys [list diff2cmos_hv $cname static]
+    set diff_figures [dict create]
+    foreach key $keys figures [bench::run_decks $jobs 3] {
+        dict set diff_figures $key $figures
+    }
+    return $diff_figures
+}
+
+# lines of TEXT that match PATTERN, trimmed
+proc ct::lines_of {text pattern} {
+    return [lmap line [lsearch -all -inline -regexp [split $text \n] $pattern] {
+        string trim $line
+    }]
 }
 
 proc ct::near {value expected tolerance} {
@@ -247,8 +309,8 @@ test char-4.3 {worst of a garbled value fails} -body {
 
 test char-4.4 {the worst pin capacitance is the Liberty's capacitance, in both orders} -body {
     set data [ct::small_inv]
-    set text1 [char::liberty_cell $data {} {A {rise 13.4e-15 fall 13.1e-15}} {{{A 0} 1e-12}} 1]
-    set text2 [char::liberty_cell $data {} {A {rise 13.1e-15 fall 13.4e-15}} {{{A 0} 1e-12}} 1]
+    set text1 [char::liberty_cell $data {} {} {A {rise 13.4e-15 fall 13.1e-15}} {{{A 0} 1e-12}} 1]
+    set text2 [char::liberty_cell $data {} {} {A {rise 13.1e-15 fall 13.4e-15}} {{{A 0} 1e-12}} 1]
     list [lindex [regexp -inline {capacitance : [0-9.]+} $text1] 0] \
          [lindex [regexp -inline {capacitance : [0-9.]+} $text2] 0]
 } -result {{capacitance : 0.0134} {capacitance : 0.0134}}
@@ -354,7 +416,7 @@ test char-6.5 {missing ngspice output: a deck whose figure is never printed fail
     set data [ct::small_inv]
     set arc [lindex [dict get $data arcs] 0]
     set text [bench::read_file [ct::case switch_inv.spice]]
-    lassign [char::arc_deck $data [ct::typ_corner] $arc [char::grid_points $data] {} \
+    lassign [char::arc_deck $data [ct::typ_corner] {} $arc [char::grid_points $data] {} \
         cell.spice [char::subckt_ports $text inv_hv]] deck expected
     # the last point's measurements cut from the deck
     regsub {\* point 1_1.*\.endc} $deck ".endc" deck
@@ -362,6 +424,59 @@ test char-6.5 {missing ngspice output: a deck whose figure is never printed fail
     ct::error_of {bench::run_decks [list [list $deck $dir $expected \
         [dict create cell.spice $text]]] 1}
 } -match glob -result {bench: ngspice in */run printed no figure delay_1_1}
+
+# switch_diff.spice at diff2cmos_hv's levels in the limits, 2.805 V and
+# 3.3 V: the pair crosses where A crosses 3.0525 V, the middle of its
+# swing, and A never reaches 1.65 V, so a delay from 50 % of VDD would
+# not be measured. Charge over the 0.495 V swing: 4.95 fC on A's 10 fF,
+# 9.9 fC on A_b's 20 fF; a ramp from rail to rail would give 33 fC and
+# 66 fC. The switch turns within a time step of the crossing (1.155 ps
+# at 0_0, 1.417 ps at 1_0), so the delay is held to 1.2 ps.
+test char-6.6 {differential stand-in: delay, transition and charge over the swing} -body {
+    set figures [ct::diff_run]
+    set data [ct::small_diff]
+    set corner [ct::typ_corner]
+    set out {}
+    set k 0
+    foreach arc [dict get $data arcs] {
+        set run [dict get $figures [list diff2cmos_hv typ_3p3V_25C arc $k grid]]
+        set results [char::arc_results $run [char::grid_points $data] $corner $arc]
+        set taken [expr {[dict get $arc edge] eq "rise" ? -1.0 : 1.0}]
+        lappend out [ct::near [dict get $results 0_0 delay] 6.93e-12 1.2e-12] \
+                    [ct::near [dict get $results 1_0 delay] 6.93e-12 1.2e-12] \
+                    [ct::near [dict get $results 0_0 slew] 13.86e-12 0.5e-12] \
+                    [ct::near [dict get $results 0_1 slew] 27.73e-12 0.5e-12] \
+                    [ct::near [dict get $run qin_a] [expr {$taken * 4.95e-15}] 0.05e-15] \
+                    [ct::near [dict get $run qin_a_b] [expr {-$taken * 9.9e-15}] 0.1e-15]
+        incr k
+    }
+    set out
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+# 1 uS from VDD to VSS at VDD - A and 2 uS at VDD - A_b, beside 1 Mohm
+test char-6.7 {differential stand-in: leakage of each state at the levels} -body {
+    set static [dict get [ct::diff_run] {diff2cmos_hv typ_3p3V_25C static}]
+    list [ct::near [dict get $static leakage_0] 12.5235e-6 0.01e-6] \
+         [ct::near [dict get $static leakage_1] 14.157e-6 0.01e-6] \
+         [ct::near [dict get $static level_y_0] 0.0 0.01] \
+         [ct::near [dict get $static level_y_1] 3.3 0.01]
+} -result {1 1 1 1}
+
+test char-6.8 {differential stand-in: the cell group notes the levels and the capacitance over the swing} -body {
+    set corner [ct::typ_corner]
+    set text [fulldiff::char_cell [ct::small_diff] $corner [ct::diff_levels $corner] 1 \
+        [ct::diff_run]]
+    set cell [liberty::group [liberty::parse "library (x) \{\n$text\n\}"] cell diff2cmos_hv]
+    set out [list [ct::lines_of $text {driven from}]]
+    foreach pin {A A_b} {
+        set group [liberty::group $cell pin $pin]
+        foreach attr {rise_capacitance fall_capacitance} {
+            lappend out [format %.4f [liberty::attr $group $attr]]
+        }
+    }
+    set out
+} -match glob -output "char: diff2cmos_hv typ_3p3V_25C: worst between grid points is *\n" \
+  -result {{{/* driven from 2.805 V to 3.3 V */} {/* driven from 2.805 V to 3.3 V */}} 0.0100 0.0100 0.0200 0.0200}
 
 # ----------------------------------------------------------------------
 # 7. Liberty reader and specify
@@ -373,7 +488,7 @@ test char-7.1 {a table read back from a written cell group} -body {
     set grid [dict create 0_0 {delay 1e-11 slew 2e-11} 0_1 {delay 2e-11 slew 3e-11} \
                           1_0 {delay 3e-11 slew 4e-11} 1_1 {delay 4e-11 slew 5e-11}]
     set energy {{1e-14 2e-14} {3e-14 4e-14}}
-    set cell [char::liberty_cell $data [list [list $arc0 $grid $energy] \
+    set cell [char::liberty_cell $data {} [list [list $arc0 $grid $energy] \
         [list $arc1 $grid $energy]] {A {rise 1e-14 fall 1e-14}} {{{A 0} 1e-12}} 14.5152]
     set text [char::liberty_library [ct::typ_corner] test_lib [list $cell] \
         {0.0186 0.05} {0.01 0.02} "test"]
@@ -532,6 +647,176 @@ test char-8.5 {function values of the leakage states} -body {
 test char-8.6 {a function of a pin with no level fails} -body {
     ct::error_of {fulldiff::eval_function "!(A&B)" {A 1}}
 } -result {fulldiff: function "!(A&B)" names a pin with no level in {A 1}}
+
+# garbled levels in the limits end the run before any session
+test char-8.7 {a pin with three levels in the limits} -body {
+    set copy [ct::temp]
+    foreach dir {bin tcl char} {
+        file copy [file join $ct::root $dir] [file join $copy $dir]
+    }
+    file mkdir [file join $copy signoff]
+    bench::write_file [file join $copy signoff fulldiff.limits.toml] \
+        "[ct::limits_text]\n\[\[cell\]\]\nname = \"inv_hv\"\nlevels = {A = \[\"0\", \"vdd\", \"vdd\"\]}\n"
+    ct::fulldiff_in $copy [list FULLDIFF_BUILD [file join $copy build]] char -jobs 1 inv_hv
+} -result {1 {fulldiff: char: levels of inv_hv, pin A: 3 levels, not 2 (low, high)}}
+
+# ----------------------------------------------------------------------
+# 9. Input levels
+# ----------------------------------------------------------------------
+# a [[cell]] table named c with one line LINE
+proc ct::cell_table {line} {
+    return "kind = \"cells\"\n\n\[\[cell\]\]\nname = \"c\"\nrow = false\n$line\n\n\[\[spec\]\]\nname = \"s\"\n"
+}
+
+# input levels of the differential stand-in at the typical corner, V
+proc ct::levels_of {expressions} {
+    set levels [char::input_levels [ct::small_diff] $expressions [ct::typ_corner]]
+    dict map {pin pair} $levels { lmap value $pair {format %.6g $value} }
+}
+
+test char-9.1 {levels of the locked limits: inputs, none, outputs only} -body {
+    set text [ct::limits_text]
+    list [char::read_levels $text diff2cmos_hv] [char::read_levels $text inv_hv] \
+         [dict keys [char::read_levels $text cmos2diff_hv]]
+} -result {{A {{vdd - 0.15*vdd} vdd} A_b {{vdd - 0.15*vdd} vdd}} {} {Y Y_b}}
+
+test char-9.2 {diff2cmos_hv's levels at both corners} -body {
+    lmap corner [char::read_corners [ct::limits_text]] {
+        dict map {pin pair} [ct::diff_levels $corner] { lmap value $pair {format %.6g $value} }
+    }
+} -result {{A {2.805 3.3} A_b {2.805 3.3}} {A {2.55 3} A_b {2.55 3}}}
+
+test char-9.3 {a good table: strings, numbers, a trailing comma in an array, a comment} -body {
+    char::read_levels [ct::cell_table \
+        {levels = {A = [0.9, "vdd - 0.3",], Y = [0.95, 1.15]}  # note}] c
+} -result {A {0.9 {vdd - 0.3}} Y {0.95 1.15}}
+
+# garbled_levels.txt: one garbled levels line a case, under its banner
+test char-9.4 {a garbled levels table fails} -body {
+    set lines [split [string trim [bench::read_file [ct::case garbled_levels.txt]]] \n]
+    lmap line [lsearch -all -inline -not -glob $lines #*] {
+        ct::error_of {char::read_levels [ct::cell_table $line] c}
+    }
+} -result {{char: levels of c: not an inline table {PIN = [LOW, HIGH], ...} on one line} {char: levels of c: "A_b = ["0", "vdd"]" follows pin A, not a comma and a pin} {char: levels of c: "," follows pin A, not a comma and a pin} {char: levels of c, pin A: vdd is neither a string nor a number} {char: levels of c: "A = "vdd"" is not PIN = [LOW, HIGH]} {char: levels of c: pin A is given twice} {char: levels of c: the table is empty}}
+
+test char-9.5 {a garbled [[cell]] table fails} -body {
+    list [ct::error_of {char::read_levels [ct::cell_table "levels"] c}] \
+         [ct::error_of {char::read_levels "\[\[cell\]\]\nrow = false\n" c}] \
+         [ct::error_of {char::read_levels "\[\[cell\]\]\nname = c\n" c}] \
+         [ct::error_of {char::read_levels "[ct::cell_table {}][ct::cell_table {}]" c}]
+} -result {{char: cell line "levels" is not key = value} {char: a [[cell]] has no name} {char: a [[cell]] has the name c, not a quoted cell name} {char: 2 [[cell]] tables name c}}
+
+test char-9.6 {a pin with three levels, or one, fails} -body {
+    list [ct::error_of {char::read_levels \
+            [ct::cell_table {levels = {A = ["0", "vdd - 0.15*vdd", "vdd"]}}] c}] \
+         [ct::error_of {char::read_levels [ct::cell_table {levels = {A = ["vdd"]}}] c}]
+} -result {{char: levels of c, pin A: 3 levels, not 2 (low, high)} {char: levels of c, pin A: 1 levels, not 2 (low, high)}}
+
+# Tcl text in a level is refused before it could run
+test char-9.7 {an unknown name in a level fails, and so does Tcl text} -body {
+    list [ct::error_of {char::read_levels \
+            [ct::cell_table {levels = {A = ["vdd - swing", "vdd"]}}] c}] \
+         [ct::error_of {char::read_levels \
+            [ct::cell_table {levels = {A = ["$::ct::ran", "vdd"]}}] c}] \
+         [ct::error_of {char::level_value {[set ::ct::ran 1]} 3.3}] \
+         [info exists ::ct::ran]
+} -result {{char: levels of c, pin A: "vdd - swing" uses "swing", not a number, vdd, + - * / ( ) or a space} {char: levels of c, pin A: "$::ct::ran" uses "$::ct::ran", not a number, vdd, + - * / ( ) or a space} {"[set ::ct::ran 1]" uses "[set", not a number, vdd, + - * / ( ) or a space} 0}
+
+# 1/2 is a half, not integer division
+test char-9.8 {levels against hand values at 3.3 V, and ones that are no expression} -body {
+    set out [lmap expression {
+        "vdd - 0.15*vdd" "(vdd + 0.3) / 2" "-(1 - vdd)" "1/2*vdd" "2e-1 * vdd" 0.9
+    } { format %.6g [char::level_value $expression 3.3] }]
+    foreach expression {"vdd +" "(vdd" "vdd vdd" "1/(vdd - 3.3)"} {
+        lappend out [ct::error_of {char::level_value $expression 3.3}]
+    }
+    set out
+} -result {2.805 1.8 2.3 1.65 0.66 0.9 {"vdd +" ends where a number, vdd or ( is due} {"(vdd" has a ( without its )} {"vdd vdd" is not one expression: "vdd" is left over} {"1/(vdd - 3.3)" divides by zero at vdd = 3.3}}
+
+test char-9.9 {a low not below its high fails, equal or in the other order} -body {
+    list [ct::error_of {ct::levels_of {A {vdd vdd}}}] \
+         [ct::error_of {ct::levels_of {A {vdd {vdd - 0.15*vdd}}}}] \
+         [ct::levels_of {A {{vdd - 0.001} vdd}}]
+} -result {{char: levels of diff2cmos_hv, pin A at typ_3p3V_25C, vdd 3.3 V: low "vdd" (3.3 V) is not below high "vdd" (3.3 V)} {char: levels of diff2cmos_hv, pin A at typ_3p3V_25C, vdd 3.3 V: low "vdd" (3.3 V) is not below high "vdd - 0.15*vdd" (2.805 V)} {A {3.299 3.3}}}
+
+# vdd - 0.1 + 0.1 may round past VDD; within 1 uV it passes
+test char-9.10 {a level just past VDD, or just below 0, fails; the rails pass} -body {
+    list [ct::error_of {ct::levels_of {A {{vdd - 0.15*vdd} {vdd + 0.001}}}}] \
+         [ct::error_of {ct::levels_of {A_b {-0.001 vdd}}}] \
+         [ct::levels_of {A {0 vdd} A_b {0 {vdd - 0.1 + 0.1}}}]
+} -result {{char: levels of diff2cmos_hv, pin A at typ_3p3V_25C, vdd 3.3 V: high "vdd + 0.001" is 3.301 V, outside 0 to 3.3 V} {char: levels of diff2cmos_hv, pin A_b at typ_3p3V_25C, vdd 3.3 V: low "-0.001" is -0.001 V, outside 0 to 3.3 V} {A {0 3.3} A_b {0 3.3}}}
+
+test char-9.11 {output levels are left out; levels of a pin the char file lacks fail} -body {
+    list [ct::levels_of {Y {{vdd - 0.15*vdd} {vdd - 0.05*vdd}} A {{vdd - 0.15*vdd} vdd}}] \
+         [ct::error_of {ct::levels_of {B {0 vdd}}}]
+} -result {{A {2.805 3.3}} {char: the limits give levels of diff2cmos_hv's pin B, no pin of its char file}}
+
+# deck lines of the differential stand-in's arc K at CORNER, ARC changed by CHANGES
+proc ct::diff_deck {k corner {changes {}}} {
+    set data [ct::small_diff]
+    set arc [dict merge [lindex [dict get $data arcs] $k] $changes]
+    lassign [char::arc_deck $data $corner [ct::diff_levels $corner] $arc \
+        [char::grid_points $data] {} cell.spice {A A_b Y VDD VSS}] deck
+    return $deck
+}
+
+test char-9.12 {arc decks: the pair ramps between its levels, the delay from the middle of A's swing} -body {
+    set out {}
+    foreach k {0 1} {
+        lappend out {*}[ct::lines_of [ct::diff_deck $k [ct::typ_corner]] {^va|delay_0_0}]
+    }
+    set out
+} -result {{va a 0 pwl(0 {2.805} 5e-11 {2.805} {5e-11 + tr_ns*1e-9/0.6} {3.3})} {va_b a_b 0 pwl(0 {3.3} 5e-11 {3.3} {5e-11 + tr_ns*1e-9/0.6} {2.805})} {meas tran delay_0_0 trig v(a) val=3.0525 rise=1 targ v(y) val=1.65 rise=1} {va a 0 pwl(0 {3.3} 5e-11 {3.3} {5e-11 + tr_ns*1e-9/0.6} {2.805})} {va_b a_b 0 pwl(0 {2.805} 5e-11 {2.805} {5e-11 + tr_ns*1e-9/0.6} {3.3})} {meas tran delay_0_0 trig v(a) val=3.0525 fall=1 targ v(y) val=1.65 fall=1}}
+
+test char-9.13 {arc decks at the slow corner's 3.0 V} -body {
+    ct::lines_of [ct::diff_deck 0 [lindex [char::read_corners [ct::limits_text]] 1]] \
+        {^va |delay_0_0}
+} -result {{va a 0 pwl(0 {2.55} 5e-11 {2.55} {5e-11 + tr_ns*1e-9/0.6} {3})} {meas tran delay_0_0 trig v(a) val=2.775 rise=1 targ v(y) val=1.5 rise=1}}
+
+test char-9.14 {a side pin sits at its low or its high level} -body {
+    list {*}[ct::lines_of [ct::diff_deck 0 [ct::typ_corner] {with {} side {A_b 0}}] {^va_b}] \
+         {*}[ct::lines_of [ct::diff_deck 0 [ct::typ_corner] {with {} side {A_b 1}}] {^va_b}]
+} -result {{va_b a_b 0 {2.805}} {va_b a_b 0 {3.3}}}
+
+test char-9.15 {the static deck holds each input at its level for the state} -body {
+    set corner [ct::typ_corner]
+    lassign [char::static_deck [ct::small_diff] $corner [ct::diff_levels $corner] {} \
+        cell.spice {A A_b Y VDD VSS}] deck
+    ct::lines_of $deck {^(va|alterparam|\* state)}
+} -result {{va a 0 {drive_a_v}} {va_b a_b 0 {drive_a_b_v}} {* state 0: A 0 A_b 1} {alterparam drive_a_v = 2.805} {alterparam drive_a_b_v = 3.3} {* state 1: A 1 A_b 0} {alterparam drive_a_v = 3.3} {alterparam drive_a_b_v = 2.805}}
+
+test char-9.16 {a cell without levels: rail to rail, the delay from 50 % of VDD} -body {
+    set data [ct::small_inv]
+    set corner [ct::typ_corner]
+    lassign [char::arc_deck $data $corner {} [lindex [dict get $data arcs] 0] \
+        [char::grid_points $data] {} cell.spice {A Y VDD VSS}] arc_deck
+    lassign [char::static_deck $data $corner {} {} cell.spice {A Y VDD VSS}] static_deck
+    concat [ct::lines_of $arc_deck {^va |delay_0_0}] [ct::lines_of $static_deck {^alterparam}]
+} -result {{va a 0 pwl(0 {0} 5e-11 {0} {5e-11 + tr_ns*1e-9/0.6} {3.3})} {meas tran delay_0_0 trig v(a) val=1.65 rise=1 targ v(y) val=1.65 fall=1} {alterparam drive_a_v = 0} {alterparam drive_a_v = 3.3}}
+
+# 4.95 fC over the 0.495 V swing is 10 fF; over VDD it would be 1.5 fF
+test char-9.17 {input capacitance over the swing, each edge} -body {
+    list [format %.4g [char::pin_capacitance -4.95e-15 rise 0.495]] \
+         [format %.4g [char::pin_capacitance 9.9e-15 fall 0.495]] \
+         [ct::error_of {char::pin_capacitance -4.95e-15 rise 0}] \
+         [ct::error_of {char::pin_capacitance -4.95e-15 rise {}}]
+} -result {1e-14 2e-14 {char: input swing "0" V is not a positive number} {char: input swing "" V is not a positive number}}
+
+test char-9.18 {Liberty: the levels of a pin with levels in its group, none for one without} -body {
+    set caps {A {rise 1e-14 fall 1e-14} A_b {rise 2e-14 fall 2e-14}}
+    set diff [char::liberty_cell [ct::small_diff] [ct::diff_levels [ct::typ_corner]] {} \
+        $caps {{{A 0 A_b 1} 1e-12}} 1]
+    set inv [char::liberty_cell [ct::small_inv] {} {} {A {rise 1e-14 fall 1e-14}} \
+        {{{A 0} 1e-12}} 1]
+    lmap text [list $diff $inv] {
+        lmap line [ct::lines_of $text {pin \(A|driven}] { string trimright $line " \{" }
+    }
+} -result {{{pin (A)} {/* driven from 2.805 V to 3.3 V */} {pin (A_b)} {/* driven from 2.805 V to 3.3 V */}} {{pin (A)}}}
+
+test char-9.19 {the library header says how the inputs are driven} -body {
+    set text [char::liberty_library [ct::typ_corner] test_lib {} {0.0186 0.05} {0.01 0.02} test]
+    lindex [split $text \n] 2
+} -result {/* Extracted netlists (signoff extract); each input a straight ramp from rail to rail, or between the levels that the limits give its pin (noted in the pin group), indexed by its 20-80 % time; input thresholds are % of that swing. */}
 
 file delete -force $ct::scratch
 cleanupTests

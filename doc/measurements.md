@@ -582,14 +582,45 @@ gives the points of each axis.
 | Input transition, 20 % to 80 % of the swing | 0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1.0, 1.6, 2.5 | ns |
 | Output load, a capacitor to ground | 0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1 | pF |
 
-The driver is a straight ramp from rail to rail that starts at 50 ps and
-takes the transition divided by 0.6, so that its 20 % to 80 % time is the
-index. The library declares the thresholds of section 6.2 and no driver
+The driver is a straight ramp that starts at 50 ps and takes the
+transition divided by 0.6, so that its 20 % to 80 % time is the index.
+Each point is a transient to 50 ps + ramp + 300 ps + 40 ps for each fF of
+load, in steps of (ramp + 20 ps for each fF) / 200, never under 0.2 ps.
+The output must end within 1 % of VDD of its rail, or the run fails: a
+short run would cut the energy of section 6.5.
+
+The ramp runs from rail to rail, unless the cell's `[[cell]]` table in
+the locked limits gives the pin `levels = {PIN = [LOW, HIGH], ...}`: then
+from its low to its high level when it rises and back when it falls, and
+the index is the 20 % to 80 % time of that swing. Each level is a number
+or an expression of the corner's `vdd` in numbers, `vdd`, `+ - * /`,
+brackets and spaces; `tcl/char.tcl` reads it with its own parser and
+never hands it to Tcl. A line of a `[[cell]]` table that is not key =
+value, a pin with other than two levels, any other name in a level, a low
+not below its high and a level outside 0 to VDD (1 uV of rounding
+allowed) each end the run with one line. Levels of an output pin are its
+swing, not a drive, and play no part here. A pair that switches together
+(`legal = "A ^ A_b"`) is ramped together, one pin each way, with the char
+file's `arc A rise Y rise positive_unate -with {A_b fall}`; a side input
+(`-side`) sits at its low or high level. The delay of section 6.2 then
+starts where the related input crosses the middle of its swing,
+(low + high) / 2, which is 50 % of VDD for an input from rail to rail;
+outputs are CMOS and are taken at 50 % of VDD as before. The table gives
+the levels that the limits give today, those of `diff2cmos_hv`.
+
+| Pins | Low, high | `typ_3p3V_25C` | `slow_3p0V_125C` | Middle (typ, slow) |
+|---|---|---|---|---|
+| A, A_b | `vdd - 0.15*vdd`, `vdd` | 2.805 V to 3.3 V | 2.55 V to 3.0 V | 3.0525 V, 2.775 V |
+
+The library declares the thresholds of section 6.2 and no driver
 waveform, since a straight ramp is what a reader takes when none is
-declared. Each point is a transient to 50 ps + ramp + 300 ps + 40 ps for
-each fF of load, in steps of (ramp + 20 ps for each fF) / 200, never under
-0.2 ps. The output must end within 1 % of VDD of its rail, or the run
-fails: a short run would cut the energy of section 6.5.
+declared, and no `input_voltage` group. Its header comment says that each
+input runs from rail to rail or between its pin's levels, with input
+thresholds in % of that swing, and the pin group of an input with levels
+carries them as a comment, `/* driven from 2.805 V to 3.3 V */`. A cell
+without levels, `inv_hv` today, is driven from 0 to VDD: its Liberty
+from `bin/fulldiff char inv_hv -jobs 4` differs from that of commit
+9b58aa4 in the header comment only, at both corners.
 
 ### 6.2 Delay and transition
 
@@ -605,22 +636,28 @@ table holds the 20 % to 80 % time itself, in ns. `cell_rise` and
 ### 6.3 Pin capacitance
 
 The charge that the input's source gives over the whole run of the first
-grid point (18.6 ps, 1 fF), divided by VDD: C = -(integral of i) / VDD for a
-rising input, whose source current is negative while it delivers, and
-+(integral of i) / VDD for a falling one. The run ends with the output
-settled, so the charge is that between the two static states of the gate,
-its overlaps (the Miller charge) and the wiring on the pin; it does not
-depend on the load or the transition. `rise_capacitance` comes from the
-rising input and `fall_capacitance` from the falling one; `capacitance`
-is the greater of the two, in pF.
+grid point (18.6 ps, 1 fF), divided by the pin's swing: VDD for an input
+from rail to rail, its high less its low level for one with levels of
+section 6.1 (0.495 V for `diff2cmos_hv` at the typical corner). C =
+-(integral of i) / swing for a rising input, whose source current is
+negative while it delivers, and +(integral of i) / swing for a falling
+one. Each pin of a pair driven together has its own source and its own
+charge. The run ends with the output settled, so the charge is that
+between the two static states of the gate, its overlaps (the Miller
+charge) and the wiring on the pin; it does not depend on the load or the
+transition. `rise_capacitance` comes from the rising input and
+`fall_capacitance` from the falling one; `capacitance` is the greater of
+the two, in pF.
 
 ### 6.4 Leakage
 
 VDD times the current drawn from VDD at a DC operating point, in each input
-state that the cell's char file lists, with its `when`. `cell_leakage_power`
-is the mean over the states, each taken as equally likely, in pW. The same
-session checks every output against its function in each state, within
-10 % of VDD.
+state that the cell's char file lists, with its `when`. An input at 0 sits
+at its low level and at 1 at its high level: 0 V and VDD from rail to
+rail, the levels of section 6.1 where the limits give them.
+`cell_leakage_power` is the mean over the states, each taken as equally
+likely, in pW. The same session checks every output against its function
+in each state, within 10 % of VDD.
 
 ### 6.5 Internal energy
 
@@ -768,11 +805,15 @@ netlist.
 | 3. Arc results | a full set read; a missing figure, a figure that is not a number and a figure of a point just past the grid's last point fail; an output 1.1 % of VDD short of its rail at the end fails and 0.9 % passes; the sign of the input charge of each edge |
 | 4. Worst of two | rise and fall capacitance, each the greater in turn, and the Liberty's `capacitance` in both orders; midpoints just past both bounds (5.01 %, 2.01 ps) miss, at either bound do not; a miss outranks a larger error within bounds in both orders; the nearer to its bounds of two within them, in both orders |
 | 5. Interpolation | grid points and a centre against hand values; a point just past the last transition, just past the last load and just before the first load is refused |
-| 6. ngspice on stand-ins | `switch_inv.spice` (ideal switches, 1 kohm, 10 fF on A, 1 Mohm leak): delay 6.93 ps, transition 13.86 ps and 27.73 ps, capacitance 10 fF, leakage 10.89 uW, internal energy within 5 fJ of zero against 109 fJ of C V^2; an output that never switches, a garbled stand-in and a deck whose last figures are never printed all fail |
+| 6. ngspice on stand-ins | `switch_inv.spice` (ideal switches, 1 kohm, 10 fF on A, 1 Mohm leak): delay 6.93 ps, transition 13.86 ps and 27.73 ps, capacitance 10 fF, leakage 10.89 uW, internal energy within 5 fJ of zero against 109 fJ of C V^2; an output that never switches, a garbled stand-in and a deck whose last figures are never printed all fail; `switch_diff.spice` with `switch_diff.tcl` (ideal switches on the sign of A - A_b, 1 kohm, 10 fF on A and 20 fF on A_b, 1 Mohm leak and 1 uS and 2 uS sources that draw VDD - A and VDD - A_b from VDD) at `diff2cmos_hv`'s levels: delay 6.93 ps within a time step, transition 13.86 ps and 27.73 ps, input charge 4.95 fC and 9.9 fC over the 0.495 V swing (33 fC and 66 fC from rail to rail), leakage 12.52 uW and 14.16 uW, and the cell group of `fulldiff::char_cell` with both pins' levels as comments and 10 fF and 20 fF |
 | 7. Liberty, specify and tables | a written cell group read back; an open string, an open group and a short row fail; specify puts rise and fall in their places, replaces its own block, refuses a point past the table and a library without the cell; table lookups at a grid point and a centre against hand values, a load past the table, a missing arc and other units fail |
-| 8. `fulldiff char` | an unknown cell, a cell without a char file and a bad `-jobs` end with one line; a run that fails removes the stale library from `build/lib/`; the function values that the leakage states' outputs are held to, and a function of a pin with no level, which fails |
+| 8. `fulldiff char` | an unknown cell, a cell without a char file and a bad `-jobs` end with one line; a run that fails removes the stale library from `build/lib/`; the function values that the leakage states' outputs are held to, and a function of a pin with no level, which fails; limits that give a pin three levels end the run with one line |
+| 9. Input levels | `diff2cmos_hv`'s levels in the locked limits and at both corners, none for `inv_hv`, output pins only for `cmos2diff_hv`; a good table of strings, numbers, a trailing comma in an array and a comment; seven garbled tables (`tests/cases/char/garbled_levels.txt`), a line that is not key = value, a `[[cell]]` without a name or with an unquoted one, two tables of one cell, three levels and one, an unknown name and Tcl text in a level (not run) all fail; levels against hand values (1/2 is a half), and ones that are no expression or divide by zero fail; a low equal to its high or above it fails, one 1 mV below passes; a level 1 mV past VDD or below 0 fails, the rails and `vdd - 0.1 + 0.1` pass; output levels are left out and a pin the char file lacks fails; arc decks ramp the pair between its levels in both arcs and at the slow corner, with the delay from the middle of A's swing (3.0525 V, 2.775 V) to 50 % of VDD; a side pin at its low and its high; the static deck's level of each input in each state; `inv_hv` still from 0 to 3.3 V with the delay from 1.65 V; capacitance over the swing against hand values (4.95 fC over 0.495 V is 10 fF), a zero or missing swing fails; the Liberty comment on a pin with levels and none on one without; the header line |
 
 The delay of the switch stand-in is read 0.2 ps short of 0.693 RC (the
 switch turns at the step after the crossing), within the 0.5 ps the test
 allows; a swapped edge or a 10 % to 90 % transition (21.97 ps) would be
-far outside.
+far outside. The delay of the differential stand-in is held to one time
+step (1.2 ps) of 0.693 RC, as its switch turns at the step after the
+crossing: it was read 0.43 ps long at the first point and 0.57 ps short
+at 0.05 ns and 10 fF.
