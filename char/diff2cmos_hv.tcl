@@ -4,7 +4,10 @@
 # Read by 'fulldiff char diff2cmos_hv'; the grid is char/grid.tcl. A and
 # A_b switch together (legal "A ^ A_b"), at the levels of the limits.
 
-cell   diff2cmos_hv
+cell       diff2cmos_hv
+# three stages answer in about 0.4 ns typical and 0.7 ns slow, past
+# the default 300 ps of settling after the input ramp
+settle_ps  1200
 
 # ----------------------------------------------------------------------
 # Pins

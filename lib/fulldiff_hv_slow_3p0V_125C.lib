@@ -1,6 +1,6 @@
 /* fulldiff_hv_slow_3p0V_125C.lib -- written by 'fulldiff char'; do not edit */
 /* Corner slow_3p0V_125C: process ss, res wcs, cap wcs, hbt wcs, 3.0 V, 125 C. */
-/* Extracted netlists (signoff extract); input a straight ramp from rail to rail, indexed by its 20-80 % time. */
+/* Extracted netlists (signoff extract); each input a straight ramp from rail to rail, or between the levels that the limits give its pin (noted in the pin group), indexed by its 20-80 % time; input thresholds are % of that swing. */
 library (fulldiff_hv_slow_3p0V_125C) {
   technology (cmos);
   delay_model : table_lookup;
@@ -45,6 +45,137 @@ library (fulldiff_hv_slow_3p0V_125C) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
     index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
+  }
+  cell (diff2cmos_hv) {
+    area : 108.864;
+    cell_leakage_power : 8.48074e+08;
+    leakage_power () {
+      value : 6.96012e+08;
+      when : "!A&A_b";
+    }
+    leakage_power () {
+      value : 1.00014e+09;
+      when : "A&!A_b";
+    }
+    pin (A) {
+      direction : input;
+      /* driven from 2.55 V to 3 V */
+      capacitance : 0.0254718;
+      rise_capacitance : 0.025376;
+      fall_capacitance : 0.0254718;
+      max_transition : 2.5;
+    }
+    pin (A_b) {
+      direction : input;
+      /* driven from 2.55 V to 3 V */
+      capacitance : 0.0255436;
+      rise_capacitance : 0.025492;
+      fall_capacitance : 0.0255436;
+      max_transition : 2.5;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_9x8) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
+          index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
+          values ( \
+            "0.469614, 0.489875, 0.515027, 0.556913, 0.627728, 0.714081, 0.839835, 1.02703", \
+            "0.471228, 0.49148, 0.51663, 0.558503, 0.629301, 0.715625, 0.841361, 1.02856", \
+            "0.47442, 0.494654, 0.519783, 0.561642, 0.632379, 0.718624, 0.844285, 1.03142", \
+            "0.485093, 0.505324, 0.53042, 0.572195, 0.642749, 0.728766, 0.854175, 1.04112", \
+            "0.510344, 0.530621, 0.555733, 0.597423, 0.667637, 0.753185, 0.878077, 1.06458", \
+            "0.556808, 0.577675, 0.603306, 0.645516, 0.715743, 0.800604, 0.924399, 1.1098", \
+            "0.61575, 0.638063, 0.665318, 0.710028, 0.78318, 0.869346, 0.992828, 1.17655", \
+            "0.683134, 0.707079, 0.736228, 0.783744, 0.860923, 0.950063, 1.07595, 1.26136", \
+            "0.754717, 0.780464, 0.811595, 0.862538, 0.944625, 1.03784, 1.16704, 1.3558" \
+          );
+        }
+        rise_transition (delay_9x8) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
+          index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
+          values ( \
+            "0.0612204, 0.0781033, 0.100365, 0.140429, 0.218329, 0.326877, 0.496735, 0.757754", \
+            "0.0612062, 0.0780925, 0.100339, 0.140395, 0.218277, 0.326807, 0.496677, 0.757706", \
+            "0.0612057, 0.0780754, 0.10031, 0.140327, 0.218163, 0.326674, 0.496535, 0.757572", \
+            "0.0613287, 0.0781585, 0.100358, 0.140277, 0.217947, 0.326315, 0.496116, 0.757193", \
+            "0.0620681, 0.078872, 0.101002, 0.140723, 0.217962, 0.325928, 0.49545, 0.756513", \
+            "0.066551, 0.0833943, 0.105375, 0.14473, 0.220454, 0.326629, 0.494752, 0.75524", \
+            "0.0752215, 0.0925986, 0.115613, 0.155762, 0.230705, 0.333655, 0.497468, 0.754514", \
+            "0.085624, 0.1038, 0.127619, 0.169223, 0.245111, 0.34726, 0.50879, 0.761055", \
+            "0.0991977, 0.118025, 0.142769, 0.186104, 0.263551, 0.365391, 0.525938, 0.777708" \
+          );
+        }
+        cell_fall (delay_9x8) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
+          index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
+          values ( \
+            "0.481454, 0.501047, 0.524665, 0.562446, 0.621669, 0.686692, 0.774868, 0.902044", \
+            "0.48317, 0.502756, 0.526354, 0.564101, 0.623271, 0.688247, 0.776389, 0.903564", \
+            "0.488387, 0.507932, 0.531486, 0.569154, 0.628195, 0.693053, 0.781097, 0.9082", \
+            "0.507105, 0.526569, 0.550023, 0.587517, 0.646254, 0.710829, 0.798618, 0.925502", \
+            "0.546499, 0.565911, 0.589282, 0.62659, 0.684973, 0.749176, 0.836576, 0.963099", \
+            "0.617278, 0.637015, 0.66067, 0.698242, 0.756795, 0.820859, 0.907824, 1.03371", \
+            "0.710875, 0.73226, 0.757757, 0.798064, 0.860221, 0.926717, 1.01463, 1.14027", \
+            "0.820522, 0.843661, 0.871368, 0.915114, 0.982333, 1.05365, 1.14514, 1.27286", \
+            "0.954041, 0.979294, 1.00966, 1.05748, 1.13059, 1.20789, 1.30469, 1.43578" \
+          );
+        }
+        fall_transition (delay_9x8) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
+          index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
+          values ( \
+            "0.0654656, 0.0801436, 0.0976295, 0.126118, 0.174534, 0.237965, 0.339249, 0.500806", \
+            "0.0653507, 0.0800177, 0.097488, 0.125955, 0.17436, 0.237779, 0.339106, 0.500679", \
+            "0.0651212, 0.079753, 0.0971908, 0.1256, 0.173955, 0.237404, 0.33874, 0.500373", \
+            "0.0647431, 0.0792918, 0.0966462, 0.124946, 0.173161, 0.236564, 0.337915, 0.499618", \
+            "0.0648672, 0.0793427, 0.0965987, 0.124738, 0.17266, 0.23584, 0.337023, 0.498678", \
+            "0.0682225, 0.0827788, 0.0999611, 0.127899, 0.175147, 0.237258, 0.337304, 0.497962", \
+            "0.0790572, 0.0946887, 0.112728, 0.141624, 0.188502, 0.248145, 0.34423, 0.500786", \
+            "0.0916462, 0.108969, 0.128613, 0.158984, 0.208543, 0.267612, 0.360533, 0.512463", \
+            "0.10837, 0.125782, 0.148062, 0.181653, 0.233604, 0.293564, 0.383812, 0.531787" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_9x8) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
+          index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
+          values ( \
+            "0.233, 0.243152, 0.259772, 0.294776, 0.366813, 0.464059, 0.610418, 0.829972", \
+            "0.232454, 0.242665, 0.259273, 0.294274, 0.366317, 0.463567, 0.609926, 0.829479", \
+            "0.232812, 0.24302, 0.259658, 0.294624, 0.366651, 0.463874, 0.610233, 0.829787", \
+            "0.236687, 0.24689, 0.263531, 0.298493, 0.370422, 0.467548, 0.613817, 0.833341", \
+            "0.246708, 0.256853, 0.273419, 0.308237, 0.379929, 0.47684, 0.622869, 0.842273", \
+            "0.266988, 0.276845, 0.293069, 0.327386, 0.398343, 0.494606, 0.640095, 0.859048", \
+            "0.297507, 0.306863, 0.322494, 0.356076, 0.42606, 0.521453, 0.666132, 0.884366", \
+            "0.337724, 0.346589, 0.36152, 0.394202, 0.463197, 0.557659, 0.701378, 0.918772", \
+            "0.393804, 0.402188, 0.416339, 0.447971, 0.515736, 0.609118, 0.751728, 0.968041" \
+          );
+        }
+        fall_power (energy_9x8) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
+          index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
+          values ( \
+            "0.00112444, -0.0143085, -0.0359533, -0.076207, -0.152049, -0.250637, -0.397321, -0.616658", \
+            "0.000223913, -0.015086, -0.0366739, -0.0768376, -0.152614, -0.251183, -0.397858, -0.617181", \
+            "-0.000149908, -0.0153788, -0.0368467, -0.0769144, -0.152604, -0.251161, -0.397818, -0.617143", \
+            "0.00198845, -0.0131235, -0.0344173, -0.074263, -0.149886, -0.248465, -0.395143, -0.614459", \
+            "0.00853499, -0.00646892, -0.0276368, -0.0673745, -0.143022, -0.24172, -0.388521, -0.607897", \
+            "0.0221429, 0.00713898, -0.0140799, -0.0540246, -0.130158, -0.229354, -0.376575, -0.596282", \
+            "0.0443463, 0.0291234, 0.00752355, -0.0331472, -0.11034, -0.210427, -0.358518, -0.578974", \
+            "0.0756745, 0.0601786, 0.0381197, -0.00350803, -0.0820235, -0.183281, -0.332482, -0.553898", \
+            "0.123864, 0.108038, 0.0854689, 0.0428212, -0.0373143, -0.139862, -0.290382, -0.513119" \
+          );
+        }
+      }
+    }
   }
   cell (inv_hv) {
     area : 14.5152;

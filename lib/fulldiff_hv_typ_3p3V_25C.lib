@@ -1,6 +1,6 @@
 /* fulldiff_hv_typ_3p3V_25C.lib -- written by 'fulldiff char'; do not edit */
 /* Corner typ_3p3V_25C: process tt, res typ, cap typ, hbt typ, 3.3 V, 25 C. */
-/* Extracted netlists (signoff extract); input a straight ramp from rail to rail, indexed by its 20-80 % time. */
+/* Extracted netlists (signoff extract); each input a straight ramp from rail to rail, or between the levels that the limits give its pin (noted in the pin group), indexed by its 20-80 % time; input thresholds are % of that swing. */
 library (fulldiff_hv_typ_3p3V_25C) {
   technology (cmos);
   delay_model : table_lookup;
@@ -45,6 +45,137 @@ library (fulldiff_hv_typ_3p3V_25C) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
     index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
+  }
+  cell (diff2cmos_hv) {
+    area : 108.864;
+    cell_leakage_power : 1.71945e+09;
+    leakage_power () {
+      value : 1.49034e+09;
+      when : "!A&A_b";
+    }
+    leakage_power () {
+      value : 1.94856e+09;
+      when : "A&!A_b";
+    }
+    pin (A) {
+      direction : input;
+      /* driven from 2.805 V to 3.3 V */
+      capacitance : 0.0261685;
+      rise_capacitance : 0.0261422;
+      fall_capacitance : 0.0261685;
+      max_transition : 2.5;
+    }
+    pin (A_b) {
+      direction : input;
+      /* driven from 2.805 V to 3.3 V */
+      capacitance : 0.0262661;
+      rise_capacitance : 0.0262515;
+      fall_capacitance : 0.0262661;
+      max_transition : 2.5;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_9x8) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
+          index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
+          values ( \
+            "0.314313, 0.32759, 0.344015, 0.371503, 0.417845, 0.474109, 0.556105, 0.678401", \
+            "0.314531, 0.327799, 0.34421, 0.371664, 0.417952, 0.474162, 0.556109, 0.678405", \
+            "0.31691, 0.330151, 0.346521, 0.373901, 0.420046, 0.476099, 0.557884, 0.68003", \
+            "0.331019, 0.344216, 0.360515, 0.387724, 0.433493, 0.489099, 0.570394, 0.692098", \
+            "0.360904, 0.374266, 0.390649, 0.417807, 0.463099, 0.517869, 0.598075, 0.718714", \
+            "0.399941, 0.414617, 0.432428, 0.461498, 0.508937, 0.564189, 0.643208, 0.761726", \
+            "0.438912, 0.455237, 0.475012, 0.50692, 0.558543, 0.617282, 0.698928, 0.818447", \
+            "0.472632, 0.490614, 0.512584, 0.547734, 0.603981, 0.667281, 0.752995, 0.876437", \
+            "0.490106, 0.510175, 0.534326, 0.573413, 0.634977, 0.703639, 0.794843, 0.923258" \
+          );
+        }
+        rise_transition (delay_9x8) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
+          index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
+          values ( \
+            "0.0426754, 0.0535916, 0.068121, 0.0943643, 0.144512, 0.214089, 0.323535, 0.492361", \
+            "0.0426009, 0.0535079, 0.0680258, 0.0942406, 0.144354, 0.213927, 0.323377, 0.492237", \
+            "0.0424776, 0.053359, 0.0678434, 0.0940043, 0.144036, 0.213555, 0.323003, 0.491926", \
+            "0.0424876, 0.0533357, 0.067745, 0.093714, 0.143497, 0.212799, 0.32212, 0.491129", \
+            "0.0445573, 0.055262, 0.0695331, 0.0951981, 0.144086, 0.212448, 0.321051, 0.489733", \
+            "0.0532818, 0.064599, 0.0792267, 0.105191, 0.152801, 0.217847, 0.322327, 0.488244", \
+            "0.0646751, 0.0769767, 0.0926424, 0.119808, 0.168995, 0.233632, 0.335186, 0.494858", \
+            "0.0788542, 0.092169, 0.108973, 0.137515, 0.188976, 0.254581, 0.356066, 0.515239", \
+            "0.0958955, 0.111043, 0.129019, 0.159378, 0.213344, 0.280425, 0.383069, 0.54295" \
+          );
+        }
+        cell_fall (delay_9x8) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
+          index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
+          values ( \
+            "0.335243, 0.348836, 0.365319, 0.391811, 0.433668, 0.479406, 0.539205, 0.623299", \
+            "0.336847, 0.350424, 0.366852, 0.393271, 0.435021, 0.480648, 0.540362, 0.624454", \
+            "0.344406, 0.3579, 0.374235, 0.400494, 0.442002, 0.487375, 0.546861, 0.630765", \
+            "0.371693, 0.385045, 0.401198, 0.427135, 0.46813, 0.512967, 0.571972, 0.655524", \
+            "0.422753, 0.436046, 0.452093, 0.477767, 0.518265, 0.562514, 0.620897, 0.703868", \
+            "0.504376, 0.518562, 0.535485, 0.562248, 0.603754, 0.648501, 0.706659, 0.788804", \
+            "0.608183, 0.623955, 0.642872, 0.672761, 0.71884, 0.767857, 0.829584, 0.913049", \
+            "0.73757, 0.755098, 0.77633, 0.809792, 0.861145, 0.915389, 0.983092, 1.07104", \
+            "0.905473, 0.92507, 0.948813, 0.986104, 1.04375, 1.10434, 1.17922, 1.27446" \
+          );
+        }
+        fall_transition (delay_9x8) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
+          index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
+          values ( \
+            "0.0501341, 0.0605657, 0.0728702, 0.0926343, 0.125571, 0.165971, 0.228603, 0.329347", \
+            "0.0498496, 0.0602563, 0.0725226, 0.0922491, 0.12514, 0.165531, 0.228236, 0.329052", \
+            "0.049319, 0.0596485, 0.0718399, 0.0914796, 0.124273, 0.164671, 0.227442, 0.328396", \
+            "0.0485564, 0.0587547, 0.0708002, 0.0902458, 0.122813, 0.163097, 0.225886, 0.327159", \
+            "0.049163, 0.0592284, 0.0711568, 0.0903616, 0.122474, 0.162316, 0.224833, 0.325926", \
+            "0.0570324, 0.0674768, 0.0795524, 0.0985104, 0.129437, 0.167452, 0.227735, 0.326577", \
+            "0.0702905, 0.081975, 0.0955574, 0.116559, 0.149266, 0.186872, 0.243838, 0.336688", \
+            "0.0869665, 0.100276, 0.115298, 0.138829, 0.174605, 0.214273, 0.270221, 0.359308", \
+            "0.108784, 0.12334, 0.140313, 0.166952, 0.206276, 0.248835, 0.30603, 0.392552" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_9x8) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
+          index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
+          values ( \
+            "0.356307, 0.371227, 0.395781, 0.447839, 0.55528, 0.700747, 0.92035, 1.2504", \
+            "0.357099, 0.372111, 0.396655, 0.448736, 0.556178, 0.701645, 0.921247, 1.25136", \
+            "0.361701, 0.376743, 0.40135, 0.453388, 0.560829, 0.70623, 0.925767, 1.25585", \
+            "0.377544, 0.392587, 0.417154, 0.469158, 0.576369, 0.721539, 0.940778, 1.27066", \
+            "0.410018, 0.42479, 0.44906, 0.500504, 0.606791, 0.75097, 0.969253, 1.29834", \
+            "0.469344, 0.483291, 0.506406, 0.556365, 0.660804, 0.803235, 1.01967, 1.34688", \
+            "0.556551, 0.56964, 0.591369, 0.639315, 0.741642, 0.882158, 1.09645, 1.42151", \
+            "0.675993, 0.688421, 0.708962, 0.754565, 0.854285, 0.992756, 1.2048, 1.52742", \
+            "0.846311, 0.858146, 0.877664, 0.920957, 1.01721, 1.15324, 1.36271, 1.6825" \
+          );
+        }
+        fall_power (energy_9x8) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
+          index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
+          values ( \
+            "-0.0694394, -0.0919608, -0.123949, -0.184629, -0.30008, -0.450095, -0.672494, -1.0043", \
+            "-0.070555, -0.0929047, -0.124877, -0.185488, -0.300898, -0.450814, -0.673214, -1.00485", \
+            "-0.0692959, -0.0915665, -0.12342, -0.183948, -0.29925, -0.449166, -0.671499, -1.00317", \
+            "-0.0606233, -0.0827817, -0.114526, -0.174936, -0.290211, -0.44016, -0.66256, -0.994195", \
+            "-0.0403824, -0.0625507, -0.094351, -0.154942, -0.270646, -0.421091, -0.643985, -0.976017", \
+            "0.00226235, -0.0202887, -0.0526467, -0.114327, -0.231714, -0.383709, -0.608122, -0.941573", \
+            "0.073002, 0.04989, 0.0166409, -0.0467552, -0.166914, -0.321154, -0.547876, -0.883538", \
+            "0.178848, 0.15524, 0.121199, 0.0560873, -0.0671409, -0.224251, -0.453845, -0.792509", \
+            "0.341048, 0.317012, 0.282245, 0.215549, 0.0890863, -0.071522, -0.304547, -0.64671" \
+          );
+        }
+      }
+    }
   }
   cell (inv_hv) {
     area : 14.5152;

@@ -52,10 +52,11 @@ proc char::fail {msg} {
 # share one grid, so that one pair of templates serves them all.
 proc char::read_cell {path grid_path} {
     variable read_state
+    variable settle_ps
     set read_state [dict create cell "" pins {} arcs {} states {} \
-        transition_ns {} load_pf {}]
+        transition_ns {} load_pf {} settle_ps $settle_ps]
     foreach file [list $grid_path $path] \
-            commands {{transition_ns load_pf} {cell pin arc state}} {
+            commands {{transition_ns load_pf} {cell pin arc state settle_ps}} {
         if {![file isfile $file]} {
             fail "no file $file"
         }
@@ -75,6 +76,16 @@ proc char::read_cell {path grid_path} {
     set data $read_state
     check_cell_data $data $path
     return $data
+}
+
+# settling after the ramp, for a cell slower than the default allows;
+# the end-of-run check still holds every point to its rail
+proc char::cell_file_settle_ps {value} {
+    variable read_state
+    if {![string is double -strict $value] || $value <= 0} {
+        error "settle_ps \"$value\" is not a positive number of ps"
+    }
+    dict set read_state settle_ps $value
 }
 
 proc char::cell_file_cell {name} {
@@ -598,9 +609,9 @@ proc char::mid_points {data} {
     return $points
 }
 
-# span of one point, ps: start, ramp, settling
-proc char::point_times {tr_ns cl_pf} {
-    variable t0_ps; variable settle_ps; variable settle_ps_ff
+# span of one point, ps: start, ramp, settling (SETTLE_PS, the cell's)
+proc char::point_times {tr_ns cl_pf settle_ps} {
+    variable t0_ps; variable settle_ps_ff
     variable steps_edge; variable step_min_ps
     set ramp_ps [expr {$tr_ns * 1000.0 / 0.6}]
     set cl_ff   [expr {$cl_pf * 1000.0}]
@@ -697,7 +708,7 @@ proc char::arc_deck {data corner levels arc points models netlist_name ports} {
     set first 1
     foreach point $points {
         lassign $point tag tr cl
-        lassign [point_times $tr $cl] stop_ps step_ps
+        lassign [point_times $tr $cl [dict get $data settle_ps]] stop_ps step_ps
         set tr [format %.6g $tr]
         set cl [format %.6g $cl]
         # the last time point may fall just short of the stop time
@@ -1132,7 +1143,7 @@ proc char::energy_rows {results data corner arc leak_w} {
     set vdd [dict get $corner vdd]
     foreach point [grid_points $data] {
         lassign $point tag tr cl
-        lassign [point_times $tr $cl] stop_ps
+        lassign [point_times $tr $cl [dict get $data settle_ps]] stop_ps
         set energy [expr {-$vdd * [dict get $results $tag charge] \
             - $leak_w * $stop_ps * 1e-12}]
         if {[dict get $arc out_edge] eq "rise"} {

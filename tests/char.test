@@ -217,6 +217,29 @@ test char-1.9 {a cell file that sets its own grid fails} -body {
     ct::error_of {char::read_cell [ct::case own_grid.tcl] [ct::case small_grid.tcl]}
 } -result {char: own_grid.tcl: invalid command name "load_pf"}
 
+test char-1.10 {settling after the ramp: the cell's own, or 300 ps} -body {
+    set grid [file join $ct::root char grid.tcl]
+    list [dict get [char::read_cell [file join $ct::root char inv_hv.tcl] $grid] settle_ps] \
+         [dict get [char::read_cell [file join $ct::root char diff2cmos_hv.tcl] $grid] settle_ps]
+} -result {300 1200}
+
+test char-1.11 {a settling time that is not a number fails} -body {
+    ct::error_of {char::read_cell [ct::case settle_garbled.tcl] [ct::case small_grid.tcl]}
+} -result {char: settle_garbled.tcl: settle_ps "soon" is not a positive number of ps}
+
+test char-1.12 {a settling time of 0 fails, one of 0.001 ps is read} -body {
+    list [ct::error_of {char::read_cell [ct::case settle_0.tcl] [ct::case small_grid.tcl]}] \
+        [dict get [char::read_cell [ct::case settle_0p001.tcl] [ct::case small_grid.tcl]] settle_ps]
+} -result {{char: settle_0.tcl: settle_ps "0" is not a positive number of ps} 0.001}
+
+# 0.1 ns at 20-80 % is a 166.67 ps ramp; stop = 50 + 166.67 + settle
+# + 40 x 10 fF; step = (166.67 + 20 x 10) / 200
+test char-1.13 {the span of a point grows by the settling time} -body {
+    lmap settle {300 1200} {
+        lmap v [char::point_times 0.1 0.01 $settle] { format %.3f $v }
+    }
+} -result {{916.667 1.833} {1816.667 1.833}}
+
 # ----------------------------------------------------------------------
 # 2. Corners
 # ----------------------------------------------------------------------

@@ -714,10 +714,14 @@ gives the points of each axis.
 
 The driver is a straight ramp that starts at 50 ps and takes the
 transition divided by 0.6, so that its 20 % to 80 % time is the index.
-Each point is a transient to 50 ps + ramp + 300 ps + 40 ps for each fF of
-load, in steps of (ramp + 20 ps for each fF) / 200, never under 0.2 ps.
-The output must end within 1 % of VDD of its rail, or the run fails: a
-short run would cut the energy of section 6.5.
+Each point is a transient to 50 ps + ramp + settling + 40 ps for each fF
+of load, in steps of (ramp + 20 ps for each fF) / 200, never under 0.2 ps.
+The settling is 300 ps unless the cell's char file sets its own with
+`settle_ps`: `diff2cmos_hv` takes 1200 ps, as its three stages answer in
+about 0.4 ns typical and 0.7 ns slow, and its first run with 300 ps ended
+at 421 ps with Y still at 0.70 V. The output must end within 1 % of VDD of
+its rail, or the run fails: a short run would cut the energy of section
+6.5. The char file may set its settling but not its grid (section 6.7).
 
 The ramp runs from rail to rail, unless the cell's `[[cell]]` table in
 the locked limits gives the pin `levels = {PIN = [LOW, HIGH], ...}`: then
@@ -930,7 +934,7 @@ netlist.
 
 | Section | Checked |
 |---|---|
-| 1. Cell files | `inv_hv`'s pins, arcs, states and grid; the 5 fF to 30 fF workload inside the load axis; an arc from an unknown pin, an undriven input, an arc against its sense, a load axis that turns back, a cell file that sets its own grid, a file that is not Tcl and a missing file all fail |
+| 1. Cell files | `inv_hv`'s pins, arcs, states and grid; the 5 fF to 30 fF workload inside the load axis; an arc from an unknown pin, an undriven input, an arc against its sense, a load axis that turns back, a cell file that sets its own grid, a file that is not Tcl and a missing file all fail; the settling time of `inv_hv` (300 ps, the default) and of `diff2cmos_hv` (1200 ps); a settling time that is not a number and one of 0 fail, one of 0.001 ps is read; the span of a point against hand values at 300 ps and 1200 ps |
 | 2. Corners | both corners of the locked limits with their model sections; a garbled line, a corner without `vdd` and no corner fail |
 | 3. Arc results | a full set read; a missing figure, a figure that is not a number and a figure of a point just past the grid's last point fail; an output 1.1 % of VDD short of its rail at the end fails and 0.9 % passes; the sign of the input charge of each edge |
 | 4. Worst of two | rise and fall capacitance, each the greater in turn, and the Liberty's `capacitance` in both orders; midpoints just past both bounds (5.01 %, 2.01 ps) miss, at either bound do not; a miss outranks a larger error within bounds in both orders; the nearer to its bounds of two within them, in both orders |
