@@ -15,12 +15,12 @@ create_clock -name vclk -period $period_ns
 # ----------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------
-set_input_delay    0.0   -clock vclk [get_ports {a b}]
+set_input_delay    0.0   -clock vclk [get_ports {a b d d_b}]
 set_output_delay   0.0   -clock vclk [all_outputs]
-set_input_transition 0.1             [get_ports {a b}]
+set_input_transition 0.1             [get_ports {a b d d_b}]
 
 # loads: 5 fF on the chain's end, rising to 30 fF on the widest branch
 set_load           0.005 [get_ports {ya00 yb00}]
 set_load           0.010 [get_ports {ya10 ya11 yb10 yb11}]
 set_load           0.020 [get_ports {ya20 ya21 ya22 yb20 yb21 yb22}]
-set_load           0.030 [get_ports {ya30 ya31 ya32 ya33 yb30 yb31 yb32 yb33}]
+set_load           0.030 [get_ports {ya30 ya31 ya32 ya33 yb30 yb31 yb32 yb33 yd}]

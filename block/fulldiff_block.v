@@ -5,18 +5,24 @@
 //   chain   c0 -> c1 -> c2                      fanout 1
 //   spread  c2 -> f0 f1 f2 f3                   fanout 4
 //   leaves  fK -> K+1 leaves, each an output    fanout 1 to 4
+// and a converter: the current-mode pair d, d_b into diff2cmos_hv, whose
+// CMOS output drives one inv_hv.
 // Power is joined by the block script's grid, not in this netlist.
 // A row cell that lands joins here; block/route.tcl takes it unchanged.
 
-module fulldiff_block (a, b,
+module fulldiff_block (a, b, d, d_b,
                        ya00, ya10, ya11, ya20, ya21, ya22, ya30, ya31, ya32, ya33,
-                       yb00, yb10, yb11, yb20, yb21, yb22, yb30, yb31, yb32, yb33);
+                       yb00, yb10, yb11, yb20, yb21, yb22, yb30, yb31, yb32, yb33,
+                       yd);
     input  a, b;
+    input  d, d_b;
     output ya00, ya10, ya11, ya20, ya21, ya22, ya30, ya31, ya32, ya33;
     output yb00, yb10, yb11, yb20, yb21, yb22, yb30, yb31, yb32, yb33;
+    output yd;
 
     wire   a_c0, a_c1, a_c2, a_f0, a_f1, a_f2, a_f3;
     wire   b_c0, b_c1, b_c2, b_f0, b_f1, b_f2, b_f3;
+    wire   d_y;
 
     // ------------------------------------------------------------------
     // Tree a
@@ -65,4 +71,10 @@ module fulldiff_block (a, b,
     inv_hv ub_l31 (.A(b_f3), .Y(yb31));
     inv_hv ub_l32 (.A(b_f3), .Y(yb32));
     inv_hv ub_l33 (.A(b_f3), .Y(yb33));
+
+    // ------------------------------------------------------------------
+    // Converter
+    // ------------------------------------------------------------------
+    diff2cmos_hv ud_c (.A(d), .A_b(d_b), .Y(d_y));
+    inv_hv       ud_l (.A(d_y), .Y(yd));
 endmodule

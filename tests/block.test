@@ -170,12 +170,13 @@ test block-1.1 {route.tcl places and routes the block} -body {
 
 test block-1.2 {figures: die and utilisation against block/floorplan.tcl by hand} -body {
     set f [blk::figures [file join $blk::good fulldiff_block.rpt]]
-    # die (24 + 2 x 3) x 1.44 by (6 + 2 x 1) x 5.04; 34 cells of 2.88 x 5.04
-    # in a core of 24 x 1.44 by 6 x 5.04
-    set util [expr {100.0 * 34 * 2.88 * 5.04 / (24 * 1.44 * 6 * 5.04)}]
+    # die (28 + 2 x 3) x 1.44 by (6 + 2 x 1) x 5.04; 35 cells of 2.88 x 5.04
+    # and one of 21.60 x 5.04 in a core of 28 x 1.44 by 6 x 5.04
+    set util [expr {100.0 * (35 * 2.88 + 21.60) * 5.04 / (28 * 1.44 * 6 * 5.04)}]
     list [dict get $f die_um] [dict get $f rows] [dict get $f cells_inv_hv] \
+        [dict get $f cells_diff2cmos_hv] \
         [expr {abs([dict get $f utilisation_pct] - $util) < 0.1}]
-} -result {{43.20 x 40.32} 6 34 1}
+} -result {{48.96 x 40.32} 6 35 1 1}
 
 test block-1.3 {figures: wire length within 2 % of the DEF's segments} -body {
     set f   [blk::figures [file join $blk::good fulldiff_block.rpt]]
@@ -227,11 +228,14 @@ test block-2.4 {a cell of the netlist with no LEF} -body {
     list {*}$r [blk::left $out]
 } -result {1 {route: read_verilog: ORD-2013 instance u1 LEF master nand_hv not found.} {}}
 
+# By hand the cells' 85 sites are 212.5 % of the 40; GPL prints 208.844 %
+# (with 34 inv_hv alone it printed 170.000 %, 68 of 40, exactly); the
+# difference was not traced into GPL's own area sum
 test block-2.5 {too small a die for the cells} -body {
     set out [blk::temp]
     set r [blk::route $out [list FULLDIFF_BLOCK_FLOORPLAN $blk::cases/small_die.tcl]]
     list {*}$r [blk::left $out]
-} -result {1 {route: global_placement: GPL-0301 Utilization 170.000 % exceeds 100%.} {}}
+} -result {1 {route: global_placement: GPL-0301 Utilization 208.844 % exceeds 100%.} {}}
 
 test block-2.6 {a garbled floorplan file} -body {
     set out [blk::temp]
@@ -352,7 +356,7 @@ test block-3.14 {open nets: a signal and a supply net with no wire} -body {
     puts $fh {
 source block/finish.tcl
 set tech $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-foreach f [list $tech lef/fulldiff_hv_site.lef lef/inv_hv.lef] { read_lef $f }
+foreach f [list $tech lef/fulldiff_hv_site.lef lef/inv_hv.lef lef/diff2cmos_hv.lef] { read_lef $f }
 read_def $::env(CASE)
 puts "open: [finish::open_nets [ord::get_db_block]]"
 }
@@ -379,11 +383,13 @@ test block-4.2 {a placed cell with no GDS} -body {
     file copy [file join $blk::good fulldiff_block.def] $out
     set r [blk::stream $out [list FULLDIFF_BLOCK_CELLS $gds]]
     list {*}[string map [list $gds <gds>] $r] [file exists [file join $out fulldiff_block.gds]]
-} -result {1 {stream: inv_hv: <gds>/inv_hv.gds is missing} 0}
+} -result {1 {stream: diff2cmos_hv: <gds>/diff2cmos_hv.gds is missing} 0}
 
-test block-4.3 {the routed DEF streamed with a fresh inv_hv} -body {
+test block-4.3 {the routed DEF streamed with fresh row cells} -body {
     set cells [blk::temp]
-    exec bin/fulldiff layout inv_hv -out $cells >/dev/null 2>@1
+    foreach cell {inv_hv diff2cmos_hv} {
+        exec bin/fulldiff layout $cell -out $cells >/dev/null 2>@1
+    }
     set r [blk::stream $blk::good [list FULLDIFF_BLOCK_CELLS [file join $cells gds]]]
     list {*}[string map [list $blk::good <out>] $r] [file size [file join $blk::good fulldiff_block.gds]]
 } -match glob -result {0 {stream: fulldiff_block written: <out>/fulldiff_block.gds} [1-9]*}
