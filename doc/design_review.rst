@@ -33,7 +33,11 @@ keeps the plan's data flow and commands and changes no part of the
 architecture. Findings M9 to M12 come from the work that made
 ``bias_hbt`` a current-summing (PTAT plus CTAT) reference of rppd alone,
 which changes the cell only. Findings H1 to H7 come from the work on
-``cml_xor2_hbt`` (issue 11). Before that work settled its bias and its
+``cml_xor2_hbt`` (issue 11). Findings V1 to V4 come from the work on
+``diff2cmos_hv`` (issue 12), which keeps the plan's data flow and
+commands; its one addition to ``fulldiff char``, a cell's own settling
+time, is stated in V4, and had no fresh-helper review, since it changes
+no part of the architecture. Before that work settled its bias and its
 bleed, a helper that saw only the requirements, the plan and the
 proposed changes with their probe figures (a loop of rppd and rhigh in
 ``bias_hbt``, one bleed between the lower collectors, the first sizes)
@@ -51,7 +55,7 @@ session for the centres of its grid (L1).
 
 The table below gives each finding and case in the order of the reviews: R1
 to R10, C1 to C4, R11 to R17, then D1 to D3, B1 to B7, L1 to L5 and M1
-to M12, and H1 to H7. The severities of
+to M12, H1 to H7, and V1 to V4. The severities of
 the R and C rows are those of the design review. Those of D1 to D3 are set
 here: medium where a binding row failed or a printed figure was wrong, low
 where the bench could take a figure from the wrong pair. B1 is high, as R15
@@ -65,7 +69,11 @@ swing rows or a bias cell could stay off, M10 and M11 medium. H1 is
 high because a breakdown row would fail, H2 to H4 and H6 medium where a
 check or a run could mislead or a row could fail outside the
 specification's corners, H5 and H7 low where only a printed figure is at
-stake. The figures of ``cml_xor2_hbt`` are those that ``signoff run
+stake. V1 is high because a binding row fails, V2 to V4 low where only a
+printed figure or a reader's use of a file is at stake. The figures of
+``diff2cmos_hv`` are those of ``signoff sim signoff/fulldiff.toml
+diff2cmos`` on the extracted netlist at commit 81a10d0 (the datasheet of
+``diff2cmos_hv``, section 5). The figures of ``cml_xor2_hbt`` are those that ``signoff run
 signoff/fulldiff.toml`` printed on the extracted netlist (the
 datasheet of ``cml_xor2_hbt``, section 5). Plan
 steps are those of the fulldiff architecture, section 11. A "covered by"
@@ -318,11 +326,13 @@ afa057c, as in their datasheets, section 5.
        ``mcml_xor2_delay`` pass at both corners with full and weak inputs:
        the least swing is 17.97 % (typical, weak), the droop 4.20 % (slow,
        30 fF, weak), the delay 518 ps (slow, 30 fF, full; 511 ps weak).
-       Not yet: the rows of ``cml_xor2_hbt`` (plan step 6) and
-       ``diff2cmos_hv`` (plan step 7). Listed as
-       ``fulldiff:spec:cml_xor2_hbt_swing``,
-       ``fulldiff:spec:cml_xor2_hbt_droop``,
-       ``fulldiff:spec:cml_xor2_hbt_delay`` and
+       ``cml_xor2_hbt_swing``, ``cml_xor2_hbt_droop`` and
+       ``cml_xor2_hbt_delay`` pass at both corners with full and weak
+       inputs (the datasheet of ``cml_xor2_hbt``, section 5).
+       ``diff2cmos_delay`` runs ``bench/diff2cmos.sp`` with full and weak
+       inputs at both corners and is missed at the slow one: 704.6 ps
+       with weak inputs and 663.5 ps with full ones at 30 fF (478.1 ps
+       and 452.0 ps typical); row V1, listed as
        ``fulldiff:spec:diff2cmos_delay``.
    * - C4
      - The HBT XOR's resistive input shift draws DC current through its
@@ -876,6 +886,60 @@ afa057c, as in their datasheets, section 5.
        current; the drawn cell is the point of least energy-delay product
        that meets every row.
      - Now: the datasheet of ``cml_xor2_hbt``, section 4.
+   * - V1
+     - ``diff2cmos_hv`` misses ``diff2cmos_delay`` at the slow corner:
+       704.6 ps with weak inputs and 663.5 ps with full ones at 30 fF,
+       against 600 ps. Thick-oxide stages take 240 ps to 330 ps a fan-out
+       of four at that corner, and the input is 0.30 V near VDD.
+     - high
+     - None within a row cell of reasonable size. Schematic probes of
+       five converters (the datasheet of ``diff2cmos_hv``, section 4)
+       came nearest with nMOS followers and a self-biased amplifier:
+       611 ps at 0.9 mA with 128 um of nMOS, about 90 sites, and 586 ps
+       at 1.4 mA; a faster one left its low output 0.3 V above VSS. The
+       cell keeps the compact probe, 15 sites and 452 uA, and the row
+       stays open with its figures for the specification's owner.
+     - ``bench/diff2cmos.sp`` through signoff's spec check at both
+       corners, full and weak inputs; listed as
+       ``fulldiff:spec:diff2cmos_delay``.
+   * - V2
+     - The printed row ``diff2cmos_dcd`` (20 ps) is missed: 24.8 ps
+       typical and 32.3 ps slow at 30 fF, of opposite signs.
+     - low
+     - None: the output inverter's nMOS sets the balance, and 1.8 um
+       gives the least of the worst over both corners of the widths
+       probed (1.4 um to 1.8 um). The sign changes between the corners
+       at 1.7 um and 1.8 um, and none of the widths probed met 20 ps at
+       both.
+     - ``tests/bench.test`` section 9 (the bench's DCD, both signs, just
+       past 20 ps); the hand check DCD = 2 (tpHL - tpLH) of
+       ``doc/measurements.md``, section 4.5, holds on every run of the
+       datasheet's table to the printed digit.
+   * - V3
+     - A Liberty reader that takes the input threshold of 50 % as 50 %
+       of VDD puts the inputs of ``diff2cmos_hv`` at 1.65 V, which they
+       never reach: they swing from 85 % of VDD to VDD.
+     - low
+     - The library header says that thresholds are in % of each input's
+       swing, and each such pin group carries its levels as a comment;
+       no ``input_voltage`` group is written. signoff's arcs check drives
+       the levels of the locked limits and found every delay within its
+       bound.
+     - signoff's liberty and arcs items for ``diff2cmos_hv`` at both
+       corners; ``tests/char.test`` section 9.
+   * - V4
+     - ``fulldiff char`` gave every cell 300 ps of settling after the
+       input ramp; ``diff2cmos_hv`` answers in 0.3 ns to 0.9 ns, and its
+       first run ended with Y at 0.70 V, which the characteriser's end
+       check refused.
+     - low
+     - A cell's char file may set ``settle_ps`` (1200 for
+       ``diff2cmos_hv``); the end check, within 1 % of VDD of the rail,
+       is unchanged and still holds every point. The char file does not
+       check that a pair is ramped together as its ``legal`` asks: the
+       ``-with`` of each arc is the file's.
+     - ``tests/char.test`` tests 1.10 to 1.13; signoff's arcs items for
+       ``diff2cmos_hv``.
 
 3. Notes
 ========

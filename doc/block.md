@@ -19,20 +19,24 @@ tree.
 | spread | `f0` to `f3` | 1, 2, 3 and 4 | the leaves |
 | leaves | 10 | 1 | one output port each |
 
-The block has 34 cells, 22 signal ports (`a`, `b`, `ya00` to `ya33` and
-`yb00` to `yb33`), and the supply ports `VDD` and `VSS`. Each row cell
-that is drawn joins this netlist. The scripts read every committed
-`lef/*.lef`, so they take a new cell unchanged. Today `inv_hv` is the only
-row cell that is drawn.
+A converter joins them: `diff2cmos_hv` reads the current-mode pair `d`
+and `d_b` and drives one `inv_hv`, whose output is the port `yd`.
+
+The block has 36 cells, 25 signal ports (`a`, `b`, `d`, `d_b`, `ya00` to
+`ya33`, `yb00` to `yb33` and `yd`), and the supply ports `VDD` and `VSS`.
+Each row cell that is drawn joins this netlist. The scripts read every
+committed `lef/*.lef`, so they take a new cell unchanged. Today `inv_hv`
+and `diff2cmos_hv` are the row cells that are drawn.
 
 The constraints set a 400 MHz virtual clock and loads of 5 fF to 30 fF on
-the outputs, the workload of the specification. Nothing uses them yet,
-because no row cell has Liberty. `route.tcl` reads them only to check the
-port names, with units set to ns and pF.
+the outputs, the workload of the specification. Nothing uses them yet:
+`route.tcl` reads no Liberty, though `inv_hv` and `diff2cmos_hv` have
+it, and reads the constraints only to check the port names, with units
+set to ns and pF.
 
 ## 2. Floorplan and placement
 
-The core is 6 rows of 24 `fulldiff_hv_site` sites (1.44 by 5.04), with
+The core is 6 rows of 28 `fulldiff_hv_site` sites (1.44 by 5.04), with
 margins of 3 sites at each side and 1 row at the top and bottom. The rows
 alternate R0 and MX, so two neighbouring rows share a rail. The core's
 origin lies on both routing grids: 5.04 is 12 Metal1 tracks, and 1.44 is 3
@@ -107,22 +111,22 @@ two or more pins has no wire.
 ## 5. Figures
 
 `route.tcl` writes the figures below to `build/block/fulldiff_block.rpt`.
-They come from `make block` at commit 9d09044, which prints them; CI prints
+They come from `make block` at commit 81a10d0, which prints them; CI prints
 them in its block stage.
 
 | Figure | Value |
 |---|---|
-| Die | 43.20 x 40.32 (1741.8 um2) |
-| Core | 34.56 x 30.24 (1045.1 um2), 6 rows |
-| Cells | 34 `inv_hv` |
-| Cell area | 493.5 um2 |
-| Utilisation of the core | 47.2 % |
-| Nets | 38, with `VDD` and `VSS` |
-| Block pins | 24 |
-| Signal wire | 448.1: Metal2 239.7, Metal3 208.4 |
+| Die | 48.96 x 40.32 (1974.1 um2) |
+| Core | 40.32 x 30.24 (1219.3 um2), 6 rows |
+| Cells | 35 `inv_hv`, 1 `diff2cmos_hv` |
+| Cell area | 616.9 um2 |
+| Utilisation of the core | 50.6 % |
+| Nets | 42, with `VDD` and `VSS` |
+| Block pins | 27 |
+| Signal wire | 567.3: Metal2 307.1, Metal3 260.2 |
 | Routed layers | signals on Metal2 and Metal3 (Metal4 was allowed, and unused); power on Metal1 and Metal4 |
-| Cells moved by the nBuLay repair | 1 |
-| Time | route 2 s, stream 1 s |
+| Cells moved by the nBuLay repair | 0 |
+| Time | route and stream 4.4 s together |
 
 The run is repeatable: two runs gave equal DEFs (test 1.4 of
 `tests/block.test`).
@@ -131,23 +135,24 @@ Two figures were compared with a second source (tests 1.2 and 1.3 of
 `tests/block.test`):
 
 - **Utilisation** was checked by hand from the floorplan:
-  34 x 2.88 x 5.04 / (24 x 1.44 x 6 x 5.04) = 47.2 %.
+  (35 x 2.88 + 21.60) x 5.04 / (28 x 1.44 x 6 x 5.04) = 50.6 %.
 - **Wire length** was checked against the DEF. The sum of the DEF's
-  routed segments, |dx| + |dy| for each, is 450.3. `report_wire_length`
-  gives 448.1, 0.5 % less, and the test allows 2 %.
+  routed segments, |dx| + |dy| for each, is 569.8. `report_wire_length`
+  gives 567.3, 0.4 % less, and the test allows 2 %.
 
 ## 6. Sign-off
 
 signoff's `[routed]` check reads `build/block/fulldiff_block.odb` and
-`build/block/fulldiff_block.gds`. At commit 9d09044, it gave these results
+`build/block/fulldiff_block.gds`. At commit 81a10d0, it gave these results
 (`signoff run signoff/fulldiff.toml --only routed`):
 
 - drc: no violation in the kit's KLayout deck;
-- lvs: 68 devices match;
-- `uses/inv_hv`: the block uses the cell as now drawn.
+- lvs: 81 devices match;
+- `uses/inv_hv` and `uses/diff2cmos_hv`: the block uses each cell as now
+  drawn.
 
-The check also asks for every row cell of the locked list. The six that
-are not drawn yet (`diff2cmos_hv`, `buf_hv`, `tie_hv`, `tap_hv`, `fill_hv`,
+The check also asks for every row cell of the locked list. The five that
+are not drawn yet (`buf_hv`, `tie_hv`, `tap_hv`, `fill_hv`,
 `cmos2diff_hv`) each stand in `signoff/pending` with their plan step.
 
 Magic streams the GDS. It reads the cells' fresh GDS after
@@ -160,8 +165,10 @@ routed vias if the technology LEF comes after the DEF.
 The block is not signed off for these; each waits on a part that does not
 exist yet:
 
-- **Timing:** no static timing and no timing-driven placement, because no
-  row cell has Liberty (plan step 4, issue 9).
+- **Timing:** no static timing and no timing-driven placement: the
+  script reads no Liberty. The row cells with Liberty (`inv_hv`,
+  `diff2cmos_hv`) would allow it; the current-mode inputs `d` and `d_b`
+  would need their levels in the constraints first.
 - **Antennas, density and IR drop:** signoff's routed check notes that it
   judges none of these, and the project runs no check of its own for them.
 - **Fill:** no filler cells are placed; `fill_hv` is plan step 11.

@@ -341,8 +341,11 @@ stuck); when the first crossing of Y after an edge is of the other sense
 crossing comes only after the next input edge has started, 1.25 ns
 later, where it would belong to that edge. None of these reads as a short
 delay. With the stand-ins of section 5 every period of the wave is the
-same; the settling of the extracted cell over the 6.5 periods before the
-read is shown with the cell.
+same. On the extracted cell the read period is settled: the delays of
+its Liberty, each from one edge out of a settled state, lie within
+1.8 ps of the bench's at 30 fF at both corners, and its leakage states
+are the bench's static currents, 451.6 uA and 590.5 uA at the typical
+corner (the datasheet of `diff2cmos_hv`, section 5).
 
 ## 4. Checks against a second source
 
@@ -562,8 +565,13 @@ one, the input differential crossing 0 at 25 ps.
 
 A factor of 2 (30 ps, the difference of the delays alone) or a swapped
 sign (-60 ps, high and low times exchanged) would be far from the bench's
-60 ps, which the test holds within 0.01 ps. The same check on the
-extracted `diff2cmos_hv`, with its own delays, is added with the cell.
+60 ps, which the test holds within 0.01 ps. On the extracted
+`diff2cmos_hv` (`signoff sim signoff/fulldiff.toml diff2cmos --at
+cl=10f,30f --at in_hi=1.0,0.95`, commit 81a10d0) each of the eight runs
+prints a DCD equal to twice its tpHL less its tpLH to the printed digit:
+at the typical corner, 30 fF and full inputs, 2 (452.01 - 439.63) =
+24.76 ps, and at the slow corner 2 (647.33 - 663.47) = -32.28 ps, both as
+printed.
 
 ## 5. Tests of the measuring code
 
