@@ -132,8 +132,8 @@ Each figure names the command and commit that made it.
 
 | Figure | Value | Command, commit |
 |---|---|---|
-| CI time, 8 cores | 329 s (install 6 s, views 10 s, char 8 s, block 3 s, tcltest 24 s, pytest 11 s, XOR 22 s, signoff 244 s); the signoff stage holds the benches of `mcml_xor2_hv`, `cml_xor2_hbt` and `bias_hbt` and 20 mismatch samples each of the three XORs | `HOME=$(mktemp -d) bash .ci/run` in a fresh clone with shared/ beside it, commit e3ea126 |
-| CI time, 2 cores | 926 s (signoff 841 s, over the 600 s that the Makefile prints as its stage budget; the whole run holds the plan's 45 minutes) | `taskset -c 0,1` on the same command, commit e3ea126 |
+| CI time, 8 cores | 697 s (install 7 s, views 14 s, char 64 s, block 5 s, tcltest 32 s, pytest 13 s, XOR 26 s, signoff 536 s); the signoff stage holds the benches of `mcml_xor2_hv`, `cml_xor2_hbt`, `bias_hbt` and `diff2cmos_hv`, 20 mismatch samples each of the three XORs, and the Liberty fault, whose `make lib` characterises both cells again (its faults check took 290 s); the whole run holds the plan's 15 minutes | `HOME=$(mktemp -d) bash .ci/run` in a fresh clone with shared/ beside it, commit d7b6449 |
+| CI time, 2 cores | 1239 s (install 5 s, views 12 s, char 152 s, block 4 s, tcltest 24 s, pytest 11 s, XOR 19 s, signoff 1012 s, over the 600 s that the Makefile prints as its stage budget); the whole run holds the plan's 45 minutes | `taskset -c 0,1` on the same command, commit d7b6449 |
 | Site width | 1.44 um, 3 Metal2 tracks | `make site-probe`, commit 170ea5e (`doc/template.md`, section 3) |
 | Row height | 5.04 um, 12 Metal1 tracks, with DigiBnd; 5.46 um, 13 tracks, without | `make site-probe` and `make test`, commit 170ea5e (`doc/template.md`, section 4) |
 | `inv_hv` area | 14.515 um2 (2.88 x 5.04) | `signoff run signoff/fulldiff.toml`, figure `inv_hv.area_um2`, commit 0db6322 |
@@ -153,6 +153,6 @@ Each figure names the command and commit that made it.
 | Routed block | 35 `inv_hv` and one `diff2cmos_hv`, die 48.96 x 40.32 um, core utilisation 50.6 %, signal wire 567.3 um on Metal2 and Metal3; signoff's routed drc, lvs (81 devices) and use of both cells pass | `make block` and `signoff run signoff/fulldiff.toml --only routed`, commit 81a10d0 (`doc/block.md`, sections 5 and 6) |
 | `diff2cmos_hv` area | 108.86 um2 (21.60 x 5.04, 15 sites) | `signoff run signoff/fulldiff.toml`, figure `diff2cmos_hv.area_um2`, commit 81a10d0 |
 | `diff2cmos_hv`, worst edge | at 10 fF 383.9 ps typical and 551.2 ps slow (full inputs), 407.8 ps and 591.7 ps (weak); at 30 fF 452.0 ps and 663.5 ps (full), 478.1 ps and 704.6 ps (weak), missing 600 ps at the slow corner; duty-cycle distortion at 30 fF +24.8 ps typical, -32.3 ps slow; static current 451.6 uA (Y = 0) and 590.5 uA (Y = 1) typical, 232.0 uA and 333.4 uA slow | `signoff sim signoff/fulldiff.toml diff2cmos --at cl=10f,30f --at in_hi=1.0,0.95`, commit 81a10d0 (`doc/diff2cmos_hv.md`, section 5) |
-| `fulldiff char`, both cells and corners | 55.9 s on 8 workers | `bin/fulldiff char -jobs 8`, commit ada2fbe with the change of 53a0804's successor (`doc/measurements.md`, section 6.7) |
+| `fulldiff char`, `inv_hv` and `diff2cmos_hv`, both corners | 55.9 s on 8 workers | `bin/fulldiff char -jobs 8`, commit 43e1ec7 (`doc/measurements.md`, section 6.7) |
 | `fulldiff char inv_hv`, both corners | 4.2 s on 8 workers, 10.6 s on 2, 24.3 s on 1 (`signoff extract` included) | `bin/fulldiff char [-jobs N]`, commit 70271dd (`doc/measurements.md`, section 6.7) |
 | `inv_hv` at 18.6 ps input transition, 10 fF | delay 47.9 ps rising, 43.0 ps falling (typical); 71.8 ps, 64.5 ps (slow); input 13.30 fF | `tclsh tcl/libtable.tcl`, commit 70271dd (`doc/inv_hv.md`, section 3) |

@@ -859,6 +859,13 @@ corners, `signoff extract` included (commit 70271dd, this machine).
 | 2 | 10.6 s |
 | 1 | 24.3 s |
 
+`diff2cmos_hv` adds 10 sessions, each slower: its extracted netlist is
+larger and its points run 1200 ps past the ramp (section 6.1). With both
+cells, `bin/fulldiff char -jobs 8` took 55.9 s (the tree of commit 43e1ec7),
+and CI's char stage, `fulldiff char` with `make specify`, took 64 s on
+8 cores and 152 s restricted to 2 (`.ci/run`, commit d7b6449; README,
+section 5).
+
 ### 6.8 Verilog specify delays
 
 `make specify` writes the `specify` block of each characterised cell's
