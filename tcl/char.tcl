@@ -367,7 +367,7 @@ proc char::parse_levels {value cell} {
             fail "levels of $cell: pin $pin is given twice"
         }
         foreach expression $values {
-            if {[catch {level_program $expression} msg]} {
+            if {[catch {level_tokens $expression} msg]} {
                 fail "levels of $cell, pin $pin: $msg"
             }
         }
@@ -399,96 +399,26 @@ proc char::level_tokens {expression} {
     return $tokens
 }
 
-# A level as postfix steps, by recursive descent:
-#   sum := product {+|- product}   product := unary {*|/ unary}
-#   unary := +|- unary | number | vdd | ( sum )
-proc char::level_program {expression} {
-    variable parse_tokens [level_tokens $expression]
-    variable parse_at 0
-    set program [parse_sum $expression]
-    if {$parse_at < [llength $parse_tokens]} {
-        error "\"$expression\" is not one expression: \"[lindex $parse_tokens $parse_at+1]\" is left over"
-    }
-    return $program
-}
-
-proc char::parse_kind {} {
-    variable parse_tokens; variable parse_at
-    return [lindex $parse_tokens $parse_at]
-}
-
-proc char::parse_sum {expression} {
-    variable parse_at
-    set program [parse_product $expression]
-    while {[parse_kind] in {+ -}} {
-        set op [parse_kind]
-        incr parse_at 2
-        lappend program {*}[parse_product $expression] $op
-    }
-    return $program
-}
-
-proc char::parse_product {expression} {
-    variable parse_at
-    set program [parse_unary $expression]
-    while {[parse_kind] in {* /}} {
-        set op [parse_kind]
-        incr parse_at 2
-        lappend program {*}[parse_unary $expression] $op
-    }
-    return $program
-}
-
-proc char::parse_unary {expression} {
-    variable parse_tokens; variable parse_at
-    set kind [parse_kind]
-    set token [lindex $parse_tokens $parse_at+1]
-    incr parse_at 2
-    switch -- $kind {
-        + { return [parse_unary $expression] }
-        - { return [list {*}[parse_unary $expression] negate] }
-        number { return [list [expr {double($token)}]] }
-        vdd { return [list vdd] }
-        ( {
-            set program [parse_sum $expression]
-            if {[parse_kind] ne ")"} {
-                error "\"$expression\" has a ( without its )"
-            }
-            incr parse_at 2
-            return $program
-        }
-        "" { error "\"$expression\" ends where a number, vdd or ( is due" }
-        default { error "\"$expression\" has \"$token\" where a number, vdd or ( is due" }
-    }
-}
-
-# Value of a level at VDD, V: the postfix steps on a stack of doubles
+# Value of a level at VDD, V. Only the tokens of level_tokens reach
+# expr, rebuilt with vdd's value and every number as a double, so no
+# Tcl text can run and 1/2 is a half
 proc char::level_value {expression vdd} {
-    set stack {}
-    foreach step [level_program $expression] {
-        switch -- $step {
-            vdd    { lappend stack [expr {double($vdd)}] }
-            negate { lset stack end [expr {-[lindex $stack end]}] }
-            + - - - * - / {
-                set b [lindex $stack end]
-                set a [lindex $stack end-1]
-                set stack [lrange $stack 0 end-2]
-                switch -- $step {
-                    + { lappend stack [expr {$a + $b}] }
-                    - { lappend stack [expr {$a - $b}] }
-                    * { lappend stack [expr {$a * $b}] }
-                    / {
-                        if {$b == 0} {
-                            error "\"$expression\" divides by zero at vdd = $vdd"
-                        }
-                        lappend stack [expr {$a / $b}]
-                    }
-                }
-            }
-            default { lappend stack $step }
+    set text ""
+    foreach {kind token} [level_tokens $expression] {
+        switch -- $kind {
+            vdd     { append text " " [expr {double($vdd)}] }
+            number  { append text " " [expr {double($token)}] }
+            default { append text " " $token }
         }
     }
-    return [lindex $stack 0]
+    if {[catch {expr $text} value]} {
+        error "\"$expression\" is not one expression of numbers and vdd"
+    }
+    if {![string is double -strict $value] || $value != $value
+            || abs($value) == Inf} {
+        error "\"$expression\" has no finite value at vdd = $vdd"
+    }
+    return $value
 }
 
 # Levels of the input pins that EXPRESSIONS (from read_levels) names, at

@@ -461,7 +461,7 @@ proc fulldiff::char_run {kit_dir cells char_cells limits_text corners jobs} {
     set spiceinit  [bench::read_file [file join $kit_dir libs.tech ngspice .spiceinit]]
     set grid_path  [file join $root char grid.tcl]
 
-    # cells: arcs, levels, extracted netlist, area
+    # cells: arcs, input levels at each corner, extracted netlist, area
     set cell_data [dict create]
     foreach cell $cells {
         set data [char::read_cell [file join $root char $cell.tcl] $grid_path]
@@ -469,10 +469,15 @@ proc fulldiff::char_run {kit_dir cells char_cells limits_text corners jobs} {
             fail "char/$cell.tcl names the cell [dict get $data cell]"
         }
         set expressions [char::read_levels $limits_text $cell]
+        set corner_levels [dict create]
+        foreach corner $corners {
+            dict set corner_levels [dict get $corner name] \
+                [char::input_levels $data $expressions $corner]
+        }
         set netlist [extract $cell]
         set ports [char::subckt_ports $netlist $cell]
         char::check_ports $data $ports
-        dict set cell_data $cell [dict create data $data expressions $expressions \
+        dict set cell_data $cell [dict create data $data corner_levels $corner_levels \
             netlist $netlist ports $ports area [lef_area $cell]]
     }
 
@@ -485,7 +490,7 @@ proc fulldiff::char_run {kit_dir cells char_cells limits_text corners jobs} {
         foreach corner $corners {
             set cname  [dict get $corner name]
             set models [char::model_lines $corner $models_dir]
-            set levels [char::input_levels $data $expressions $corner]
+            set levels [dict get $corner_levels $cname]
             set files  [dict create .spiceinit $spiceinit $cell.spice $netlist]
             set dir [file join $run_root $cell $cname]
             file delete -force $dir
@@ -517,8 +522,7 @@ proc fulldiff::char_run {kit_dir cells char_cells limits_text corners jobs} {
         dict with cell_data $cell {}
         foreach corner $corners {
             set cname [dict get $corner name]
-            set levels [char::input_levels $data $expressions $corner]
-            set fragment [char_cell $data $corner $levels $area \
+            set fragment [char_cell $data $corner [dict get $corner_levels $cname] $area \
                 [dict filter $figures script {key value} {
                     expr {[lindex $key 0] eq $cell && [lindex $key 1] eq $cname}
                 }]]

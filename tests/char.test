@@ -53,6 +53,14 @@ proc ct::case {name} {
     return [file join $cases $name]
 }
 
+# inv_hv's char file with a settling time VALUE, as settle.tcl
+proc ct::settle_case {value} {
+    variable root
+    set path [file join [temp] settle.tcl]
+    bench::write_file $path "[bench::read_file [file join $root char inv_hv.tcl]]\nsettle_ps $value\n"
+    return $path
+}
+
 proc ct::typ_corner {} {
     variable root
     return [lindex [char::read_corners \
@@ -108,8 +116,10 @@ proc ct::limits_text {} {
 }
 
 # the differential stand-in's arcs on the small grid
+# diff2cmos_hv's own arcs and states on the small grid
 proc ct::small_diff {} {
-    return [char::read_cell [case switch_diff.tcl] [case small_grid.tcl]]
+    variable root
+    return [char::read_cell [file join $root char diff2cmos_hv.tcl] [case small_grid.tcl]]
 }
 
 # diff2cmos_hv's input levels in the locked limits, at CORNER
@@ -224,13 +234,13 @@ test char-1.10 {settling after the ramp: the cell's own, or 300 ps} -body {
 } -result {300 1200}
 
 test char-1.11 {a settling time that is not a number fails} -body {
-    ct::error_of {char::read_cell [ct::case settle_garbled.tcl] [ct::case small_grid.tcl]}
-} -result {char: settle_garbled.tcl: settle_ps "soon" is not a positive number of ps}
+    ct::error_of {char::read_cell [ct::settle_case soon] [ct::case small_grid.tcl]}
+} -result {char: settle.tcl: settle_ps "soon" is not a positive number of ps}
 
 test char-1.12 {a settling time of 0 fails, one of 0.001 ps is read} -body {
-    list [ct::error_of {char::read_cell [ct::case settle_0.tcl] [ct::case small_grid.tcl]}] \
-        [dict get [char::read_cell [ct::case settle_0p001.tcl] [ct::case small_grid.tcl]] settle_ps]
-} -result {{char: settle_0.tcl: settle_ps "0" is not a positive number of ps} 0.001}
+    list [ct::error_of {char::read_cell [ct::settle_case 0] [ct::case small_grid.tcl]}] \
+        [dict get [char::read_cell [ct::settle_case 0.001] [ct::case small_grid.tcl]] settle_ps]
+} -result {{char: settle.tcl: settle_ps "0" is not a positive number of ps} 0.001}
 
 # 0.1 ns at 20-80 % is a 166.67 ps ramp; stop = 50 + 166.67 + settle
 # + 40 x 10 fF; step = (166.67 + 20 x 10) / 200
@@ -754,7 +764,7 @@ test char-9.8 {levels against hand values at 3.3 V, and ones that are no express
         lappend out [ct::error_of {char::level_value $expression 3.3}]
     }
     set out
-} -result {2.805 1.8 2.3 1.65 0.66 0.9 {"vdd +" ends where a number, vdd or ( is due} {"(vdd" has a ( without its )} {"vdd vdd" is not one expression: "vdd" is left over} {"1/(vdd - 3.3)" divides by zero at vdd = 3.3}}
+} -result {2.805 1.8 2.3 1.65 0.66 0.9 {"vdd +" is not one expression of numbers and vdd} {"(vdd" is not one expression of numbers and vdd} {"vdd vdd" is not one expression of numbers and vdd} {"1/(vdd - 3.3)" has no finite value at vdd = 3.3}}
 
 test char-9.9 {a low not below its high fails, equal or in the other order} -body {
     list [ct::error_of {ct::levels_of {A {vdd vdd}}}] \

@@ -1,9 +1,0 @@
-# settle_0.tcl -- inv_hv with a settling time of 0 ps
-cell       inv_hv
-settle_ps  0
-pin        A  input
-pin        Y  output  "!A"
-arc        A  rise  Y  fall  negative_unate
-arc        A  fall  Y  rise  negative_unate
-state      {A 0}
-state      {A 1}

@@ -736,8 +736,9 @@ the locked limits gives the pin `levels = {PIN = [LOW, HIGH], ...}`: then
 from its low to its high level when it rises and back when it falls, and
 the index is the 20 % to 80 % time of that swing. Each level is a number
 or an expression of the corner's `vdd` in numbers, `vdd`, `+ - * /`,
-brackets and spaces; `tcl/char.tcl` reads it with its own parser and
-never hands it to Tcl. A line of a `[[cell]]` table that is not key =
+brackets and spaces; `tcl/char.tcl` checks each token and hands Tcl's
+`expr` only those tokens, rebuilt with every number as a double, so no
+Tcl text runs and 1/2 is a half; a value that is not finite fails. A line of a `[[cell]]` table that is not key =
 value, a pin with other than two levels, any other name in a level, a low
 not below its high and a level outside 0 to VDD (1 uV of rounding
 allowed) each end the run with one line. Levels of an output pin are its
@@ -954,7 +955,7 @@ netlist.
 | 3. Arc results | a full set read; a missing figure, a figure that is not a number and a figure of a point just past the grid's last point fail; an output 1.1 % of VDD short of its rail at the end fails and 0.9 % passes; the sign of the input charge of each edge |
 | 4. Worst of two | rise and fall capacitance, each the greater in turn, and the Liberty's `capacitance` in both orders; midpoints just past both bounds (5.01 %, 2.01 ps) miss, at either bound do not; a miss outranks a larger error within bounds in both orders; the nearer to its bounds of two within them, in both orders |
 | 5. Interpolation | grid points and a centre against hand values; a point just past the last transition, just past the last load and just before the first load is refused |
-| 6. ngspice on stand-ins | `switch_inv.spice` (ideal switches, 1 kohm, 10 fF on A, 1 Mohm leak): delay 6.93 ps, transition 13.86 ps and 27.73 ps, capacitance 10 fF, leakage 10.89 uW, internal energy within 5 fJ of zero against 109 fJ of C V^2; an output that never switches, a garbled stand-in and a deck whose last figures are never printed all fail; `switch_diff.spice` with `switch_diff.tcl` (ideal switches on the sign of A - A_b, 1 kohm, 10 fF on A and 20 fF on A_b, 1 Mohm leak and 1 uS and 2 uS sources that draw VDD - A and VDD - A_b from VDD) at `diff2cmos_hv`'s levels: delay 6.93 ps within a time step, transition 13.86 ps and 27.73 ps, input charge 4.95 fC and 9.9 fC over the 0.495 V swing (33 fC and 66 fC from rail to rail), leakage 12.52 uW and 14.16 uW, and the cell group of `fulldiff::char_cell` with both pins' levels as comments and 10 fF and 20 fF |
+| 6. ngspice on stand-ins | `switch_inv.spice` (ideal switches, 1 kohm, 10 fF on A, 1 Mohm leak): delay 6.93 ps, transition 13.86 ps and 27.73 ps, capacitance 10 fF, leakage 10.89 uW, internal energy within 5 fJ of zero against 109 fJ of C V^2; an output that never switches, a garbled stand-in and a deck whose last figures are never printed all fail; `switch_diff.spice` with `char/diff2cmos_hv.tcl` (ideal switches on the sign of A - A_b, 1 kohm, 10 fF on A and 20 fF on A_b, 1 Mohm leak and 1 uS and 2 uS sources that draw VDD - A and VDD - A_b from VDD) at `diff2cmos_hv`'s levels: delay 6.93 ps within a time step, transition 13.86 ps and 27.73 ps, input charge 4.95 fC and 9.9 fC over the 0.495 V swing (33 fC and 66 fC from rail to rail), leakage 12.52 uW and 14.16 uW, and the cell group of `fulldiff::char_cell` with both pins' levels as comments and 10 fF and 20 fF |
 | 7. Liberty, specify and tables | a written cell group read back; an open string, an open group and a short row fail; specify puts rise and fall in their places, replaces its own block, refuses a point past the table and a library without the cell; table lookups at a grid point and a centre against hand values, a load past the table, a missing arc and other units fail |
 | 8. `fulldiff char` | an unknown cell, a cell without a char file and a bad `-jobs` end with one line; a run that fails removes the stale library from `build/lib/`; the function values that the leakage states' outputs are held to, and a function of a pin with no level, which fails; limits that give a pin three levels end the run with one line |
 | 9. Input levels | `diff2cmos_hv`'s levels in the locked limits and at both corners, none for `inv_hv`, output pins only for `cmos2diff_hv`; a good table of strings, numbers, a trailing comma in an array and a comment; seven garbled tables (`tests/cases/char/garbled_levels.txt`), a line that is not key = value, a `[[cell]]` without a name or with an unquoted one, two tables of one cell, three levels and one, an unknown name and Tcl text in a level (not run) all fail; levels against hand values (1/2 is a half), and ones that are no expression or divide by zero fail; a low equal to its high or above it fails, one 1 mV below passes; a level 1 mV past VDD or below 0 fails, the rails and `vdd - 0.1 + 0.1` pass; output levels are left out and a pin the char file lacks fails; arc decks ramp the pair between its levels in both arcs and at the slow corner, with the delay from the middle of A's swing (3.0525 V, 2.775 V) to 50 % of VDD; a side pin at its low and its high; the static deck's level of each input in each state; `inv_hv` still from 0 to 3.3 V with the delay from 1.65 V; capacitance over the swing against hand values (4.95 fC over 0.495 V is 10 fF), a zero or missing swing fails; the Liberty comment on a pin with levels and none on one without; the header line |
