@@ -48,29 +48,29 @@ library (fulldiff_hv_slow_3p0V_125C) {
   }
   cell (diff2cmos_hv) {
     area : 108.864;
-    cell_leakage_power : 8.48074e+08;
+    cell_leakage_power : 8.78538e+08;
     leakage_power () {
-      value : 6.96012e+08;
+      value : 7.28028e+08;
       when : "!A&A_b";
     }
     leakage_power () {
-      value : 1.00014e+09;
+      value : 1.02905e+09;
       when : "A&!A_b";
     }
     pin (A) {
       direction : input;
       /* driven from 2.55 V to 3 V */
-      capacitance : 0.0254718;
-      rise_capacitance : 0.025376;
-      fall_capacitance : 0.0254718;
+      capacitance : 0.0229944;
+      rise_capacitance : 0.0229376;
+      fall_capacitance : 0.0229944;
       max_transition : 2.5;
     }
     pin (A_b) {
       direction : input;
       /* driven from 2.55 V to 3 V */
-      capacitance : 0.0255436;
-      rise_capacitance : 0.025492;
-      fall_capacitance : 0.0255436;
+      capacitance : 0.023304;
+      rise_capacitance : 0.0232604;
+      fall_capacitance : 0.023304;
       max_transition : 2.5;
     }
     pin (Y) {
@@ -85,60 +85,60 @@ library (fulldiff_hv_slow_3p0V_125C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
           index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
           values ( \
-            "0.469614, 0.489875, 0.515027, 0.556913, 0.627728, 0.714081, 0.839835, 1.02703", \
-            "0.471228, 0.49148, 0.51663, 0.558503, 0.629301, 0.715625, 0.841361, 1.02856", \
-            "0.47442, 0.494654, 0.519783, 0.561642, 0.632379, 0.718624, 0.844285, 1.03142", \
-            "0.485093, 0.505324, 0.53042, 0.572195, 0.642749, 0.728766, 0.854175, 1.04112", \
-            "0.510344, 0.530621, 0.555733, 0.597423, 0.667637, 0.753185, 0.878077, 1.06458", \
-            "0.556808, 0.577675, 0.603306, 0.645516, 0.715743, 0.800604, 0.924399, 1.1098", \
-            "0.61575, 0.638063, 0.665318, 0.710028, 0.78318, 0.869346, 0.992828, 1.17655", \
-            "0.683134, 0.707079, 0.736228, 0.783744, 0.860923, 0.950063, 1.07595, 1.26136", \
-            "0.754717, 0.780464, 0.811595, 0.862538, 0.944625, 1.03784, 1.16704, 1.3558" \
+            "0.452861, 0.473479, 0.498954, 0.541192, 0.61239, 0.699107, 0.825324, 1.01316", \
+            "0.454892, 0.475512, 0.500985, 0.543231, 0.614437, 0.701142, 0.827359, 1.0152", \
+            "0.459086, 0.479701, 0.505169, 0.547414, 0.618604, 0.705263, 0.831437, 1.01925", \
+            "0.471533, 0.49217, 0.517628, 0.559846, 0.63091, 0.717432, 0.843453, 1.03116", \
+            "0.498568, 0.519283, 0.544789, 0.586971, 0.657803, 0.743968, 0.869629, 1.05704", \
+            "0.547234, 0.568639, 0.594768, 0.637605, 0.708627, 0.794291, 0.919077, 1.10563", \
+            "0.605939, 0.629134, 0.65729, 0.703202, 0.777922, 0.865441, 0.990347, 1.17563", \
+            "0.666316, 0.691665, 0.72225, 0.771776, 0.851783, 0.943444, 1.07194, 1.26", \
+            "0.722294, 0.74999, 0.783538, 0.837529, 0.9239, 1.02121, 1.15468, 1.34791" \
           );
         }
         rise_transition (delay_9x8) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
           index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
           values ( \
-            "0.0612204, 0.0781033, 0.100365, 0.140429, 0.218329, 0.326877, 0.496735, 0.757754", \
-            "0.0612062, 0.0780925, 0.100339, 0.140395, 0.218277, 0.326807, 0.496677, 0.757706", \
-            "0.0612057, 0.0780754, 0.10031, 0.140327, 0.218163, 0.326674, 0.496535, 0.757572", \
-            "0.0613287, 0.0781585, 0.100358, 0.140277, 0.217947, 0.326315, 0.496116, 0.757193", \
-            "0.0620681, 0.078872, 0.101002, 0.140723, 0.217962, 0.325928, 0.49545, 0.756513", \
-            "0.066551, 0.0833943, 0.105375, 0.14473, 0.220454, 0.326629, 0.494752, 0.75524", \
-            "0.0752215, 0.0925986, 0.115613, 0.155762, 0.230705, 0.333655, 0.497468, 0.754514", \
-            "0.085624, 0.1038, 0.127619, 0.169223, 0.245111, 0.34726, 0.50879, 0.761055", \
-            "0.0991977, 0.118025, 0.142769, 0.186104, 0.263551, 0.365391, 0.525938, 0.777708" \
+            "0.0606148, 0.0775458, 0.0997538, 0.139732, 0.217818, 0.326869, 0.497466, 0.75939", \
+            "0.0606376, 0.0775738, 0.099774, 0.139749, 0.217828, 0.326873, 0.497461, 0.759388", \
+            "0.0606981, 0.0776265, 0.0998186, 0.139781, 0.217825, 0.326838, 0.497417, 0.759347", \
+            "0.0609311, 0.0778445, 0.100019, 0.139932, 0.217845, 0.32673, 0.497226, 0.759164", \
+            "0.0618443, 0.0787394, 0.10089, 0.140658, 0.218188, 0.326667, 0.496916, 0.75874", \
+            "0.0668833, 0.0838291, 0.105985, 0.145235, 0.221254, 0.327982, 0.496824, 0.758069", \
+            "0.077193, 0.0949496, 0.118246, 0.158624, 0.233859, 0.337074, 0.501185, 0.758675", \
+            "0.0903887, 0.109482, 0.133646, 0.175575, 0.252583, 0.355197, 0.516945, 0.769053", \
+            "0.106847, 0.127585, 0.153619, 0.197592, 0.276601, 0.379619, 0.540705, 0.792811" \
           );
         }
         cell_fall (delay_9x8) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
           index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
           values ( \
-            "0.481454, 0.501047, 0.524665, 0.562446, 0.621669, 0.686692, 0.774868, 0.902044", \
-            "0.48317, 0.502756, 0.526354, 0.564101, 0.623271, 0.688247, 0.776389, 0.903564", \
-            "0.488387, 0.507932, 0.531486, 0.569154, 0.628195, 0.693053, 0.781097, 0.9082", \
-            "0.507105, 0.526569, 0.550023, 0.587517, 0.646254, 0.710829, 0.798618, 0.925502", \
-            "0.546499, 0.565911, 0.589282, 0.62659, 0.684973, 0.749176, 0.836576, 0.963099", \
-            "0.617278, 0.637015, 0.66067, 0.698242, 0.756795, 0.820859, 0.907824, 1.03371", \
-            "0.710875, 0.73226, 0.757757, 0.798064, 0.860221, 0.926717, 1.01463, 1.14027", \
-            "0.820522, 0.843661, 0.871368, 0.915114, 0.982333, 1.05365, 1.14514, 1.27286", \
-            "0.954041, 0.979294, 1.00966, 1.05748, 1.13059, 1.20789, 1.30469, 1.43578" \
+            "0.468691, 0.489129, 0.513763, 0.553369, 0.616007, 0.686505, 0.784636, 0.928127", \
+            "0.471424, 0.491864, 0.516521, 0.556133, 0.618772, 0.689274, 0.787412, 0.930928", \
+            "0.478324, 0.498764, 0.523416, 0.563018, 0.625625, 0.696096, 0.794207, 0.937709", \
+            "0.499206, 0.519639, 0.54427, 0.583815, 0.646302, 0.716651, 0.814643, 0.958045", \
+            "0.540605, 0.561053, 0.585685, 0.625167, 0.687497, 0.757637, 0.855387, 0.998564", \
+            "0.6161, 0.636941, 0.661922, 0.701785, 0.764385, 0.834441, 0.931816, 1.07448", \
+            "0.720641, 0.743385, 0.770509, 0.813355, 0.879792, 0.95204, 1.05001, 1.19222", \
+            "0.846428, 0.871388, 0.901231, 0.948179, 1.02073, 1.09831, 1.19991, 1.34419", \
+            "1.0029, 1.03028, 1.06309, 1.11496, 1.19462, 1.27925, 1.38663, 1.53465" \
           );
         }
         fall_transition (delay_9x8) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
           index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
           values ( \
-            "0.0654656, 0.0801436, 0.0976295, 0.126118, 0.174534, 0.237965, 0.339249, 0.500806", \
-            "0.0653507, 0.0800177, 0.097488, 0.125955, 0.17436, 0.237779, 0.339106, 0.500679", \
-            "0.0651212, 0.079753, 0.0971908, 0.1256, 0.173955, 0.237404, 0.33874, 0.500373", \
-            "0.0647431, 0.0792918, 0.0966462, 0.124946, 0.173161, 0.236564, 0.337915, 0.499618", \
-            "0.0648672, 0.0793427, 0.0965987, 0.124738, 0.17266, 0.23584, 0.337023, 0.498678", \
-            "0.0682225, 0.0827788, 0.0999611, 0.127899, 0.175147, 0.237258, 0.337304, 0.497962", \
-            "0.0790572, 0.0946887, 0.112728, 0.141624, 0.188502, 0.248145, 0.34423, 0.500786", \
-            "0.0916462, 0.108969, 0.128613, 0.158984, 0.208543, 0.267612, 0.360533, 0.512463", \
-            "0.10837, 0.125782, 0.148062, 0.181653, 0.233604, 0.293564, 0.383812, 0.531787" \
+            "0.0644883, 0.0800768, 0.0988051, 0.129699, 0.184022, 0.25766, 0.375739, 0.562245", \
+            "0.0645105, 0.0800972, 0.0988276, 0.129722, 0.184039, 0.257679, 0.375752, 0.562253", \
+            "0.0645071, 0.0800891, 0.0988151, 0.129689, 0.183984, 0.257631, 0.375688, 0.562174", \
+            "0.0645375, 0.0800839, 0.0987837, 0.129615, 0.183856, 0.257422, 0.375435, 0.561934", \
+            "0.0650657, 0.0806049, 0.099268, 0.130002, 0.18404, 0.257369, 0.375188, 0.561492", \
+            "0.0687924, 0.0844702, 0.103131, 0.133699, 0.187028, 0.259345, 0.375856, 0.561421", \
+            "0.0808502, 0.0976341, 0.117435, 0.14891, 0.201354, 0.270429, 0.38263, 0.564188", \
+            "0.0961119, 0.114594, 0.135914, 0.169877, 0.224723, 0.292382, 0.400682, 0.57647", \
+            "0.115566, 0.135702, 0.159176, 0.196607, 0.254714, 0.322271, 0.427682, 0.59917" \
           );
         }
       }
@@ -148,30 +148,30 @@ library (fulldiff_hv_slow_3p0V_125C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
           index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
           values ( \
-            "0.233, 0.243152, 0.259772, 0.294776, 0.366813, 0.464059, 0.610418, 0.829972", \
-            "0.232454, 0.242665, 0.259273, 0.294274, 0.366317, 0.463567, 0.609926, 0.829479", \
-            "0.232812, 0.24302, 0.259658, 0.294624, 0.366651, 0.463874, 0.610233, 0.829787", \
-            "0.236687, 0.24689, 0.263531, 0.298493, 0.370422, 0.467548, 0.613817, 0.833341", \
-            "0.246708, 0.256853, 0.273419, 0.308237, 0.379929, 0.47684, 0.622869, 0.842273", \
-            "0.266988, 0.276845, 0.293069, 0.327386, 0.398343, 0.494606, 0.640095, 0.859048", \
-            "0.297507, 0.306863, 0.322494, 0.356076, 0.42606, 0.521453, 0.666132, 0.884366", \
-            "0.337724, 0.346589, 0.36152, 0.394202, 0.463197, 0.557659, 0.701378, 0.918772", \
-            "0.393804, 0.402188, 0.416339, 0.447971, 0.515736, 0.609118, 0.751728, 0.968041" \
+            "0.226592, 0.236745, 0.25327, 0.288082, 0.359599, 0.455943, 0.600836, 0.818042", \
+            "0.226557, 0.236737, 0.253271, 0.288068, 0.359585, 0.455956, 0.600819, 0.818055", \
+            "0.227454, 0.237631, 0.254178, 0.288954, 0.360431, 0.456784, 0.601648, 0.818884", \
+            "0.231982, 0.242138, 0.258685, 0.293428, 0.364816, 0.461051, 0.605855, 0.823061", \
+            "0.242892, 0.252979, 0.269435, 0.30401, 0.375131, 0.471157, 0.615751, 0.832866", \
+            "0.26639, 0.276159, 0.292238, 0.326258, 0.396614, 0.491949, 0.636033, 0.852729", \
+            "0.306664, 0.315854, 0.331239, 0.36441, 0.433632, 0.528038, 0.671221, 0.887197", \
+            "0.366589, 0.375206, 0.389781, 0.421842, 0.489834, 0.58313, 0.725234, 0.940219", \
+            "0.455272, 0.463319, 0.477025, 0.507765, 0.574227, 0.666233, 0.806957, 1.02065" \
           );
         }
         fall_power (energy_9x8) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
           index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
           values ( \
-            "0.00112444, -0.0143085, -0.0359533, -0.076207, -0.152049, -0.250637, -0.397321, -0.616658", \
-            "0.000223913, -0.015086, -0.0366739, -0.0768376, -0.152614, -0.251183, -0.397858, -0.617181", \
-            "-0.000149908, -0.0153788, -0.0368467, -0.0769144, -0.152604, -0.251161, -0.397818, -0.617143", \
-            "0.00198845, -0.0131235, -0.0344173, -0.074263, -0.149886, -0.248465, -0.395143, -0.614459", \
-            "0.00853499, -0.00646892, -0.0276368, -0.0673745, -0.143022, -0.24172, -0.388521, -0.607897", \
-            "0.0221429, 0.00713898, -0.0140799, -0.0540246, -0.130158, -0.229354, -0.376575, -0.596282", \
-            "0.0443463, 0.0291234, 0.00752355, -0.0331472, -0.11034, -0.210427, -0.358518, -0.578974", \
-            "0.0756745, 0.0601786, 0.0381197, -0.00350803, -0.0820235, -0.183281, -0.332482, -0.553898", \
-            "0.123864, 0.108038, 0.0854689, 0.0428212, -0.0373143, -0.139862, -0.290382, -0.513119" \
+            "-0.0181844, -0.0330545, -0.054035, -0.0931821, -0.167669, -0.264942, -0.409885, -0.626848", \
+            "-0.0174632, -0.0322793, -0.0531698, -0.0922719, -0.166723, -0.263984, -0.408921, -0.625845", \
+            "-0.0154797, -0.0302418, -0.0510423, -0.0900934, -0.164524, -0.261791, -0.406742, -0.623636", \
+            "-0.0098987, -0.0245707, -0.0452573, -0.0841823, -0.158609, -0.255949, -0.400915, -0.617839", \
+            "0.000500855, -0.0141082, -0.0347377, -0.0736478, -0.148195, -0.245678, -0.390809, -0.607794", \
+            "0.0213234, 0.00665141, -0.0141101, -0.0533382, -0.128458, -0.226491, -0.372087, -0.589461", \
+            "0.0585726, 0.0435855, 0.022335, -0.0177331, -0.0940382, -0.193102, -0.339689, -0.557903", \
+            "0.115189, 0.0998357, 0.0779912, 0.0368521, -0.040926, -0.14131, -0.289156, -0.508541", \
+            "0.200902, 0.185159, 0.162715, 0.120405, 0.0408873, -0.0609969, -0.210433, -0.431378" \
           );
         }
       }

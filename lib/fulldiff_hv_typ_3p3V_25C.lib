@@ -48,29 +48,29 @@ library (fulldiff_hv_typ_3p3V_25C) {
   }
   cell (diff2cmos_hv) {
     area : 108.864;
-    cell_leakage_power : 1.71945e+09;
+    cell_leakage_power : 1.73096e+09;
     leakage_power () {
-      value : 1.49034e+09;
+      value : 1.49177e+09;
       when : "!A&A_b";
     }
     leakage_power () {
-      value : 1.94856e+09;
+      value : 1.97015e+09;
       when : "A&!A_b";
     }
     pin (A) {
       direction : input;
       /* driven from 2.805 V to 3.3 V */
-      capacitance : 0.0261685;
-      rise_capacitance : 0.0261422;
-      fall_capacitance : 0.0261685;
+      capacitance : 0.0238135;
+      rise_capacitance : 0.0237968;
+      fall_capacitance : 0.0238135;
       max_transition : 2.5;
     }
     pin (A_b) {
       direction : input;
       /* driven from 2.805 V to 3.3 V */
-      capacitance : 0.0262661;
-      rise_capacitance : 0.0262515;
-      fall_capacitance : 0.0262661;
+      capacitance : 0.0240418;
+      rise_capacitance : 0.024024;
+      fall_capacitance : 0.0240418;
       max_transition : 2.5;
     }
     pin (Y) {
@@ -85,60 +85,60 @@ library (fulldiff_hv_typ_3p3V_25C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
           index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
           values ( \
-            "0.314313, 0.32759, 0.344015, 0.371503, 0.417845, 0.474109, 0.556105, 0.678401", \
-            "0.314531, 0.327799, 0.34421, 0.371664, 0.417952, 0.474162, 0.556109, 0.678405", \
-            "0.31691, 0.330151, 0.346521, 0.373901, 0.420046, 0.476099, 0.557884, 0.68003", \
-            "0.331019, 0.344216, 0.360515, 0.387724, 0.433493, 0.489099, 0.570394, 0.692098", \
-            "0.360904, 0.374266, 0.390649, 0.417807, 0.463099, 0.517869, 0.598075, 0.718714", \
-            "0.399941, 0.414617, 0.432428, 0.461498, 0.508937, 0.564189, 0.643208, 0.761726", \
-            "0.438912, 0.455237, 0.475012, 0.50692, 0.558543, 0.617282, 0.698928, 0.818447", \
-            "0.472632, 0.490614, 0.512584, 0.547734, 0.603981, 0.667281, 0.752995, 0.876437", \
-            "0.490106, 0.510175, 0.534326, 0.573413, 0.634977, 0.703639, 0.794843, 0.923258" \
+            "0.299751, 0.31313, 0.3296, 0.357007, 0.403075, 0.458984, 0.540462, 0.661907", \
+            "0.301057, 0.314435, 0.3309, 0.358304, 0.404354, 0.460241, 0.5417, 0.663157", \
+            "0.305076, 0.318453, 0.334901, 0.362275, 0.408244, 0.464042, 0.545414, 0.666812", \
+            "0.321183, 0.334559, 0.350986, 0.378268, 0.423994, 0.479489, 0.560541, 0.681684", \
+            "0.352527, 0.366149, 0.382755, 0.410134, 0.455632, 0.510562, 0.590879, 0.711328", \
+            "0.394122, 0.409079, 0.427117, 0.456466, 0.504231, 0.559895, 0.639537, 0.758624", \
+            "0.4366, 0.453102, 0.473043, 0.50518, 0.556999, 0.615966, 0.698159, 0.818562", \
+            "0.470766, 0.489119, 0.511212, 0.546549, 0.602942, 0.666267, 0.752198, 0.876256", \
+            "0.487617, 0.508015, 0.532318, 0.571674, 0.633306, 0.701885, 0.792945, 0.921496" \
           );
         }
         rise_transition (delay_9x8) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
           index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
           values ( \
-            "0.0426754, 0.0535916, 0.068121, 0.0943643, 0.144512, 0.214089, 0.323535, 0.492361", \
-            "0.0426009, 0.0535079, 0.0680258, 0.0942406, 0.144354, 0.213927, 0.323377, 0.492237", \
-            "0.0424776, 0.053359, 0.0678434, 0.0940043, 0.144036, 0.213555, 0.323003, 0.491926", \
-            "0.0424876, 0.0533357, 0.067745, 0.093714, 0.143497, 0.212799, 0.32212, 0.491129", \
-            "0.0445573, 0.055262, 0.0695331, 0.0951981, 0.144086, 0.212448, 0.321051, 0.489733", \
-            "0.0532818, 0.064599, 0.0792267, 0.105191, 0.152801, 0.217847, 0.322327, 0.488244", \
-            "0.0646751, 0.0769767, 0.0926424, 0.119808, 0.168995, 0.233632, 0.335186, 0.494858", \
-            "0.0788542, 0.092169, 0.108973, 0.137515, 0.188976, 0.254581, 0.356066, 0.515239", \
-            "0.0958955, 0.111043, 0.129019, 0.159378, 0.213344, 0.280425, 0.383069, 0.54295" \
+            "0.0414328, 0.0523115, 0.06669, 0.0925404, 0.142231, 0.211576, 0.320622, 0.488689", \
+            "0.0414489, 0.0523229, 0.0666956, 0.0925389, 0.142216, 0.211558, 0.320609, 0.48867", \
+            "0.0414677, 0.0523272, 0.066687, 0.0924943, 0.142128, 0.211431, 0.320469, 0.488539", \
+            "0.041771, 0.0526017, 0.0669035, 0.0926089, 0.142033, 0.211133, 0.320096, 0.488183", \
+            "0.0441675, 0.0549905, 0.0691573, 0.0945993, 0.143264, 0.211466, 0.319737, 0.487593", \
+            "0.0523621, 0.063795, 0.0784472, 0.10423, 0.151861, 0.217024, 0.321886, 0.487282", \
+            "0.0629141, 0.0754953, 0.0910092, 0.118214, 0.167172, 0.231951, 0.334121, 0.494512", \
+            "0.076604, 0.0897739, 0.106829, 0.135159, 0.186334, 0.251706, 0.35357, 0.513598", \
+            "0.0932747, 0.108421, 0.126171, 0.156535, 0.210345, 0.276478, 0.379005, 0.539205" \
           );
         }
         cell_fall (delay_9x8) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
           index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
           values ( \
-            "0.335243, 0.348836, 0.365319, 0.391811, 0.433668, 0.479406, 0.539205, 0.623299", \
-            "0.336847, 0.350424, 0.366852, 0.393271, 0.435021, 0.480648, 0.540362, 0.624454", \
-            "0.344406, 0.3579, 0.374235, 0.400494, 0.442002, 0.487375, 0.546861, 0.630765", \
-            "0.371693, 0.385045, 0.401198, 0.427135, 0.46813, 0.512967, 0.571972, 0.655524", \
-            "0.422753, 0.436046, 0.452093, 0.477767, 0.518265, 0.562514, 0.620897, 0.703868", \
-            "0.504376, 0.518562, 0.535485, 0.562248, 0.603754, 0.648501, 0.706659, 0.788804", \
-            "0.608183, 0.623955, 0.642872, 0.672761, 0.71884, 0.767857, 0.829584, 0.913049", \
-            "0.73757, 0.755098, 0.77633, 0.809792, 0.861145, 0.915389, 0.983092, 1.07104", \
-            "0.905473, 0.92507, 0.948813, 0.986104, 1.04375, 1.10434, 1.17922, 1.27446" \
+            "0.317707, 0.331544, 0.348297, 0.375356, 0.418533, 0.466306, 0.531019, 0.624546", \
+            "0.320942, 0.334787, 0.351543, 0.378598, 0.421759, 0.469518, 0.534229, 0.62779", \
+            "0.330015, 0.343832, 0.360556, 0.387548, 0.430604, 0.478255, 0.54288, 0.636389", \
+            "0.357634, 0.371394, 0.388032, 0.414863, 0.457639, 0.505007, 0.569392, 0.662698", \
+            "0.407678, 0.421499, 0.438159, 0.464926, 0.507506, 0.554598, 0.618625, 0.711551", \
+            "0.487929, 0.502778, 0.520514, 0.548656, 0.59266, 0.640513, 0.704454, 0.796734", \
+            "0.592689, 0.609209, 0.629027, 0.660366, 0.708938, 0.761167, 0.828128, 0.921359", \
+            "0.723787, 0.742176, 0.764308, 0.799164, 0.853034, 0.910608, 0.982987, 1.07974", \
+            "0.892068, 0.912525, 0.937022, 0.976057, 1.03617, 1.09974, 1.1792, 1.28195" \
           );
         }
         fall_transition (delay_9x8) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
           index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
           values ( \
-            "0.0501341, 0.0605657, 0.0728702, 0.0926343, 0.125571, 0.165971, 0.228603, 0.329347", \
-            "0.0498496, 0.0602563, 0.0725226, 0.0922491, 0.12514, 0.165531, 0.228236, 0.329052", \
-            "0.049319, 0.0596485, 0.0718399, 0.0914796, 0.124273, 0.164671, 0.227442, 0.328396", \
-            "0.0485564, 0.0587547, 0.0708002, 0.0902458, 0.122813, 0.163097, 0.225886, 0.327159", \
-            "0.049163, 0.0592284, 0.0711568, 0.0903616, 0.122474, 0.162316, 0.224833, 0.325926", \
-            "0.0570324, 0.0674768, 0.0795524, 0.0985104, 0.129437, 0.167452, 0.227735, 0.326577", \
-            "0.0702905, 0.081975, 0.0955574, 0.116559, 0.149266, 0.186872, 0.243838, 0.336688", \
-            "0.0869665, 0.100276, 0.115298, 0.138829, 0.174605, 0.214273, 0.270221, 0.359308", \
-            "0.108784, 0.12334, 0.140313, 0.166952, 0.206276, 0.248835, 0.30603, 0.392552" \
+            "0.046876, 0.0576001, 0.0703659, 0.0913137, 0.127048, 0.173114, 0.246302, 0.363659", \
+            "0.0468647, 0.0575857, 0.0703475, 0.0912925, 0.127025, 0.173092, 0.246293, 0.363673", \
+            "0.0467067, 0.0574041, 0.0701396, 0.0910486, 0.126732, 0.172786, 0.246018, 0.363442", \
+            "0.0465579, 0.0571611, 0.069844, 0.0906521, 0.126205, 0.172195, 0.24542, 0.362933", \
+            "0.0478624, 0.0584838, 0.0710772, 0.0917674, 0.126993, 0.172568, 0.245371, 0.362529", \
+            "0.0561073, 0.0672279, 0.0801669, 0.100786, 0.134923, 0.178601, 0.248948, 0.3638", \
+            "0.068974, 0.081465, 0.0960056, 0.118461, 0.154619, 0.19737, 0.263937, 0.372871", \
+            "0.0850856, 0.0993768, 0.115443, 0.140506, 0.179089, 0.223416, 0.288275, 0.393435", \
+            "0.106208, 0.121474, 0.139276, 0.167484, 0.210126, 0.256562, 0.321334, 0.423161" \
           );
         }
       }
@@ -148,30 +148,30 @@ library (fulldiff_hv_typ_3p3V_25C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
           index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
           values ( \
-            "0.356307, 0.371227, 0.395781, 0.447839, 0.55528, 0.700747, 0.92035, 1.2504", \
-            "0.357099, 0.372111, 0.396655, 0.448736, 0.556178, 0.701645, 0.921247, 1.25136", \
-            "0.361701, 0.376743, 0.40135, 0.453388, 0.560829, 0.70623, 0.925767, 1.25585", \
-            "0.377544, 0.392587, 0.417154, 0.469158, 0.576369, 0.721539, 0.940778, 1.27066", \
-            "0.410018, 0.42479, 0.44906, 0.500504, 0.606791, 0.75097, 0.969253, 1.29834", \
-            "0.469344, 0.483291, 0.506406, 0.556365, 0.660804, 0.803235, 1.01967, 1.34688", \
-            "0.556551, 0.56964, 0.591369, 0.639315, 0.741642, 0.882158, 1.09645, 1.42151", \
-            "0.675993, 0.688421, 0.708962, 0.754565, 0.854285, 0.992756, 1.2048, 1.52742", \
-            "0.846311, 0.858146, 0.877664, 0.920957, 1.01721, 1.15324, 1.36271, 1.6825" \
+            "0.356105, 0.372161, 0.398214, 0.453113, 0.565921, 0.718278, 0.94782, 1.29248", \
+            "0.357509, 0.373568, 0.399618, 0.454497, 0.567338, 0.719695, 0.949237, 1.29403", \
+            "0.36168, 0.377742, 0.403832, 0.458652, 0.571426, 0.723717, 0.953226, 1.29798", \
+            "0.374325, 0.390374, 0.416365, 0.471086, 0.583596, 0.735623, 0.964868, 1.30943", \
+            "0.400668, 0.4164, 0.442028, 0.496188, 0.607741, 0.758877, 0.98733, 1.33126", \
+            "0.450678, 0.465618, 0.49019, 0.542931, 0.652801, 0.802353, 1.02932, 1.3718", \
+            "0.529387, 0.543535, 0.566787, 0.617647, 0.725537, 0.87334, 1.09833, 1.43903", \
+            "0.643985, 0.657473, 0.679603, 0.728252, 0.833635, 0.979391, 1.20223, 1.54069", \
+            "0.81222, 0.825081, 0.846188, 0.892593, 0.994708, 1.13809, 1.35839, 1.69407" \
           );
         }
         fall_power (energy_9x8) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5");
           index_2 ("0.001, 0.003, 0.006, 0.012, 0.024, 0.04, 0.064, 0.1");
           values ( \
-            "-0.0694394, -0.0919608, -0.123949, -0.184629, -0.30008, -0.450095, -0.672494, -1.0043", \
-            "-0.070555, -0.0929047, -0.124877, -0.185488, -0.300898, -0.450814, -0.673214, -1.00485", \
-            "-0.0692959, -0.0915665, -0.12342, -0.183948, -0.29925, -0.449166, -0.671499, -1.00317", \
-            "-0.0606233, -0.0827817, -0.114526, -0.174936, -0.290211, -0.44016, -0.66256, -0.994195", \
-            "-0.0403824, -0.0625507, -0.094351, -0.154942, -0.270646, -0.421091, -0.643985, -0.976017", \
-            "0.00226235, -0.0202887, -0.0526467, -0.114327, -0.231714, -0.383709, -0.608122, -0.941573", \
-            "0.073002, 0.04989, 0.0166409, -0.0467552, -0.166914, -0.321154, -0.547876, -0.883538", \
-            "0.178848, 0.15524, 0.121199, 0.0560873, -0.0671409, -0.224251, -0.453845, -0.792509", \
-            "0.341048, 0.317012, 0.282245, 0.215549, 0.0890863, -0.071522, -0.304547, -0.64671" \
+            "-0.107479, -0.130205, -0.16272, -0.224611, -0.343493, -0.49896, -0.730263, -1.076", \
+            "-0.105306, -0.127966, -0.160451, -0.222333, -0.341218, -0.496685, -0.727955, -1.07349", \
+            "-0.101195, -0.123831, -0.15627, -0.218152, -0.337031, -0.492531, -0.723801, -1.06937", \
+            "-0.0913117, -0.113909, -0.146331, -0.208219, -0.327204, -0.482836, -0.714238, -1.05987", \
+            "-0.0708064, -0.0934994, -0.1261, -0.188298, -0.30791, -0.464103, -0.696033, -1.04203", \
+            "-0.0266673, -0.049809, -0.0830532, -0.146472, -0.2678, -0.425511, -0.658926, -1.00631", \
+            "0.0488077, 0.025072, -0.00909616, -0.0742974, -0.198166, -0.358022, -0.593648, -0.943078", \
+            "0.162185, 0.137954, 0.102961, 0.0360441, -0.0907615, -0.253225, -0.491491, -0.843659", \
+            "0.331707, 0.306948, 0.271196, 0.202629, 0.0726553, -0.0929098, -0.334311, -0.68978" \
           );
         }
       }

@@ -16,7 +16,7 @@ module diff2cmos_hv (A, A_b, Y, VDD, VSS);
     // specify: from lib/fulldiff_hv_typ_3p3V_25C.lib by 'make verilog' (tcl/specify.tcl), at
     // 0.1 ns input transition and 0.01 pF; do not edit to the end marker
     specify
-        (A => Y) = (0.365, 0.392);
+        (A => Y) = (0.353, 0.379);
     endspecify
     // specify: end
 endmodule

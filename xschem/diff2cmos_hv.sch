@@ -7,26 +7,27 @@ E {}
 T {diff2cmos_hv -- current-mode to CMOS converter} -420 -440 0 0 0.4 0.4 {}
 T {input pair, pMOS triode loads} -40 -300 0 0 0.3 0.3 {}
 T {tail} 80 100 0 0 0.3 0.3 {}
+T {clamps} -40 260 0 0 0.3 0.3 {}
 T {pull-up and mirrored pull-down} 480 -300 0 0 0.3 0.3 {}
 T {output inverter} 960 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1
 l=0.6u
-w=7u
-ng=7
+w=6u
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 0 0 0 {name=M2
 l=0.6u
-w=7u
-ng=7
+w=6u
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 120 180 0 0 {name=M5
-l=0.65u
+l=0.62u
 w=1u
 ng=1
 m=1
@@ -91,8 +92,24 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=M10
 l=0.6u
-w=1.8u
+w=1.6u
 ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 360 0 0 {name=M12
+l=0.6u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 360 0 0 {name=M13
+l=0.6u
+w=1u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -146,3 +163,11 @@ C {devices/lab_pin.sym} 1020 -30 0 1 {name=l41 lab=Y}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l42 lab=o}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l44 lab=VSS}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l45 lab=VDD}
+C {devices/lab_pin.sym} -20 360 0 0 {name=l46 lab=A}
+C {devices/lab_pin.sym} 20 390 0 1 {name=l47 lab=d1}
+C {devices/lab_pin.sym} 20 360 0 1 {name=l48 lab=VSS}
+C {devices/lab_pin.sym} 260 330 0 1 {name=l49 lab=VDD}
+C {devices/lab_pin.sym} 220 360 0 0 {name=l50 lab=A_b}
+C {devices/lab_pin.sym} 260 390 0 1 {name=l51 lab=d2}
+C {devices/lab_pin.sym} 260 360 0 1 {name=l52 lab=VSS}
