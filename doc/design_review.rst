@@ -55,7 +55,7 @@ session for the centres of its grid (L1).
 
 The table below gives each finding and case in the order of the reviews: R1
 to R10, C1 to C4, R11 to R17, then D1 to D3, B1 to B7, L1 to L5 and M1
-to M12, H1 to H7, and V1 to V4. The severities of
+to M12, H1 to H7, and V1 to V5. The severities of
 the R and C rows are those of the design review. Those of D1 to D3 are set
 here: medium where a binding row failed or a printed figure was wrong, low
 where the bench could take a figure from the wrong pair. B1 is high, as R15
@@ -70,9 +70,10 @@ high because a breakdown row would fail, H2 to H4 and H6 medium where a
 check or a run could mislead or a row could fail outside the
 specification's corners, H5 and H7 low where only a printed figure is at
 stake. V1 is high because a binding row fails, V2 to V4 low where only a
-printed figure or a reader's use of a file is at stake. The figures of
+printed figure or a reader's use of a file is at stake, and V5 (issue 33)
+high because the cell did not convert. The figures of
 ``diff2cmos_hv`` are those of ``signoff sim signoff/fulldiff.toml
-diff2cmos`` on the extracted netlist at commit 81a10d0 (the datasheet of
+diff2cmos`` on the extracted netlist at commit a50b098 (the datasheet of
 ``diff2cmos_hv``, section 5). The figures of ``cml_xor2_hbt`` are those that ``signoff run
 signoff/fulldiff.toml`` printed on the extracted netlist (the
 datasheet of ``cml_xor2_hbt``, section 5). Plan
@@ -330,9 +331,9 @@ afa057c, as in their datasheets, section 5.
        ``cml_xor2_hbt_delay`` pass at both corners with full and weak
        inputs (the datasheet of ``cml_xor2_hbt``, section 5).
        ``diff2cmos_delay`` runs ``bench/diff2cmos.sp`` with full and weak
-       inputs at both corners and is missed at the slow one: 704.6 ps
-       with weak inputs and 663.5 ps with full ones at 30 fF (478.1 ps
-       and 452.0 ps typical); row V1, listed as
+       inputs at both corners and is missed at the slow one: 700.0 ps
+       with weak inputs and 648.1 ps with full ones at 30 fF (479.2 ps
+       and 438.2 ps typical); row V1, listed as
        ``fulldiff:spec:diff2cmos_delay``.
    * - C4
      - The HBT XOR's resistive input shift draws DC current through its
@@ -888,7 +889,7 @@ afa057c, as in their datasheets, section 5.
      - Now: the datasheet of ``cml_xor2_hbt``, section 4.
    * - V1
      - ``diff2cmos_hv`` misses ``diff2cmos_delay`` at the slow corner:
-       704.6 ps with weak inputs and 663.5 ps with full ones at 30 fF,
+       700.0 ps with weak inputs and 648.1 ps with full ones at 30 fF,
        against 600 ps. Thick-oxide stages take 240 ps to 330 ps a fan-out
        of four at that corner, and the input is 0.30 V near VDD.
      - high
@@ -903,13 +904,13 @@ afa057c, as in their datasheets, section 5.
        corners, full and weak inputs; listed as
        ``fulldiff:spec:diff2cmos_delay``.
    * - V2
-     - The printed row ``diff2cmos_dcd`` (20 ps) is missed: 24.8 ps
-       typical and 32.3 ps slow at 30 fF, of opposite signs.
+     - The printed row ``diff2cmos_dcd`` (20 ps) is missed: 26.6 ps
+       typical and 8.1 ps slow at 30 fF, of opposite signs.
      - low
-     - None: the output inverter's nMOS sets the balance, and 1.8 um
+     - None: the output inverter's nMOS sets the balance, and 1.6 um
        gives the least of the worst over both corners of the widths
        probed (1.4 um to 1.8 um). The sign changes between the corners
-       at 1.7 um and 1.8 um, and none of the widths probed met 20 ps at
+       at 1.6 um and 1.7 um, and none of the widths probed met 20 ps at
        both.
      - ``tests/bench.test`` section 9 (the bench's DCD, both signs, just
        past 20 ps); the hand check DCD = 2 (tpHL - tpLH) of
@@ -940,6 +941,12 @@ afa057c, as in their datasheets, section 5.
        ``-with`` of each arc is the file's.
      - ``tests/char.test`` tests 1.10 to 1.13; signoff's arcs items for
        ``diff2cmos_hv``.
+   * - V5
+     - Slow devices at -40 C: the tail outdrew one triode load, both
+       input devices went into triode, Y stuck at 3.0 V to 3.6 V.
+     - high
+     - Clamps M12, M13 on d1, d2, gated by the opposite inputs.
+     - Row ``diff2cmos_cold_delay``, both processes.
 
 3. Notes
 ========

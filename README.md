@@ -18,7 +18,7 @@ This table lists what is built so far.
 | `dycml_xor2_hv` | schematic, symbol, layout (block of two rows), LEF, Verilog, bench `bench/dycml_xor2.sp`; drc, lvs, pex, lef, original and logic pass, and its swing, droop and delay rows hold at both corners; datasheet `doc/dycml_xor2_hv.md` |
 | `mcml_xor2_hv` | schematic, symbol, layout (block of two rows), LEF, Verilog, bench `bench/mcml_xor2.sp` with `bias_hbt` in the deck; drc, lvs, pex, lef, original and logic (with `bias_hbt` as fixture) pass, and its swing, droop and delay rows hold at both corners; datasheet `doc/mcml_xor2_hv.md` |
 | `cml_xor2_hbt` | npn13G2 Gilbert XOR2 with rsil loads, tail at 1.03 mA; schematic, symbol, layout (block of six rows, the kit's npn13G2, rsil in bars, ThickGateOx off every npn13G2), LEF, Verilog, bench `bench/cml_xor2_hbt.sp` with `bias_hbt` in the deck; drc, lvs, pex, lef, original and logic (with `bias_hbt` as fixture) pass, and its eleven rows hold, breakdown at 3.6 V cold and hot included; every npn13G2 in `reports/hbt_vce.md`; datasheet `doc/cml_xor2_hbt.md` |
-| `diff2cmos_hv` | current-mode to CMOS converter, input pair with pMOS triode loads, pMOS pull-up and mirrored pull-down, output inverter; schematic, symbol, layout (row cell, 15 sites), LEF, Liberty at both corners, Verilog with specify delays, bench `bench/diff2cmos.sp`; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass, and the routed block uses it; its delay row is missed at the slow corner (704.6 ps against 600 ps, in `signoff/pending`); datasheet `doc/diff2cmos_hv.md` |
+| `diff2cmos_hv` | current-mode to CMOS converter, input pair with pMOS triode loads and cross-coupled input clamps, pMOS pull-up and mirrored pull-down, output inverter; schematic, symbol, layout (row cell, 15 sites), LEF, Liberty at both corners, Verilog with specify delays, bench `bench/diff2cmos.sp`; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass, and the routed block uses it; its delay row is missed at the slow corner (700.0 ps against 600 ps, in `signoff/pending`); it converts from -40 C to 125 C at 3.0 V to 3.6 V with every MOS process of the kit, which the project's row `diff2cmos_cold_delay` in `signoff/fulldiff.toml` holds at -40 C; datasheet `doc/diff2cmos_hv.md` |
 | `bias_hbt` | PTAT plus CTAT reference, every resistor rppd; schematic, symbol, layout (block of four rows, ThickGateOx over its MOS only, the kit's npn13G2 in a 3 x 3 array about Q1), LEF, Verilog ports, bench `bench/bias.sp`; drc, lvs, pex, lef and original pass, and its Vce and reverse VBE rows hold at both corners and at 3.6 V cold and hot; datasheet `doc/bias_hbt.md` |
 | Characteriser (`fulldiff char`, `char/`) | Liberty of the row cells with a char file (`inv_hv`, `diff2cmos_hv`), `lib/fulldiff_hv_typ_3p3V_25C.lib` and `lib/fulldiff_hv_slow_3p0V_125C.lib`, from the extracted netlists, each input driven between the levels that the locked limits give its pin (`doc/measurements.md`, section 6) |
 | Faults | A and A_b swapped, and C1's only contact removed, in `dycml_xor2_hv`, and the HBT tail resistor drawn 0.51 um wide in `cml_xor2_hbt`: all caught by signoff's lvs; load and transition axes swapped in a Liberty table: caught by signoff's arcs |
@@ -150,9 +150,9 @@ Each figure names the command and commit that made it.
 | `bias_hbt` | Vce at most 0.826 V (3.6 V, -40 C), reverse VBE at most 0 V; replica tails 138 uA (MCML) and 596 uA (HBT) typical, 115 uA and 345 uA slow; started at every condition and in 20 mismatch samples | the same, and `signoff sim signoff/fulldiff.toml bias --samples 20` (`doc/bias_hbt.md`, section 5) |
 | `dycml_xor2_hv`, 10 fF, full inputs | delay 169 ps typical, 324 ps slow; energy 631 fJ, 496 fJ (clock 331 fJ, 262 fJ) | `signoff run signoff/fulldiff.toml`, commit 189cf6b |
 | One run of `bench/dycml_xor2.sp` on the extracted cell | 3.0 s on one thread | one-off timing of signoff's deck of the typical corner, 10 fF, commit ab7bc7b |
-| Routed block | 35 `inv_hv` and one `diff2cmos_hv`, die 48.96 x 40.32 um, core utilisation 50.6 %, signal wire 567.3 um on Metal2 and Metal3; signoff's routed drc, lvs (81 devices) and use of both cells pass | `make block` and `signoff run signoff/fulldiff.toml --only routed`, commit 81a10d0 (`doc/block.md`, sections 5 and 6) |
-| `diff2cmos_hv` area | 108.86 um2 (21.60 x 5.04, 15 sites) | `signoff run signoff/fulldiff.toml`, figure `diff2cmos_hv.area_um2`, commit 81a10d0 |
-| `diff2cmos_hv`, worst edge | at 10 fF 383.9 ps typical and 551.2 ps slow (full inputs), 407.8 ps and 591.7 ps (weak); at 30 fF 452.0 ps and 663.5 ps (full), 478.1 ps and 704.6 ps (weak), missing 600 ps at the slow corner; duty-cycle distortion at 30 fF +24.8 ps typical, -32.3 ps slow; static current 451.6 uA (Y = 0) and 590.5 uA (Y = 1) typical, 232.0 uA and 333.4 uA slow | `signoff sim signoff/fulldiff.toml diff2cmos --at cl=10f,30f --at in_hi=1.0,0.95`, commit 81a10d0 (`doc/diff2cmos_hv.md`, section 5) |
+| Routed block | 35 `inv_hv` and one `diff2cmos_hv`, die 48.96 x 40.32 um, core utilisation 50.6 %, signal wire 569.0 um on Metal2 and Metal3; signoff's routed drc, lvs (83 devices) and use of both cells pass | `make block` and `signoff run signoff/fulldiff.toml --only routed`, commit a50b098 (`doc/block.md`, sections 5 and 6) |
+| `diff2cmos_hv` area | 108.86 um2 (21.60 x 5.04, 15 sites) | `signoff run signoff/fulldiff.toml`, figure `diff2cmos_hv.area_um2`, commit a50b098 |
+| `diff2cmos_hv`, worst edge | at 10 fF 367.9 ps typical and 542.0 ps slow (full inputs), 404.8 ps and 593.7 ps (weak); at 30 fF 438.2 ps and 648.1 ps (full), 479.2 ps and 700.0 ps (weak), missing 600 ps at the slow corner; at -40 C, 3.0 V to 3.6 V, at most 590.6 ps (row `diff2cmos_cold_delay`); duty-cycle distortion at 30 fF +26.6 ps typical, -8.1 ps slow; static current 452.1 uA (Y = 0) and 597.0 uA (Y = 1) typical, 242.7 uA and 343.0 uA slow | `signoff sim signoff/fulldiff.toml diff2cmos --at cl=10f,30f --at in_hi=1.0,0.95`, commit a50b098 (`doc/diff2cmos_hv.md`, section 5) |
 | `fulldiff char`, `inv_hv` and `diff2cmos_hv`, both corners | 55.9 s on 8 workers | `bin/fulldiff char -jobs 8`, commit 43e1ec7 (`doc/measurements.md`, section 6.7) |
 | `fulldiff char inv_hv`, both corners | 4.2 s on 8 workers, 10.6 s on 2, 24.3 s on 1 (`signoff extract` included) | `bin/fulldiff char [-jobs N]`, commit 70271dd (`doc/measurements.md`, section 6.7) |
 | `inv_hv` at 18.6 ps input transition, 10 fF | delay 47.9 ps rising, 43.0 ps falling (typical); 71.8 ps, 64.5 ps (slow); input 13.30 fF | `tclsh tcl/libtable.tcl`, commit 70271dd (`doc/inv_hv.md`, section 3) |

@@ -111,7 +111,7 @@ two or more pins has no wire.
 ## 5. Figures
 
 `route.tcl` writes the figures below to `build/block/fulldiff_block.rpt`.
-They come from `make block` at commit 81a10d0, which prints them; CI prints
+They come from `make block` at commit a50b098, which prints them; CI prints
 them in its block stage.
 
 | Figure | Value |
@@ -123,10 +123,10 @@ them in its block stage.
 | Utilisation of the core | 50.6 % |
 | Nets | 42, with `VDD` and `VSS` |
 | Block pins | 27 |
-| Signal wire | 567.3: Metal2 307.1, Metal3 260.2 |
+| Signal wire | 569.0: Metal2 303.9, Metal3 265.1 |
 | Routed layers | signals on Metal2 and Metal3 (Metal4 was allowed, and unused); power on Metal1 and Metal4 |
 | Cells moved by the nBuLay repair | 0 |
-| Time | route and stream 4.4 s together |
+| Time | route and stream 3.6 s together |
 
 The run is repeatable: two runs gave equal DEFs (test 1.4 of
 `tests/block.test`).
@@ -137,17 +137,17 @@ Two figures were compared with a second source (tests 1.2 and 1.3 of
 - **Utilisation** was checked by hand from the floorplan:
   (35 x 2.88 + 21.60) x 5.04 / (28 x 1.44 x 6 x 5.04) = 50.6 %.
 - **Wire length** was checked against the DEF. The sum of the DEF's
-  routed segments, |dx| + |dy| for each, is 569.8. `report_wire_length`
-  gives 567.3, 0.4 % less, and the test allows 2 %.
+  routed segments, |dx| + |dy| for each, is 571.6. `report_wire_length`
+  gives 569.0, 0.5 % less, and the test allows 2 %.
 
 ## 6. Sign-off
 
 signoff's `[routed]` check reads `build/block/fulldiff_block.odb` and
-`build/block/fulldiff_block.gds`. At commit 81a10d0, it gave these results
+`build/block/fulldiff_block.gds`. At commit a50b098, it gave these results
 (`signoff run signoff/fulldiff.toml --only routed`):
 
 - drc: no violation in the kit's KLayout deck;
-- lvs: 81 devices match;
+- lvs: 83 devices match;
 - `uses/inv_hv` and `uses/diff2cmos_hv`: the block uses each cell as now
   drawn.
 

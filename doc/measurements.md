@@ -167,13 +167,12 @@ specification binds it.
 ## 3. Benches
 
 The table lists the benches that exist now. signoff runs
-`bench/dycml_xor2.sp`, `bench/mcml_xor2.sp`, `bench/cml_xor2_hbt.sp` and
-`bench/bias.sp` for the rows of `dycml_xor2_hv`, `mcml_xor2_hv`,
-`cml_xor2_hbt` and `bias_hbt`. `bench/diff2cmos.sp` is the deck of the
-rows `diff2cmos_delay` and `diff2cmos_dcd`; `diff2cmos_hv` is not drawn
-yet, `signoff/fulldiff.toml` has no `[[bench]]` entry for the deck, the
-rows stand in `signoff/pending`, and `tests/bench.test` runs the deck on
-stand-ins (section 5). `bench/c1_charge.sp` instantiates no cell and is
+`bench/dycml_xor2.sp`, `bench/mcml_xor2.sp`, `bench/cml_xor2_hbt.sp`,
+`bench/bias.sp` and `bench/diff2cmos.sp` for the rows of
+`dycml_xor2_hv`, `mcml_xor2_hv`, `cml_xor2_hbt`, `bias_hbt` and
+`diff2cmos_hv`; the last is also the deck of the project's own row
+`diff2cmos_cold_delay` in `signoff/fulldiff.toml` (-40 C, 3.0 V to
+3.6 V), and `tests/bench.test` runs it on stand-ins (section 5). `bench/c1_charge.sp` instantiates no cell and is
 run by `make c1-charge`. The benches of the other cells come with their
 cells, and their rows stand in `signoff/pending` until then.
 
@@ -343,8 +342,8 @@ later, where it would belong to that edge. None of these reads as a short
 delay. With the stand-ins of section 5 every period of the wave is the
 same. On the extracted cell the read period is settled: the delays of
 its Liberty, each from one edge out of a settled state, lie within
-1.8 ps of the bench's at 30 fF at both corners, and its leakage states
-are the bench's static currents, 451.6 uA and 590.5 uA at the typical
+1.5 ps of the bench's at 30 fF at both corners, and its leakage states
+are the bench's static currents, 452.1 uA and 597.0 uA at the typical
 corner (the datasheet of `diff2cmos_hv`, section 5).
 
 ## 4. Checks against a second source
@@ -567,10 +566,10 @@ A factor of 2 (30 ps, the difference of the delays alone) or a swapped
 sign (-60 ps, high and low times exchanged) would be far from the bench's
 60 ps, which the test holds within 0.01 ps. On the extracted
 `diff2cmos_hv` (`signoff sim signoff/fulldiff.toml diff2cmos --at
-cl=10f,30f --at in_hi=1.0,0.95`, commit 81a10d0) each of the eight runs
+cl=10f,30f --at in_hi=1.0,0.95`, commit a50b098) each of the eight runs
 prints a DCD equal to twice its tpHL less its tpLH to the printed digit:
-at the typical corner, 30 fF and full inputs, 2 (452.01 - 439.63) =
-24.76 ps, and at the slow corner 2 (647.33 - 663.47) = -32.28 ps, both as
+at the typical corner, 30 fF and full inputs, 2 (438.24 - 424.96) =
+26.56 ps, and at the slow corner 2 (644.01 - 648.06) = -8.10 ps, both as
 printed.
 
 ## 5. Tests of the measuring code
