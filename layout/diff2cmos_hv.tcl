@@ -53,7 +53,7 @@ set w_strap           0.20   ;# VSS straps over pair fingers
 # ----------------------------------------------------------------------
 # Pair, clamps and pair again in one diffusion about the clamps' VDD
 # column; the loads sit over the pair's outer fingers
-set x_mid            12.72   ;# clamps' VDD column, mirror line
+set x_mid            12.72   ;# clamps' VDD column, centre of the pair
 set x_m1            [expr {$x_mid - 3.92}]
 set x_m2            [expr {$x_mid + 3.92}]
 set x_m12           [expr {$x_mid - 0.49}]
@@ -65,7 +65,7 @@ set x_m7             16.00
 set x_inv             1.68   ;# Y column, on a track
 set x_m9              3.66   ;# M9, M8: o, VSS, mirror
 set x_m8              4.64
-set x_m5            20.59    ;# tail, alone
+set x_m5             20.59   ;# tail, alone
 set x_a_b            11.28   ;# pair contacts, on tracks
 set x_a              14.16
 
@@ -114,7 +114,7 @@ tpl::mos sg13_hv_pmos xm11 $x_inv $yc_inv_p    "w $w_inv_p l $l_p nf 2"
 # ----------------------------------------------------------------------
 # Column nets
 # ----------------------------------------------------------------------
-set c_pair  [concat [tpl::columns $x_m1 $l_n 6] [lrange [tpl::columns $x_m2 $l_n 6] 0 end]]
+set c_pair  [concat [tpl::columns $x_m1 $l_n 6] [tpl::columns $x_m2 $l_n 6]]
 set c_m5    [tpl::columns $x_m5  $l_tail 1]
 set c_m8    [tpl::columns $x_m8  $l_n 1]
 set c_m9    [tpl::columns $x_m9  $l_n 1]
@@ -125,9 +125,9 @@ set c_m6    [tpl::columns $x_m6  $l_p 2]
 set c_m7    [tpl::columns $x_m7  $l_p 3]
 set c_m11   [tpl::columns $x_inv $l_p 2]
 
-set x_d1        [lmap i {0 2 4 6}    {lindex $c_pair $i}]
+set x_d1        [lmap i {0 2 4 6}       {lindex $c_pair $i}]
 set x_tail      [lmap i {1 3 5 8 10 12} {lindex $c_pair $i}]
-set x_d2        [lmap i {7 9 11 13}  {lindex $c_pair $i}]
+set x_d2        [lmap i {7 9 11 13}     {lindex $c_pair $i}]
 set x_o_n       [lindex $c_m9 0]
 set x_o_p       [lindex $c_m6 1]
 set x_mirror_n  [lindex $c_m8 1]

@@ -132,7 +132,7 @@ Each figure names the command and commit that made it.
 
 | Figure | Value | Command, commit |
 |---|---|---|
-| CI time, 8 cores | 697 s (install 7 s, views 14 s, char 64 s, block 5 s, tcltest 32 s, pytest 13 s, XOR 26 s, signoff 536 s); the signoff stage holds the benches of `mcml_xor2_hv`, `cml_xor2_hbt`, `bias_hbt` and `diff2cmos_hv`, 20 mismatch samples each of the three XORs, and the Liberty fault, whose `make lib` characterises both cells again (its faults check took 290 s); the whole run holds the plan's 15 minutes | `HOME=$(mktemp -d) bash .ci/run` in a fresh clone with shared/ beside it, commit d7b6449 |
+| CI time, 8 cores | 718 s (install 9 s, views 10 s, char 52 s, block 3 s, tcltest 24 s, pytest 10 s, XOR 20 s, signoff 590 s); the signoff stage holds the benches of `mcml_xor2_hv`, `cml_xor2_hbt`, `bias_hbt` and `diff2cmos_hv` (the project's cold row of `diff2cmos_hv` among them), 20 mismatch samples each of the three XORs, and the Liberty fault, whose `make lib` characterises both cells again (its faults check took 331 s); the whole run holds the plan's 15 minutes | `HOME=$(mktemp -d) bash .ci/run` in a fresh clone with shared/ beside it, commit 0fc1db1 |
 | CI time, 2 cores | 1239 s (install 5 s, views 12 s, char 152 s, block 4 s, tcltest 24 s, pytest 11 s, XOR 19 s, signoff 1012 s, over the 600 s that the Makefile prints as its stage budget); the whole run holds the plan's 45 minutes | `taskset -c 0,1` on the same command, commit d7b6449 |
 | Site width | 1.44 um, 3 Metal2 tracks | `make site-probe`, commit 170ea5e (`doc/template.md`, section 3) |
 | Row height | 5.04 um, 12 Metal1 tracks, with DigiBnd; 5.46 um, 13 tracks, without | `make site-probe` and `make test`, commit 170ea5e (`doc/template.md`, section 4) |
