@@ -19,7 +19,8 @@ come from the review of the amended plan (the design review, section 3), which
 probed four faults with schematic ngspice runs on the kit's models. That
 review came after the second one, so R11 to R14 follow C1 to C4. Finding R15
 comes from the review of the first work orders (the design review, section
-4). Findings D1 to D3 come from the work on ``dycml_xor2_hv`` (issue 7), and
+4). Findings D1 to D3 come from the work on ``dycml_xor2_hv`` (issue 7),
+D4 from issue 34, and
 B1 from the work on the routed block (issue 8). That work changed the
 plan's placement, so it had a fresh review by a helper that saw only the
 work order and the plan; the helper read the block's files at commit
@@ -55,7 +56,7 @@ session for the centres of its grid (L1).
 
 The table below gives each finding and case in the order of the reviews: R1
 to R10, C1 to C4, R11 to R17, then D1 to D3, B1 to B7, L1 to L5 and M1
-to M12, H1 to H7, and V1 to V5. The severities of
+to M12, H1 to H7, V1 to V5, and D4. The severities of
 the R and C rows are those of the design review. Those of D1 to D3 are set
 here: medium where a binding row failed or a printed figure was wrong, low
 where the bench could take a figure from the wrong pair. B1 is high, as R15
@@ -71,7 +72,8 @@ check or a run could mislead or a row could fail outside the
 specification's corners, H5 and H7 low where only a printed figure is at
 stake. V1 is high because a binding row fails, V2 to V4 low where only a
 printed figure or a reader's use of a file is at stake, and V5 (issue 33)
-high because the cell did not convert. The figures of
+high because the cell did not convert; D4 is medium, as a binding row
+fails only under a drive that the bench does not apply. The figures of
 ``diff2cmos_hv`` are those of ``signoff sim signoff/fulldiff.toml
 diff2cmos`` on the extracted netlist at commit a50b098 (the datasheet of
 ``diff2cmos_hv``, section 5). The figures of ``cml_xor2_hbt`` are those that ``signoff run
@@ -947,6 +949,12 @@ afa057c, as in their datasheets, section 5.
      - high
      - Clamps M12, M13 on d1, d2, gated by the opposite inputs.
      - Row ``diff2cmos_cold_delay``, both processes.
+   * - D4
+     - Inputs through 4.6 kohm (an MCML output), CLK from ``inv_hv``,
+       weak, 30 fF: droop 7.11 % typical, 6.31 % slow; fails.
+     - medium
+     - None in the cell; the datasheet limits sources to 1 kohm.
+     - One-off runs, commit e2d1f71.
 
 3. Notes
 ========

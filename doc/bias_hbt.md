@@ -53,9 +53,14 @@ sinks 4 fingers each). M7's W/L of 4 keeps the tail's saturation voltage
 near 0.3 V at the slow corner. M4 copies it into the diode-connected
 npn13G2 Q2 over the rppd string R5 to R9, whose top is `VBQ`: VBQ =
 VBE(Q2) + I x R5-9, and the string's drop is (R5-9 / Rc) VBE(Q1) +
-(R5-9 / Rp) VT ln 8, ratios of rppd only. An npn13G2 tail with about
-0.9 V of emitter degeneration at 600 uA hangs on it (the fulldiff
-architecture, section 3, and design review R13).
+(R5-9 / Rp) VT ln 8, ratios of rppd only. The tail of `cml_xor2_hbt`,
+Q7 over R3, 952 ohm of rsil as drawn, hangs on it (the fulldiff
+architecture, section 3, and design review R13): with the supply
+settled it carries 927 uA at the typical corner and 528 uA at the slow
+one (one-off ngspice runs of both cells' extracted netlists, commit
+e2d1f71). The HBT currents and drops of section 5 are those of the
+bench's replica, an npn13G2 over 1.6 kohm (section 4), not of that
+tail.
 
 The loop has two states besides its working point. At zero current every
 device is off. At low currents every npn13G2 is off as well, so both
@@ -219,7 +224,7 @@ corner's 3.6 V, cold and hot, with each corner's process
 (`signoff run signoff/fulldiff.toml`, commit afa057c; the same runs as
 `signoff sim signoff/fulldiff.toml bias`).
 
-| Corner, supply, temperature | Vce, largest | Reverse VBE, largest | VBN | VBQ | MCML tail | HBT tail |
+| Corner, supply, temperature | Vce, largest | Reverse VBE, largest | VBN | VBQ | MCML tail | HBT replica, 1.6 kohm |
 |---|---|---|---|---|---|---|
 | typical, 3.3 V, 25 C | 0.751 V | 0.000 V | 0.934 V | 1.786 V | 137.8 uA | 596.0 uA |
 | slow, 3.0 V, 125 C | 0.637 V | 0.000 V | 0.940 V | 1.566 V | 114.7 uA | 345.4 uA |
@@ -239,18 +244,18 @@ rows also hold through the start-up.
 The start-up brought the loop to its working point in every run: the six
 conditions above, 20 mismatch samples at the typical corner (`signoff sim
 signoff/fulldiff.toml bias --samples 20`, commit afa057c: MCML tail 131.9
-to 139.6 uA, sigma 2.5 uA; HBT tail 564 to 614 uA), and 300 one-off runs
-of the bench on the same extracted netlist, 50 mismatch samples (seeds 1
-to 50) at each of the six conditions, in which the MCML tail stayed
-between 105.9 and 154.3 uA and M10's gate ended within 10 mV of its
-source.
+to 139.6 uA, sigma 2.5 uA; HBT replica 564 to 614 uA), and 300 one-off
+runs of the bench on the same extracted netlist, 50 mismatch samples
+(seeds 1 to 50) at each of the six conditions, in which the MCML tail
+stayed between 105.9 and 154.3 uA and M10's gate ended within 10 mV of
+its source.
 
 The printed row `bias_current` holds a replica's current within 20 % of
-its design value; the greatest deviation is 30.9 %, the HBT tail at the
-slow corner, and the row is printed as missed. The replica's degeneration
-drop, the voltage across its rsil, was read in one-off runs of the bench
-(commit afa057c) and of the cell's first form (commit 8717176); the table
-gives it.
+its design value; the greatest deviation is 30.9 %, the 1.6 kohm HBT
+replica at the slow corner, and the row is printed as missed. The
+replica's degeneration drop, the voltage across its rsil, was read in
+one-off runs of the bench (commit afa057c) and of the cell's first form
+(commit 8717176); the table gives it.
 
 | Condition | Drop, this cell | Drop, first form |
 |---|---|---|
@@ -263,12 +268,12 @@ The drop falls 13.0 % from the typical to the slow corner, against 21.3 %
 before, and 4.3 % in share of VDD, against 13.5 %; an HBT rival with rsil
 loads, whose swing follows the drop, moves as much in share of VDD. What
 remains is the string's share of VBE(Q1) and VBE(Q2) - VBE(tail), both
-falling when hot. On the schematic of `cml_xor2_hbt`, which is not drawn
-yet, every binding row of its bench holds with this cell (`signoff sim
-signoff/fulldiff.toml cml_xor2_hbt --schematic`, commit afa057c): least
-swing 16.2 %, largest 19.0 %, and the tail's Vce 1.274 V at 3.6 V and
-125 C; with the first form (commit 8717176) the least swing was 11.9 % and
-that Vce 1.510 V.
+falling when hot. On the schematic of `cml_xor2_hbt` at that commit,
+before it was drawn, every binding row of its bench held with this cell
+(`signoff sim signoff/fulldiff.toml cml_xor2_hbt --schematic`, commit
+afa057c): least swing 16.2 %, largest 19.0 %, and the tail's Vce
+1.274 V at 3.6 V and 125 C; with the first form (commit 8717176) the
+least swing was 11.9 % and that Vce 1.510 V.
 The MCML tail moves by -18 % to +4 % from its 140 uA. The cell draws
 93.0 uA from VDD at the typical corner (767.5 fJ per 2.5 ns), four
 branches of the reference and M8's 0.33 uA.

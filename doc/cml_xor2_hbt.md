@@ -49,6 +49,12 @@ cold and hot.
   lower device; in rsil two of 20 kohm are 2,857 squares each, and their
   capacitance halved the speed of the probe.
 
+These Vce limits hold with the supply settled. Until `bias_hbt` has
+started, `VBQ` is low, so Q7 is off while its collector follows VDD
+less two VBE: VDD must rise over at least 1 us, from 0 or after a dip,
+as in the ramp of `bench/bias.sp`. A supply that rises within tens of
+nanoseconds takes Q7 past 1.4 V before `bias_hbt` starts (section 5).
+
 The table lists the devices, as in the schematic. Every resistor is rsil,
 0.5 wide; its length is the drawn total of its bars.
 
@@ -263,6 +269,35 @@ The table gives the printed figures, which gate nothing.
 | Standard deviation of the least swing, 20 mismatch samples, 30 fF, weak inputs | 0.44 % | |
 | Area (signoff's figure) | 1870.3 um2 | |
 | Area of the LEF's size, 60.48 x 30.24 | 1828.9 um2 | |
+
+The Vce rows are met with the supply settled. The next table gives
+Q7's largest Vce while VDD rises or dips, with the cell on its
+`bias_hbt`, both on one VDD, A and B_b at VDD, A_b and B at 85 % of it,
+and 10 fF on each output (one-off ngspice runs of both cells' extracted
+netlists with KLU, commit e2d1f71; the fast corner is the fast process
+with the best-case resistors, capacitors and HBT). A dip falls over
+10 ns, stays 1 us and rises again over the time given. Three runs at
+the fast corner, the 10 ns and 30 ns rises and the dip to 0 V, stopped
+on a too small time step at a largest step of 1 ns, and ran through at
+0.5 ns (0.2 ns for the 30 ns rise).
+
+| VDD | Typical, 3.3 V, 25 C | Fast, 3.6 V, 125 C |
+|---|---|---|
+| rises from 0 V in 1 ns | 1.853 V | 2.365 V |
+| rises from 0 V in 10 ns | 1.847 V | 2.338 V |
+| rises from 0 V in 30 ns | 1.834 V | 2.282 V |
+| rises from 0 V in 100 ns | 1.356 V | 1.278 V |
+| rises from 0 V in 300 ns | 0.939 V | 1.241 V |
+| rises from 0 V in 1 us | 0.713 V | 1.241 V |
+| dips to 0 V, rises in 10 ns | 1.800 V | 2.305 V |
+| dips to 0.8 V, rises in 10 ns | 1.614 V | 2.058 V |
+| dips to 1.6 V, rises in 10 ns | 1.432 V | 1.808 V |
+| dips to 0 V, 0.8 V or 1.6 V, rises in 1 us | 0.713 V | 1.241 V |
+
+Settled, Q7 holds 0.713 V and 1.241 V at these two conditions. A rise
+within tens of nanoseconds takes Q7 past 1.4 V before `bias_hbt` starts;
+the rise of at least 1 us that section 1 asks for keeps it at its
+settled value. No row runs a moving supply.
 
 Every npn13G2 at every breakdown condition is in `reports/hbt_vce.md`
 (`fulldiff breakdown`, commit 3db1f32): the worst Vce is the tail's,

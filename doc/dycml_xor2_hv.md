@@ -52,6 +52,47 @@ Inputs are legal when each pair is complementary, at the library's levels:
 high at VDD (or at least 95 % of VDD), low 15 % of VDD below VDD. Inputs
 may change only while CLK is low.
 
+The cell's rows (section 5) hold with CLK from one `inv_hv` (itself
+driven by an `inv_hv`) and each input through at most 1 kohm, which
+takes in `cml_xor2_hbt`'s 690 ohm loads. When CLK rises, the clocked
+foot kicks each input through its source's resistance, by up to 0.09 V
+through 690 ohm and 0.36 V through 4.6 kohm (typical corner, 30 fF, weak
+inputs), and the output that must stay high droops further; a clock
+from a gate, slower than the bench's 50 ps edge, adds to the droop.
+Inputs through 4.6 kohm, about the resistance of `mcml_xor2_hv`'s loads
+(0.64 V of swing at 138 uA at the typical corner), fail
+`dycml_xor2_droop` at the weak levels at 30 fF at both corners, and at
+5 fF at the slow one.
+
+The table gives the rows' worst figures with CLK from `inv_hv`: droop
+and least swing over 5 fF and 30 fF with full and weak inputs, delay at
+30 fF, in % of VDD and ps. They come from one-off runs of the deck that
+`signoff sim signoff/fulldiff.toml dycml_xor2` writes (commit e2d1f71),
+with a resistor in series with each of the four ideal input sources and
+the ideal 50 ps clock driving the first of two `inv_hv` in series, each
+on a supply of its own. CLK then rises at the pin in 164 ps typical and
+250 ps slow (10 % to 90 %).
+
+| Each input through | Droop, typical | Droop, slow | Least swing, slow | Delay, slow |
+|---|---|---|---|---|
+| 0.001 ohm | 3.11 | 4.47 | 21.43 | 385 |
+| 690 ohm | 3.79 | 4.75 | 21.21 | 397 |
+| 1 kohm | 4.15 | 4.89 | 21.10 | 403 |
+| 1.5 kohm | 4.74 | 5.13, fails | 20.92 | 413 |
+| 2 kohm | 5.28, fails | 5.48, fails | 20.74 | 424 |
+| 3 kohm | 6.15, fails | 6.70, fails | 20.41 | 442 |
+| 4.6 kohm | 7.11, fails | 8.63, fails | 19.97 | 466 |
+
+The worst droop is at 30 fF with weak inputs, except at the slow corner
+from 2 kohm on, where it is at 5 fF; at 30 fF it reads 5.37 %, 5.79 %
+and 6.31 % there. At the typical corner the least swing is 26.8 % or
+more and the delay 408 ps or less. With the bench's ideal clock, inputs
+through 4.6 kohm droop by 5.69 % typical and 4.75 % slow at 30 fF. With
+CLK from `inv_hv` and inputs through 0.001 ohm, the delay at 10 fF with
+full inputs is 184 ps typical and 341 ps slow, and the clock's energy
+per evaluation, drawn from the second `inv_hv`'s supply, 373 fJ and
+299 fJ (section 5 gives the same figures with the ideal clock).
+
 ## 3. Layout
 
 The cell is a block (LEF CLASS BLOCK) of two rows and 19 sites, 27.36 by
@@ -112,8 +153,11 @@ in `signoff/pending`).
 The figures below were printed by signoff's spec check on the netlist that
 `signoff extract` writes, at both corners of the specification
 (`signoff sim signoff/fulldiff.toml dycml_xor2 --corner CORNER`, commit
-ab7bc7b). Swing and droop are in % of VDD, delay in ps, the worst of the
-four input pairs. Weak inputs have their high at 95 % of VDD.
+ab7bc7b), with ideal input sources and an ideal 50 ps clock edge, as
+`bench/dycml_xor2.sp` drives the cell; section 2 gives them with CLK
+from `inv_hv` and resistive inputs. Swing and droop are in % of VDD,
+delay in ps, the worst of the four input pairs. Weak inputs have their
+high at 95 % of VDD.
 
 | Corner | Load | Inputs | Least swing | Droop | Delay |
 |---|---|---|---|---|---|
